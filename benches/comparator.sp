@@ -20,11 +20,10 @@ xobs observe obs_tie vdd 0 sg13g2_buf_1
 
 * inp is below inm by a quarter LSB in the first and third evaluation, above it in
 * the second; the inputs move 5 ns into each reset phase
-.param s1=55n s2=56n s3=115n s4=116n
-vdac_low dac_src_low 0 pwl(0 'low-step' s1 'low-step' s2 'low+step' s3 'low+step' s4 'low-step')
-vpad_low tester_low 0 pwl(0 'low+step' s1 'low+step' s2 'low-step' s3 'low-step' s4 'low+step')
-vdac_high dac_src_high 0 pwl(0 'high-step' s1 'high-step' s2 'high+step' s3 'high+step' s4 'high-step')
-vpad_high tester_high 0 pwl(0 'high+step' s1 'high+step' s2 'high-step' s3 'high-step' s4 'high+step')
+vdac_low dac_src_low 0 pwl(0 {low-step} 55n {low-step} 56n {low+step} 115n {low+step} 116n {low-step})
+vpad_low tester_low 0 pwl(0 {low+step} 55n {low+step} 56n {low-step} 115n {low-step} 116n {low+step})
+vdac_high dac_src_high 0 pwl(0 {high-step} 55n {high-step} 56n {high+step} 115n {high+step} 116n {high-step})
+vpad_high tester_high 0 pwl(0 {high+step} 55n {high+step} 56n {high-step} 115n {high-step} 116n {high+step})
 
 * dac_out: three rppd and cap_cmim sections that follow the ladder's impedance at
 * code 128 (500 Ohm at DC, distributed above 30 MHz), then the slicer cap_cmim and
@@ -68,6 +67,7 @@ xrd_high dec_high_buf dec_high vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 option reltol=1e-4
+save v(clk_low) v(clk_high) v(dec_low) v(dec_high)
 tran 0.1n 190n
 let half = supply/2
 

@@ -28,3 +28,7 @@ was widened to 24 um and 48 um, and series rppd of 338 Ohm in all carry most of 
 
 These are DC sweeps of the schematic from VDD/3 to 7/12 VDD. The pad-to-dac gate
 presents 4.3 to 4.7 fF to dac_out when it is off, from an AC run at the same corners.
+
+The gate has since been widened to 96 um and 192 um, with more of the path in rppd, so
+that the path also follows the ladder over the corners (see the corner-tracking note).
+The figures above are for the 24 um and 48 um gate.
