@@ -24,37 +24,39 @@ x2 mid out vdd vss drv_inv2 wn={wn2} wp={wp2}
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
 + bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 bb8 bb9 bb10 bb11 vdd vss
 
-* bit0 and bit1, 5.2 um of switch gate a line
-xb0 q0 b0 vdd vss drv_chain wn1=0.3u wp1=0.7u wn2=0.3u wp2=0.7u
-xbb0 qb0 bb0 vdd vss drv_chain wn1=0.3u wp1=0.7u wn2=0.3u wp2=0.7u
-xb1 q1 b1 vdd vss drv_chain wn1=0.3u wp1=0.7u wn2=0.3u wp2=0.7u
-xbb1 qb1 bb1 vdd vss drv_chain wn1=0.3u wp1=0.7u wn2=0.3u wp2=0.7u
+* bit0, 15.4 um of switch gate a line
+xb0 q0 b0 vdd vss drv_chain wn1=0.35u wp1=0.8u wn2=1.05u wp2=2.0u
+xbb0 qb0 bb0 vdd vss drv_chain wn1=0.35u wp1=0.8u wn2=1.05u wp2=2.0u
 
-* bit2, 10 um
-xb2 q2 b2 vdd vss drv_chain wn1=0.3u wp1=0.7u wn2=0.7u wp2=1.2u
-xbb2 qb2 bb2 vdd vss drv_chain wn1=0.3u wp1=0.7u wn2=0.7u wp2=1.2u
+* bit1, 21.7 um
+xb1 q1 b1 vdd vss drv_chain wn1=0.4u wp1=0.9u wn2=1.45u wp2=2.8u
+xbb1 qb1 bb1 vdd vss drv_chain wn1=0.4u wp1=0.9u wn2=1.45u wp2=2.8u
 
-* bit3, 21 um
-xb3 q3 b3 vdd vss drv_chain wn1=0.35u wp1=0.8u wn2=1.25u wp2=2.4u
-xbb3 qb3 bb3 vdd vss drv_chain wn1=0.35u wp1=0.8u wn2=1.25u wp2=2.4u
+* bit2, 30.5 um
+xb2 q2 b2 vdd vss drv_chain wn1=0.6u wp1=1.3u wn2=1.8u wp2=4.0u
+xbb2 qb2 bb2 vdd vss drv_chain wn1=0.6u wp1=1.3u wn2=1.8u wp2=4.0u
 
-* bit4, 41 um
-xb4 q4 b4 vdd vss drv_chain wn1=0.7u wp1=1.6u wn2=2.2u wp2=4.9u
-xbb4 qb4 bb4 vdd vss drv_chain wn1=0.7u wp1=1.6u wn2=2.2u wp2=4.9u
+* bit3, 43.4 um
+xb3 q3 b3 vdd vss drv_chain wn1=0.8u wp1=1.8u wn2=2.5u wp2=5.6u
+xbb3 qb3 bb3 vdd vss drv_chain wn1=0.8u wp1=1.8u wn2=2.5u wp2=5.6u
 
-* unary legs, 82 um
-xb5 q5 b5 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xbb5 qb5 bb5 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xb6 q6 b6 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xbb6 qb6 bb6 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xb7 q7 b7 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xbb7 qb7 bb7 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xb8 q8 b8 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xbb8 qb8 bb8 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xb9 q9 b9 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xbb9 qb9 bb9 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xb10 q10 b10 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xbb10 qb10 bb10 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xb11 q11 b11 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
-xbb11 qb11 bb11 vdd vss drv_chain wn1=1.4u wp1=3.1u wn2=4.0u wp2=10.2u
+* bit4, 61.3 um
+xb4 q4 b4 vdd vss drv_chain wn1=1.1u wp1=2.4u wn2=3.4u wp2=8.2u
+xbb4 qb4 bb4 vdd vss drv_chain wn1=1.1u wp1=2.4u wn2=3.4u wp2=8.2u
+
+* unary legs, 86.9 um
+xb5 q5 b5 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xbb5 qb5 bb5 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xb6 q6 b6 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xbb6 qb6 bb6 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xb7 q7 b7 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xbb7 qb7 bb7 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xb8 q8 b8 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xbb8 qb8 bb8 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xb9 q9 b9 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xbb9 qb9 bb9 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xb10 q10 b10 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xbb10 qb10 bb10 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xb11 q11 b11 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
+xbb11 qb11 bb11 vdd vss drv_chain wn1=1.5u wp1=3.4u wn2=4.6u wp2=11.7u
 .ends dac_driver

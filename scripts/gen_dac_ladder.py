@@ -20,6 +20,11 @@ MID_WINDOW = 0.46
 # leaves the top's slower tail on dac_out: its bottom node is sized for the top's time constant instead
 TAIL_RATIO = 1.0
 
+# a released v+ section returns its bottom charge through ry, the longer arm, and its 0.18 um nmos adds
+# gate charge there, so full charge balance left a 3.9 ns major carry at the slow corner. 0.65 of the top
+# drain's charge was the best of 0.5 to 1 on the settling bench.
+PLUS_BALANCE = 0.65
+
 # rppd segment, as the kit model computes it
 SEGMENT_LENGTH = 12.0
 WIDTH_GRID = 0.005
@@ -40,23 +45,30 @@ CMIM_MIN_SIDE = 1.14
 Z_END = 0.34
 Z_SHARED = 0.38
 
+# the kit's lv nmos leaks more per um as its channel grows and the pmos less. At 0.18 um an off section's
+# nmos drains half of what its pmos feeds in at code 0, ff, 1.08 V and 105 C, instead of a sixth of it.
+LENGTH = {"nmos": 0.18, "pmos": 0.13}
+
 TYPICAL = ("tt", 1.2, 25.0)
 MOS_CORNERS = ("tt", "ss", "ff")
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-40.0, 105.0)
 
 # leg: port index, name, weight in LSB, mean arm area target (um2), nmos (w, ng), pmos (w, ng)
-# switches give UNARY_RON * 32 / weight at the middle of their spread, bit0 and the termination as bit1.
+# switches give UNARY_RON * sqrt(32 / weight) at the middle of their spread, the termination as bit1.
 # 25 ohm unary switches left a 4.2 ns minor-carry tail at the slow corner, so they are 35 ohm.
+# Ron scaled by 32 / weight gave every binary leg the swing loss of a unary leg and 0.23 LSB of DNL at each
+# unary carry where Ron is high against rppd; equal Ron in every leg overshoots the other way, and the square
+# root lands between them with under half the binary switch charge of equal Ron.
 UNARY_RON = 35
 LEGS = [
-    (0, "bit0", 1, 28, (1.44, 2), (3.78, 2)),
-    (1, "bit1", 2, 28, (1.44, 2), (3.78, 2)),
-    (2, "bit2", 4, 28, (2.7, 2), (7.72, 4)),
-    (3, "bit3", 8, 56, (5.1, 2), (15.42, 6)),
-    (4, "bit4", 16, 112, (10.2, 4), (30.8, 10)),
-] + [(4 + k, f"u{k}", 32, 225, (20.4, 8), (61.6, 20)) for k in range(1, 8)]
-TERMINATION = ("term", 2, 28, (1.44, 2), (3.78, 2))
+    (0, "bit0", 1, 28, (4.5, 2), (10.9, 4)),  # 198 ohm
+    (1, "bit1", 2, 28, (6.3, 2), (15.42, 6)),  # 140 ohm
+    (2, "bit2", 4, 28, (8.9, 2), (21.6, 8)),  # 99 ohm
+    (3, "bit3", 8, 56, (12.6, 4), (30.8, 10)),  # 70 ohm
+    (4, "bit4", 16, 112, (17.9, 6), (43.4, 14)),  # 49 ohm
+] + [(4 + k, f"u{k}", 32, 225, (25.3, 8), (61.6, 20)) for k in range(1, 8)]  # 35 ohm
+TERMINATION = ("term", 2, 28, (6.3, 2), (15.42, 6))  # as bit1
 SERIES_AREA = 112
 
 
@@ -93,7 +105,7 @@ def junctions(width, fingers):
 
 def mos_line(name, kind, drain, gate, source, bulk, width, fingers):
     ad, as_, pd, ps = junctions(width, fingers)
-    return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:g}u l=0.13u ng={fingers} "
+    return (f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:g}u l={LENGTH[kind]:g}u ng={fingers} "
             f"ad={ad:.4g}p as={as_:.4g}p pd={pd:.4g}u ps={ps:.4g}u")
 
 
@@ -219,8 +231,8 @@ def section(lines, leg, polarity, node, count, nmos, pmos, gates, ron, charge, s
     vdd = TYPICAL[1]
     top_charge, bottom_charge = charge[("pmos",) + pmos], charge[("nmos",) + nmos]
     if polarity == "p":
-        extra = (top_charge - bottom_charge) / (MID_WINDOW * vdd)
-        reason = f"bottom drain made up to the top drain's charge at {MID_WINDOW:g} vdd"
+        extra = (PLUS_BALANCE * top_charge - bottom_charge) / (MID_WINDOW * vdd)
+        reason = f"bottom drain made up to {PLUS_BALANCE:g} of the top drain's charge at {MID_WINDOW:g} vdd"
     else:
         top_capacitance = top_charge / ((1 - MID_WINDOW) * vdd)
         extra = TAIL_RATIO * top_capacitance * top / bottom - bottom_charge / (MID_WINDOW * vdd)
@@ -241,7 +253,7 @@ def netlist(ron, charge):
 
     for index, name, weight, area, nmos, pmos in LEGS:
         count = section_count(area)
-        target = UNARY_RON * 32 / max(weight, 2)
+        target = round(UNARY_RON * math.sqrt(32 / weight))
         lines += ["", f"* leg {name}, {weight} lsb, switches near {target:g} ohm, {count} segments an arm "
                       f"for {area} um2 mean arm area"]
         # b selects v+: it closes the v+ nmos and opens the v- pmos

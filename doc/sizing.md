@@ -2,7 +2,7 @@
 
 The transistors of mazethresh are sized from sweeps of the kit's sg13_lv_nmos and sg13_lv_pmos in ngspice. `make sizing` runs scripts/sizing.py, which writes one deck per sweep and corner, runs them two at a time on one thread each, and writes the tables below into build/sizing/. Each deck names its corner libraries explicitly (cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib) and loads the PSP, r3_cmc and varactor OSDI models through a .spiceinit in build/sizing/. A missing, garbled or empty ngspice result, an error line in a log, or a sweep with the wrong number of points stops the script with a non-zero exit.
 
-Every number below comes from `make sizing` (schematic-level device sweeps), not from a circuit bench.
+Every number below comes from `make sizing` (schematic-level device sweeps), not from a circuit bench, except in the section on the ladder switches, which names its runs.
 
 | corner | MOS | resistors, capacitors | VDD | temperature |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ gm/ID is the derivative of ln(ID) over Vgs. The capacitance quantities are cgg_o
 
 ## Rail switches
 
-The ladder's rail switches conduct a few mV. A section draws about 70 uA at 1.2 V, which gives 2 mV across a 25 Ohm unary switch and up to 25 mV across the 400 Ohm switch of bit 1. The table gives Ron·W for 5 um fingers at 2 mV. At 25 mV the values are 1 to 3 % higher.
+The ladder's rail switches conduct a few mV. A section draws about 70 uA at 1.2 V, which gives 2.5 mV across a 35 Ohm unary switch and up to 14 mV across the 200 Ohm switches of bit 0. The table gives Ron·W for 5 um fingers at 2 mV. At 25 mV the values are 1 to 3 % higher.
 
 | corner | NMOS Ron·W (Ohm·um) | PMOS Ron·W (Ohm·um) | PMOS-to-NMOS width for equal Ron |
 |---|---|---|---|
@@ -39,6 +39,21 @@ The ladder's rail switches conduct a few mV. A section draws about 70 uA at 1.2 
 A fixed width ratio cannot give equal Ron at every corner. With the typical ratio of 3.25 the PMOS Ron is 0.83 times the NMOS Ron at fast and 1.08 times at slow_cold. Over the four corners the NMOS Ron·W spans 502 to 893 Ohm·um (middle 698) and the PMOS 1347 to 2896 Ohm·um (middle 2122).
 
 Ron·W depends on the finger width. At tt the NMOS gives 698, 659, 620 and 595 Ohm·um for fingers of 1, 2, 5 and 10 um, and the PMOS 1911, 1965, 2012 and 2035 Ohm·um. The equal-Ron ratio must therefore be taken at the finger width that is drawn (ron.csv). A 25 Ohm unary switch drawn in 5 um fingers takes 24.8 um of NMOS and 80.5 um of PMOS at tt.
+
+## Ladder switches
+
+scripts/gen_dac_ladder.py sizes the switches by their Ron and absorbs the middle of each switch's Ron spread into its arms. The unary switches are 35 Ohm and a binary leg's are 35·sqrt(32/weight) Ohm, so that the binary legs' share of the Ron spread follows their weight closely enough for the unary carries, at about half the switch charge of equal Ron. The termination is sized as bit 1. Every NMOS switch has L = 0.18 um, where the kit's lv NMOS leaks about as much per Ohm of Ron as the 0.13 um PMOS, so a released section puts little net current into its node.
+
+| leg | Ron | NMOS W / fingers (L = 0.18 um) | PMOS W / fingers (L = 0.13 um) |
+|---|---|---|---|
+| bit0 | 198 Ohm | 4.5 um / 2 | 10.9 um / 4 |
+| bit1, termination | 140 Ohm | 6.3 um / 2 | 15.42 um / 6 |
+| bit2 | 99 Ohm | 8.9 um / 2 | 21.6 um / 8 |
+| bit3 | 70 Ohm | 12.6 um / 4 | 30.8 um / 10 |
+| bit4 | 49 Ohm | 17.9 um / 6 | 43.4 um / 14 |
+| u1 to u7 | 35 Ohm | 25.3 um / 8 | 61.6 um / 20 |
+
+The budgets below come from the linearity bench on the schematic, run by `signoff sim` of signoff/mazethresh.toml at its four corners and of signoff/crossings.toml at its five, and with `--samples 16` at tt and at ss, 1.08 V, 105 C with best-case rppd. Without mismatch the DNL at the unary carries is +0.002 to +0.081 LSB, highest at that ss crossing, and 16 fixed seeds raise the peak to 0.375 LSB there, which leaves 0.125 LSB of the 0.5 LSB for the drawn array. Of the +-2 LSB code-0 error at ff, 1.08 V, 105 C, the Ron spread with supply and temperature takes +0.62 LSB, off-switch leakage +0.47 LSB and mismatch 0.31 LSB (3 sigma), which leaves 0.6 LSB for extraction. The full-scale error there takes +0.40, +0.15 and 0.29 LSB.
 
 ## Comparator input pair
 
