@@ -1,11 +1,11 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all build function test pytest signoff decks check-decks clean
+.PHONY: all build function test pytest signoff decks check-decks crossings clean
 
 all: function
 
-build: rtl sizing check-decks
+build: rtl sizing check-decks layout
 
 function: build
 	signoff sim signoff/mazethresh.toml function --corner tt
@@ -19,6 +19,12 @@ signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=$$?; \
 	done; exit $$status
+
+# each block's shortest bench once at the crossings, outside CI; doc/crossings.md records the figures
+CROSSINGS := ff_hot_low,sf_hot_low,fs_hot_low,ss_hot_bcs,ff_cold_wcs,sf_cold_low,fs_cold_low
+crossings: build
+	signoff sim signoff/crossings.toml linearity settling function comparator --corner $(CROSSINGS) \
+		--samples 0 --out build/crossings
 
 decks:
 	$(PYTHON) scripts/gen_benches.py
@@ -35,3 +41,4 @@ clean:
 
 include sizing/sizing.mk
 include rtl/rtl.mk
+include layout/layout.mk
