@@ -67,7 +67,7 @@ xladder b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11
 
 * slicer input and wire estimate
 xslicer out vss cap_cmim w=6.27u l=6.27u
-cwire out vss 20f
+cwire out vss 10f
 
 .control
 set num_threads=1

@@ -23,8 +23,7 @@ xcmp out inm clk_cmp decision vdd vss cmp_strongarm
 * slicer preamp input, 60 fF
 xslicer out vss cap_cmim w=6.28u l=6.28u
 
-* wire estimates
-cw_out_ladder out vss 10f
+* wire estimates outside the drawn ladder, which carries its own out and gate wiring
 cw_out_slicer out vss 10f
 cw_clk clk vss 10f
 cw_q0 q0 vss 2f
@@ -51,31 +50,6 @@ cw_q10 q10 vss 2f
 cw_qb10 qb10 vss 2f
 cw_q11 q11 vss 2f
 cw_qb11 qb11 vss 2f
-* switch gate lines run across the ladder array
-cw_b0 b0 vss 10f
-cw_bb0 bb0 vss 10f
-cw_b1 b1 vss 10f
-cw_bb1 bb1 vss 10f
-cw_b2 b2 vss 10f
-cw_bb2 bb2 vss 10f
-cw_b3 b3 vss 10f
-cw_bb3 bb3 vss 10f
-cw_b4 b4 vss 10f
-cw_bb4 bb4 vss 10f
-cw_b5 b5 vss 10f
-cw_bb5 bb5 vss 10f
-cw_b6 b6 vss 10f
-cw_bb6 bb6 vss 10f
-cw_b7 b7 vss 10f
-cw_bb7 bb7 vss 10f
-cw_b8 b8 vss 10f
-cw_bb8 bb8 vss 10f
-cw_b9 b9 vss 10f
-cw_bb9 bb9 vss 10f
-cw_b10 b10 vss 10f
-cw_bb10 bb10 vss 10f
-cw_b11 b11 vss 10f
-cw_bb11 bb11 vss 10f
 cw_inm inm vss 5f
 cw_pad pad vss 20f
 cw_clk_cmp clk_cmp vss 5f

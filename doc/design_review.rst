@@ -150,3 +150,104 @@ checked with the shortest run that shows it.
        and 10 to 20 averaged decisions keep the flip point within
        0.125 LSB.
      - the noise note in doc/notes; rtl-test with 0.3 LSB of noise.
+
+Third review
+------------
+
+A review of the first transistor-level cut worked its corners, crossings and
+mismatch through the benches and the arithmetic of the ladder. Each case below
+was shown with a failing run, and the design was changed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The comparator's offset, bisected by the cmp_offset bench at tt with
+       16 fixed seeds, had a sigma of 4.97, 2.93 and 2.01 LSB at the bottom,
+       middle and top of the window and drifted 0.36 to 5.13 LSB from
+       mid-window, over 0.5 LSB in 14 of 16 seeds. The wide tail switch let
+       the pair run from strong inversion at the bottom of the window into
+       weak inversion at the top. testmode_mismatch missed by 1 LSB.
+     - critical
+     - A current-limiting tail (3 um at l = 2 um, gate on clkb) and an
+       input pair of 32 um at l = 0.35 um, so the pair's operating point
+       and gain change little across the window. The drift is now 0.03 to
+       0.23 LSB.
+     - comparator_drift (cmp_offset, 16 seeds at tt); testmode_mismatch;
+       the comparator rows at every corner and crossing.
+   * - T2
+     - linearity at ss, 1.08 V, 105 C with best-case rppd gave +0.231 LSB
+       of systematic DNL at every unary carry and 0.523 LSB in the worst of
+       16 fixed-seed samples. The binary switches' Ron was scaled by
+       32/weight, so their deviation from the absorbed Ron took 2 to 16
+       times a unary leg's share of the arm.
+     - major
+     - Binary switches at 35 sqrt(32/weight) Ohm, the termination as bit1,
+       the drivers resized for the new gate loads, and the bottom node of
+       every v+ section made up to 0.65 of its top drain's charge to keep
+       the major carry short.
+     - dnl_ron_crossing, inl_ron_crossing and monotonic_ron_crossing
+       (16 seeds at ss_hot_bcs, signoff/crossings.toml); settling at every
+       corner.
+   * - T3
+     - linearity at ff, 1.08 V, 105 C gave a code-0 error of +1.45 LSB and
+       a full-scale error of +1.02 LSB, because a released unary section's
+       PMOS leaked 271 nA into its arm while its NMOS took out 40 nA.
+     - major
+     - NMOS switches at l = 0.18 um, where the kit's lv NMOS leaks about
+       half of what the PMOS feeds in, with the leakage budgeted beside
+       the Ron spread.
+     - code0_error_hot_low and fullscale_error_hot_low at ff_hot_low,
+       sf_hot_low and fs_hot_low (signoff/crossings.toml).
+   * - T4
+     - dac_out's source resistance is R/4 of rppd, while the pad-to-inm
+       path was 338 Ohm of rppd and a MOS gate of 51 to 281 Ohm, so the
+       inm path was 0.90 to 1.29 of dac_out over the corners. The
+       comparator's kick became an offset, and at fast +0.25 LSB at the
+       bottom of the window read with the wrong sign.
+     - major
+     - The pad-to-inm gate is four times wider (13 to 70 Ohm) and its far
+       rppd section twice as long, so rppd carries the path. It now tracks
+       dac_out within 0.977 to 1.061 over the corners and the window.
+     - comparator_decide_low and comparator_held at every corner; the
+       comparator rows of signoff/crossings.toml; the corner-tracking note
+       of test_mux.
+   * - T5
+     - benches/comparator.sp set its step times with .param inside a PWL,
+       which plain ngspice rejects ("unknown parameter (s4)").
+     - minor
+     - Literal step times and brace expressions in the PWL sources.
+     - the comparator deck as signoff assembles it, run in plain
+       ngspice -b.
+   * - T6
+     - The first drawn array chained its unary Latin square in cyclic order
+       with the binary section in the middle, which left 28 arm nodes at
+       64 to 72 fF of wiring.
+     - major
+     - Zigzag order of the super-columns, the binary halves at the outer
+       edges as point images, the unpaired series resistor in the centre
+       column.
+     - signoff run signoff/ladder.toml (extraction); the wiring note of the
+       layout.
+   * - T7
+     - Floating dummy segments left nodes with no DC path in the extracted
+       netlist, and a transient stalled with a singular matrix.
+     - major
+     - Every dummy is joined to the dummy ring, which is tied to the
+       substrate.
+     - the extracted netlist, every dummy on vss.
+   * - T8
+     - Magic extracts every switch finger as its own device (516 against
+       50), and with its 423 nets of loose metal the settling bench on the
+       extracted ladder had not finished after 25 minutes of CPU.
+     - major
+     - The benches simulate Magic's netlist with each switch's fingers
+       merged into one device and the loose metal left out, and use the
+       KLU solver.
+     - layout/merge_fingers.py and its tests; the CI wall time.

@@ -80,7 +80,7 @@ def function_deck():
     stop = PERIOD_NS * (2 * len(FUNCTION_CODES) + 3)
     return (header("mazethresh function bench: clocked codes against the ratiometric levels")
             + "\n" + top_instance() + "\n" + code_drivers(bit_pwl)
-            + f"\n.tran 100p {stop:.0f}n\n\n* level two cycles after each code, just before the next edge\n"
+            + f"\n.save v(out)\n.tran 100p {stop:.0f}n\n\n* level two cycles after each code, just before the next edge\n"
             + "\n".join(samples)
             + f"\n.meas tran level_error_peak_lsb param='{peak}'\n"
             + "\n.end\n")
@@ -98,7 +98,7 @@ def power_deck():
     last = first + 256 * PERIOD_NS
     return (header("mazethresh power bench: supply current with codes ramping at 100 MHz")
             + "\n" + top_instance() + "\n" + code_drivers(bit_pulse)
-            + f"\n.tran 100p {last:.0f}n\n\n"
+            + f"\n.save i(vdd_ip)\n.tran 100p {last:.0f}n\n\n"
             + f".meas tran supply_avg avg i(vdd_ip) from={first:.0f}n to={last:.0f}n\n"
             + ".meas tran supply_current_ma param='-supply_avg*1000'\n"
             + "\n.end\n")

@@ -24,52 +24,92 @@ mazethresh is the slicer-threshold DAC of an optical-link receive lane in IHP SG
 
 ## Results
 
-All figures are from the schematic (transistor level, with junction areas, segmented rppd arms and estimated wire loads), run by `signoff run signoff/mazethresh.toml` unless the run column names a single `signoff sim` run of one bench at one corner. No layout exists yet, so no figure is from an extracted netlist.
+The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. Every bench that contains dac_ladder simulates that extracted netlist, with each switch's fingers merged into one device, and every other block as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column unless that column names a single `signoff sim` run, and the whole CI run (`.ci/run` on a clean clone, 8 cores) took CI_WALL.
 
-| row | limit | tt | slow | fast | slow_cold | run |
-|---|---|---|---|---|---|---|
-| code-0 error | within +-2 LSB | -0.008 LSB | +0.311 | +0.020 | +0.031 | signoff run |
-| full-scale error | within +-2 LSB | +0.042 LSB | -0.063 | +0.351 | -0.097 | signoff run |
-| DNL, peak | at most 0.5 LSB | 0.048 LSB | 0.106 | 0.133 | 0.034 | signoff run |
-| DNL, 16 mismatch samples | at most 0.5 LSB | worst 0.264 LSB | | | | signoff run |
-| INL, peak | at most 1 LSB | 0.063 LSB | 0.099 | 0.119 | 0.067 | signoff run |
-| INL, 16 mismatch samples | at most 1 LSB | worst 0.317 LSB | | | | signoff run |
-| monotonic | every corner and sample | yes | yes | yes | yes | signoff run |
-| settling 127 to 128, 0.5 LSB | at most 5 ns | 1.14 ns | 1.56 | 1.09 | 2.02 | signoff run |
-| settling 128 to 127, 0.5 LSB | at most 5 ns | 2.17 ns | 2.67 | 0.85 | 1.49 | signoff run |
-| settling, worse direction (stretch) | at most 3 ns | 2.17 ns | 2.67 | 1.09 | 2.02 | signoff run |
-| settling 31 to 32 and back | none | 2.79, 1.83 ns | 3.26, 2.23 | | | signoff sim settling, tt and slow |
-| glitch impulse (stretch) | at most 5 pV s | 3.25 pV s | 4.13 | 2.60 | 4.93 | signoff run |
-| supply current, codes ramping | at most 1.5 mA | 0.988 mA | | | | signoff run |
-| function, clocked level error | at most 3 LSB | 0.043 LSB | 0.312 | 0.351 | 0.103 | signoff run |
-| test mode, transition code error | at most 1 LSB | 0 LSB | 1 | 0 | 1 | signoff sim testmode, each corner |
-| test mode, two mismatch samples | at most 1 LSB (own row) | 1 and 2 LSB, missed | | | | signoff sim testmode --samples 2, tt |
-| comparator decision, 0.25 LSB, bottom and top of the window | at most 30 ns (own row) | 0.91, 1.77 ns | 1.43, 3.09 ns | wrong sign at the bottom, missed | 1.49, 10.73 ns | signoff sim comparator, each corner |
+| row | limit | tt | slow | fast | slow_cold | view | run |
+|---|---|---|---|---|---|---|---|
+| code-0 error, ladder alone | within +-2 LSB | +0.009 LSB | +0.280 | -0.004 | -0.149 | extracted | signoff/ladder.toml |
+| full-scale error, ladder alone | within +-2 LSB | +0.019 LSB | -0.062 | +0.234 | -0.217 | extracted | signoff/ladder.toml |
+| code-0 error | within +-2 LSB | +0.009 LSB | +0.280 | -0.004 | -0.149 | extracted ladder | signoff/mazethresh.toml |
+| full-scale error | within +-2 LSB | +0.019 LSB | -0.062 | +0.234 | -0.217 | extracted ladder | signoff/mazethresh.toml |
+| DNL, peak | at most 0.5 LSB | 0.038 LSB | 0.061 | 0.025 | 0.049 | extracted ladder | signoff/mazethresh.toml |
+| DNL, 16 mismatch samples | at most 0.5 LSB | worst 0.319 LSB (sample 3) | | | | extracted ladder | signoff/mazethresh.toml |
+| INL, peak | at most 1 LSB | 0.064 LSB | 0.064 | 0.048 | 0.089 | extracted ladder | signoff/mazethresh.toml |
+| INL, 16 mismatch samples | at most 1 LSB | worst 0.297 LSB (sample 3) | | | | extracted ladder | signoff/mazethresh.toml |
+| monotonic | every corner and sample | yes | yes | yes | yes | extracted ladder | signoff/mazethresh.toml |
+| settling 127 to 128, 0.5 LSB | at most 5 ns | 0.55 ns | 1.98 | 0.46 | 1.07 | extracted ladder | signoff/mazethresh.toml |
+| settling 128 to 127, 0.5 LSB | at most 5 ns | 2.84 ns | 3.07 | 2.68 | 3.14 | extracted ladder | signoff/mazethresh.toml |
+| settling, worse direction (stretch) | at most 3 ns | 2.84 ns | 3.07, missed | 2.68 | 3.14, missed | extracted ladder | signoff/mazethresh.toml |
+| settling 31 to 32 and back | none | 4.56, 4.09 ns | 5.20, 4.60 | 4.07, 3.60 | 5.13, 4.49 | extracted ladder | signoff sim settling, each corner |
+| glitch impulse (stretch) | at most 5 pV s | 4.85 pV s | 4.41 | 5.34, missed | 4.77 | extracted ladder | signoff/mazethresh.toml |
+| supply current, codes ramping | at most 1.5 mA | 1.007 mA | | | | extracted ladder | signoff/mazethresh.toml |
+| function, clocked level error | at most 3 LSB | 0.048 LSB | 0.280 | 0.234 | 0.269 | extracted ladder | signoff/mazethresh.toml |
+| test mode, transition code error | at most 1 LSB | 1 LSB | 1 | 0 | 1 | extracted ladder | signoff/mazethresh.toml |
+| test mode, two mismatch samples (own row) | at most 1 LSB | 0 and 1 LSB | | | | extracted ladder | signoff/mazethresh.toml |
+| comparator decision, 0.25 LSB, bottom and top of the window (own rows) | at most 30 ns | 3.52, 5.95 ns | 5.49, 8.85 | 2.36, 3.89 | 5.13, 15.69 | schematic | signoff/mazethresh.toml |
+| comparator decision held through reset (own row) | held | yes | yes | yes | yes | schematic | signoff/mazethresh.toml |
+| comparator offset drift across the window, 16 mismatch samples (own row) | at most 0.5 LSB | worst 0.234 LSB (sample 7) | | | | schematic | signoff/mazethresh.toml |
 
-Settling is taken from the rising clock edge at the retimer's clock pin to the last time the output leaves a band of 0.5 LSB around its final value. The glitch impulse is the area of the absolute difference between the output and its final value over the 20 ns after that edge. The rows marked own are the project's, added for findings of the design review. The model row, the logic bench, the reset test and the flow rows are not built yet, and are listed with every other open item in signoff/pending.
+Settling is taken from the rising clock edge at the retimer's clock pin to the last time the output leaves a band of 0.5 LSB around its final value. The glitch impulse is the area of the absolute difference between the output and its final value over the 20 ns after that edge. The rows marked own are the project's, added for findings of the design review. The two stretch rows gate nothing. They were met on the schematic and are missed on the extracted ladder, whose binary nodes and gate lines carry more wiring than the estimates that the drivers were sized for (see the layout's wiring note).
+
+### Crossings
+
+signoff/crossings.toml holds the project's own rows at the crossings of the specification's ranges that the four corners do not reach, and CI runs it whole. doc/crossings.md records each block's shortest bench at every crossing.
+
+| row | limit | worst | where | view | run |
+|---|---|---|---|---|---|
+| code-0 error, hot at low supply | within +-2 LSB | +1.091 LSB | ff, 1.08 V, 105 C, best-case rppd | extracted ladder | signoff/crossings.toml |
+| full-scale error, hot at low supply | within +-2 LSB | +0.593 LSB | sf, 1.08 V, 105 C | extracted ladder | signoff/crossings.toml |
+| DNL, 16 mismatch samples | at most 0.5 LSB | 0.361 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 3 | extracted ladder | signoff/crossings.toml |
+| INL, 16 mismatch samples | at most 1 LSB | 0.293 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 3 | extracted ladder | signoff/crossings.toml |
+| monotonic, 16 mismatch samples | every sample | yes | ss, 1.08 V, 105 C, best-case rppd | extracted ladder | signoff/crossings.toml |
+| comparator decision, bottom of the window | at most 30 ns | 5.53 ns | ss, 1.08 V, 105 C, best-case rppd | schematic | signoff/crossings.toml |
+| comparator decision, top of the window | at most 30 ns | 11.09 ns | fs, 1.08 V, -40 C | schematic | signoff/crossings.toml |
+| comparator decision held through reset | held | yes | every crossing | schematic | signoff/crossings.toml |
+
+The model row, the logic bench, the reset test and the flow rows are not built yet, and are listed with every other open item in signoff/pending.
+
+## Layout
+
+dac_ladder is drawn by layout/dac_ladder.py, which `make layout` runs in KLayout. It places the kit's PCells one at a time from the sizes in circuits/dac_ladder.spice and does its own wiring in Metal1 to Metal3. The resistor array is a common-centroid array of 303 rppd segments of 12 um. The seven unary legs form a Latin square for each arm type, with the super-columns in zigzag order, and the binary section is split into two halves that are point images of each other at the outer edges. A ring of 120 dummy segments, tied to the substrate, closes the array. The switches sit in rows above their arms with their bottom-node capacitors over the NMOS.
+
+| figure | value | run |
+|---|---|---|
+| resistor array with its dummy ring | 216.2 um by 189.7 um (41,007 um2) | `make layout` |
+| whole block | 281.1 um by 226.1 um (63,568 um2) | signoff/ladder.toml (dac_ladder.area_um2) |
+| centroid offset of every leg and of the binary section, x and y | within 0.003 um | `make layout-check` |
+| LU.b, farthest N+ point from a substrate tie | 6.13 um (rule 20 um) | `make kit-rules` |
+| closest space beside a wide line, Metal2 and Metal3 | 0.600 and 0.625 um (rule 0.24 um) | `make kit-rules` |
+| DRC errors, LVS | none, match | signoff/ladder.toml |
+
+![dac_ladder layout](doc/dac_ladder_layout.png)
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic and the sizing tables, then runs the function bench at the typical corner and prints its table |
+| `make` | builds the logic, the sizing tables and the ladder's layout, then runs the function bench at the typical corner and prints its table |
 | `make test` | runs the pytest cases, the logic test and `signoff run` on every configuration in signoff/ |
 | `make sizing` | sweeps sg13_lv devices at the four corners into build/sizing/ (see doc/sizing.md) |
 | `make rtl`, `make rtl-test` | builds test_sar for ngspice's d_cosim, and runs the offset-removal test in Icarus |
+| `make layout` | draws the ladder into build/layout/dac_ladder.gds, checks its centroids and the two kit rules, and extracts it into build/extracted/ |
+| `make layout-check`, `make kit-rules` | the centroid check of every leg, and the LU.b and wide-line spacing measurements, on the drawn GDS |
+| `make layout-png` | draws doc/dac_ladder_layout.png from the GDS with layout/snapshot.py |
+| `make crossings` | runs each block's shortest bench at the seven crossings of signoff/crossings.toml, outside CI |
 | `make decks` | types out the function and power decks from scripts/gen_benches.py |
 
-The sign-off tool `signoff` is required: it runs every bench at the typical, slow, fast and slow_cold corners with fixed-seed mismatch where the specification asks for it, and holds each figure to the limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The other required tools are ngspice 45 with the kit's OSDI models, Icarus Verilog, make, and Python 3.11 with numpy and pytest. The kit is found through PDK_ROOT.
+The sign-off tool `signoff` is required: it runs every bench at the typical, slow, fast and slow_cold corners with fixed-seed mismatch where the specification asks for it, judges the drawn ladder's DRC and LVS, extracts it, and holds each figure to the limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The other required tools are ngspice 45 with the kit's OSDI models, KLayout with its Python module, Icarus Verilog, make, and Python 3.11 with numpy and pytest. The kit is found through PDK_ROOT.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| dac_ladder | circuits/dac_ladder.spice (typed out by scripts/gen_dac_ladder.py) | 7 unary legs, 5 binary legs, the terminating v- leg, R = 2 kOhm, rppd arms of 12 um segments, rail switches absorbed into the arms |
+| dac_ladder | circuits/dac_ladder.spice (typed out by scripts/gen_dac_ladder.py), drawn by layout/dac_ladder.py | 7 unary legs, 5 binary legs, the terminating v- leg, R = 2 kOhm, rppd arms of 12 um segments, rail switches absorbed into the arms, binary switches at 35 sqrt(32/weight) Ohm, NMOS switches at l = 0.18 um |
 | dac_driver | circuits/dac_driver.spice | 24 two-inverter chains, b and bb of each leg sized for its switches |
 | dac_retimer | circuits/dac_retimer.spice | code or trial select, 3-to-7 thermometer decoder, 12 master-slave flip-flops with q and qb at equal depth |
-| test_mux | circuits/test_mux.spice | break-before-make select, pad-to-dac gate, pad-to-inm gate with an rppd and cap_cmim network that follows the impedance of dac_out |
-| cmp_strongarm | circuits/cmp_strongarm.spice | PMOS-input StrongARM latch, NOR set-reset latch |
-| mazethresh_top | circuits/mazethresh_top.spice | the five leaves, the slicer's 60 fF cap_cmim and the estimated wire loads |
+| test_mux | circuits/test_mux.spice | break-before-make select, pad-to-dac gate, a wide pad-to-inm gate (13 to 70 Ohm) and an rppd and cap_cmim network that follows the impedance of dac_out |
+| cmp_strongarm | circuits/cmp_strongarm.spice | PMOS-input StrongARM latch with a current-limiting tail, NOR set-reset latch |
+| mazethresh_top | circuits/mazethresh_top.spice | the five leaves, the slicer's 60 fF cap_cmim and the wire loads estimated outside the drawn ladder |
 | test_sar | rtl/test_sar.sv | mode control and successive-approximation search for production test |
 
 ### Ports of mazethresh_top
@@ -107,15 +147,17 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 
 | bench | circuit | CPU at tt |
 |---|---|---|
-| linearity | dac_driver and dac_ladder with the load, 256 operating points | 27 s |
-| settling | mazethresh_top, 127, 128, 31 and 32 alternating every 20 ns | 83 s |
-| function | mazethresh_top, 20 codes held two cycles each | 92 s |
-| power | mazethresh_top, 0 to 255 at 100 MHz, comparator idle | 491 s |
-| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and four conversions | 691 s |
-| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 5 s |
+| linearity | dac_driver and dac_ladder with the load, 256 operating points | 54 s |
+| settling | mazethresh_top, 127, 128, 31 and 32 alternating every 20 ns | 89 s |
+| function | mazethresh_top, 20 codes held two cycles each | 111 s |
+| power | mazethresh_top, 0 to 255 at 100 MHz, comparator idle | 615 s |
+| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and four conversions | 875 s |
+| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 6 s |
+| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 31 s a sample |
+| ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 24 s |
 
-Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. CPU times are the wall times of single `signoff sim` runs at tt on an otherwise lightly loaded machine. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise. The power bench is under the 10 minutes planned for it, and the testmode bench under the 12 minutes planned.
+Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. CPU times are the wall times of the tt runs in one `signoff run` of each configuration with the extracted ladder, up to six runs at a time on 8 cores. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise.
 
 ## Documents
 
-doc/design_review.rst holds the findings of the design review and the test that covers each, doc/sizing.md the device tables that the circuits are sized from, and doc/notes/ one note for each design failure met, with its cause and fix.
+doc/design_review.rst holds the findings of the design reviews and the test that covers each, doc/sizing.md the device tables that the circuits are sized from, doc/crossings.md the figures of every block at the crossings, and doc/notes/ one note for each design failure met, with its cause and fix. doc/dac_ladder_layout.png is made from the drawn GDS by `make layout-png`.
