@@ -76,3 +76,13 @@ both, and the gate lines b and bb carry 30 to 61 fF, several times the wire esti
 drivers were sized for. Both slow the carries that move the binary legs. Shorter runs for n0 to
 n4 and gate lines kept to the switch rows are the next layout changes to try, together with
 drivers resized for the extracted gate loads. They were not made here.
+
+| attempt | change | 128 to 127, worst | glitch, worst | run |
+|---|---|---|---|---|
+| drawn array | drivers sized for 10 fF of gate wiring | 3.14 ns (slow_cold) | 5.34 pV s (fast) | `signoff run signoff/mazethresh.toml` |
+| 1 | each driver chain scaled for its extracted gate wiring (second stage by the load ratio, 1.13 to 2.29, first stage by its square root) | 3.64 ns (slow_cold) | 7.64 pV s (slow_cold) | `signoff sim signoff/mazethresh.toml settling --corner tt,slow,fast,slow_cold` |
+
+Attempt 1 made both stretch figures worse, because the faster gate edges put more of the
+switches' channel charge onto the arms, so the drivers were left as they were. Both stretch
+rows stay listed in signoff/pending with the figures of the drawn array.
+
