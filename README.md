@@ -24,7 +24,7 @@ mazethresh is the slicer-threshold DAC of an optical-link receive lane in IHP SG
 
 ## Results
 
-The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. Every bench that contains dac_ladder simulates that extracted netlist, with each switch's fingers merged into one device, and every other block as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column unless that column names a single `signoff sim` run, and the whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1252 s.
+The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. Every bench that contains dac_ladder simulates that extracted netlist, with each switch's fingers merged into one device, and every other block as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column unless that column names a single `signoff sim` run, and the whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1252 s and 1433 s in two runs.
 
 | row | limit | tt | slow | fast | slow_cold | view | run |
 |---|---|---|---|---|---|---|---|
