@@ -62,7 +62,7 @@ def floating(lines):
 
 
 def merge(text):
-    header, devices, others = [], collections.OrderedDict(), []
+    prelude, header, devices, body, ends = [], [], collections.OrderedDict(), [], []
     inside = False
     lines = unfolded(text)
     loose = floating(lines)
@@ -79,10 +79,13 @@ def merge(text):
             continue
         if keyword == ".ends":
             inside = False
-            others.append(line)
+            ends.append(line)
             continue
-        if not inside or not keyword.startswith("x") or len(fields) < 6 or not fields[5].startswith("sg13_lv_"):
-            others.append(line)
+        if not inside:
+            prelude.append(line)
+            continue
+        if not keyword.startswith("x") or len(fields) < 6 or not fields[5].startswith("sg13_lv_"):
+            body.append(line)
             continue
 
         drain, gate, source, bulk, model = fields[1:6]
@@ -115,10 +118,9 @@ def merge(text):
         merged.append(f"xm{index} {drain} {gate} {source} {bulk} {model} w={entry['w'] * 1e6:.6g}u "
                       f"ng={entry['ng']} ad={entry['ad'] * 1e12:.6g}p as={entry['as'] * 1e12:.6g}p "
                       f"pd={entry['pd'] * 1e6:.6g}u ps={entry['ps'] * 1e6:.6g}u {settings}")
-    body = [line for line in others if not line.lower().startswith(".ends")]
-    ends = [line for line in others if line.lower().startswith(".ends")]
-    return "\n".join(["* merged from the extracted netlist by layout/merge_fingers.py",
-                      header[0]] + merged + body + ends) + "\n", sum(e["ng"] for e in devices.values()), len(devices), len(loose)
+    text = "\n".join(["* merged from the extracted netlist by layout/merge_fingers.py"] + prelude
+                     + header + merged + body + ends) + "\n"
+    return text, sum(entry["ng"] for entry in devices.values()), len(devices), len(loose)
 
 
 def main():

@@ -84,3 +84,8 @@ def test_loose_metal_is_left_out():
     assert "stub" not in merged
     # n1 ends a resistor, so it stays with its tie
     assert "Rfloat1 n1 0 1e15" in merged
+
+
+def test_lines_before_the_subcircuit_stay_outside_it():
+    lines = merge_fingers.merge(EXTRACTED)[0].splitlines()
+    assert lines.index("* dac_ladder, extracted") < lines.index(".subckt dac_ladder b0 bb0 out vdd vss")
