@@ -96,6 +96,11 @@ def latchup(layout, cell):
     return worst, beyond
 
 
+def reach(space):
+    """how far the search looks beside a wide line, um"""
+    return max(2 * space, space + 1.0)
+
+
 def spacing(layout, cell, spec, width, run, space):
     """closest space beside lines wider than width over a parallel run above run, and the pairs under space"""
     dbu = layout.dbu
@@ -104,8 +109,7 @@ def spacing(layout, cell, spec, width, run, space):
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return None, 0
-    reach = round(max(2 * space, space + 1.0) / dbu)
-    pairs = metal.separation_check(wide, reach, False, db.Region.Projection, None, round((run + 0.001) / dbu), None)
+    pairs = metal.separation_check(wide, round(reach(space) / dbu), False, db.Region.Projection, None, round((run + 0.001) / dbu), None)
     distances = [pair.distance() * dbu for pair in pairs.each()]
     if not distances:
         return None, 0
@@ -131,8 +135,7 @@ def report(results):
         failed |= beyond > 0
     for name, width, run, space, closest, violations in results["spacing"]:
         rule = f"{name} beside lines wider than {width:g} um over a run above {run:g} um (rule {space:g} um)"
-        reach = max(2 * space, space + 1.0)
-        found = f"no such pair within {reach:g} um" if closest is None else f"closest {closest:.3f} um"
+        found = f"no such pair within {reach(space):g} um" if closest is None else f"closest {closest:.3f} um"
         print(f"{rule}: {found}, {violations} violations")
         failed |= violations > 0
     return 1 if failed else 0
