@@ -1,4 +1,5 @@
 mazethresh comparator offset bench: offset at both ends of the window and at mid-window
+.include $ROOT/benches/dac_out_network.spice
 
 * the ip supply alone on vdd_ip, stimulus cells on vdd
 vdd_ip vdd_ip 0 {vdd}
@@ -17,15 +18,8 @@ xobs observe obs_tie vdd 0 sg13g2_buf_1
 vdac dac_src 0 dc 0.6
 vtester tester 0 dc 0.6
 
-* dac_out as in the comparator bench
-xr3 dac_src d2 0 rppd w=4u l=3.58u b=0
-xc3 d2 0 cap_cmim w=48.2u l=48.2u
-xr2 d2 d1 0 rppd w=4u l=2.5u b=0
-xc2 d1 0 cap_cmim w=15.2u l=15.2u
-xr1 d1 out 0 rppd w=8u l=1.85u b=0
-xc1 out 0 cap_cmim w=6.8u l=6.8u
-xsl out 0 cap_cmim w=6.28u l=6.28u
-cw_out out 0 20f
+* dac_out as the ladder drives it
+xdac dac_src out 0 dac_out_network
 
 * tester: 50 Ohm into 1 pF, 20 fF pad wire estimate
 rt tester pad 50

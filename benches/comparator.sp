@@ -1,4 +1,5 @@
 mazethresh comparator bench: decision time and hold at both ends of the window
+.include $ROOT/benches/dac_out_network.spice
 
 * the ip supply alone on vdd_ip, stimulus cells on vdd
 vdd_ip vdd_ip 0 {vdd}
@@ -25,25 +26,9 @@ vpad_low tester_low 0 pwl(0 {low+step} 55n {low+step} 56n {low-step} 115n {low-s
 vdac_high dac_src_high 0 pwl(0 {high-step} 55n {high-step} 56n {high+step} 115n {high+step} 116n {high-step})
 vpad_high tester_high 0 pwl(0 {high+step} 55n {high+step} 56n {high-step} 115n {high-step} 116n {high+step})
 
-* dac_out: three rppd and cap_cmim sections that follow the ladder's impedance at
-* code 128 (500 Ohm at DC, distributed above 30 MHz), then the slicer cap_cmim and
-* the 20 fF wire estimate
-xr3_low dac_src_low d2_low 0 rppd w=4u l=3.58u b=0
-xc3_low d2_low 0 cap_cmim w=48.2u l=48.2u
-xr2_low d2_low d1_low 0 rppd w=4u l=2.5u b=0
-xc2_low d1_low 0 cap_cmim w=15.2u l=15.2u
-xr1_low d1_low out_low 0 rppd w=8u l=1.85u b=0
-xc1_low out_low 0 cap_cmim w=6.8u l=6.8u
-xsl_low out_low 0 cap_cmim w=6.28u l=6.28u
-cw_out_low out_low 0 20f
-xr3_high dac_src_high d2_high 0 rppd w=4u l=3.58u b=0
-xc3_high d2_high 0 cap_cmim w=48.2u l=48.2u
-xr2_high d2_high d1_high 0 rppd w=4u l=2.5u b=0
-xc2_high d1_high 0 cap_cmim w=15.2u l=15.2u
-xr1_high d1_high out_high 0 rppd w=8u l=1.85u b=0
-xc1_high out_high 0 cap_cmim w=6.8u l=6.8u
-xsl_high out_high 0 cap_cmim w=6.28u l=6.28u
-cw_out_high out_high 0 20f
+* dac_out as the ladder drives it
+xdac_low dac_src_low out_low 0 dac_out_network
+xdac_high dac_src_high out_high 0 dac_out_network
 
 * tester: 50 Ohm into 1 pF, 20 fF pad wire estimate
 rt_low tester_low pad_low 50
