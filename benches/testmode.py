@@ -3,10 +3,13 @@ import bisect
 import os
 import pathlib
 import string
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mazethresh import spice  # noqa: E402
+
 HARNESS = ROOT / "benches" / "testmode" / "harness.sp"
 TOP = ROOT / "circuits" / "mazethresh_top.spice"
 VVP = ROOT / "build" / "rtl" / "test_sar_testmode.vvp"
@@ -98,17 +101,7 @@ def write_deck(workdir, name, fields):
 
 
 def run_ngspice(workdir, deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                              stderr=subprocess.STDOUT, timeout=3600)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck.name}; see {log}")
-    for line in text.splitlines():
-        if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line:
-            raise BenchError(f"ngspice reported '{line.strip()}' on {deck.name}; see {log}")
-    return text
+    return spice.run(deck, 3600, BenchError)
 
 
 def records(text, tag, fields):

@@ -1,0 +1,20 @@
+import subprocess
+
+
+def run(deck, timeout, error):
+    """ngspice -b on a written deck in its own folder: stdout to DECK.log, stderr to DECK.err"""
+    log = deck.with_suffix(".log")
+    errors = deck.with_suffix(".err")
+    with open(log, "w") as out, open(errors, "w") as err:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err,
+                                  timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise error(f"{deck.name}: ngspice ran past {timeout} s") from None
+    output = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise error(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    for line in (output + errors.read_text(errors="replace")).splitlines():
+        if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line:
+            raise error(f"{deck.name}: ngspice reported '{line.strip()}'; see {log}")
+    return output
