@@ -1,0 +1,23 @@
+import subprocess
+
+
+def build(sources, top, binary, timeout, error):
+    # always from source, so that a patched copy of test_sar is what runs
+    binary.unlink(missing_ok=True)
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *map(str, sources)],
+                          capture_output=True, text=True, timeout=timeout)
+    if done.returncode != 0 or not binary.is_file():
+        raise error(f"iverilog failed:\n{done.stderr.strip()}")
+    return binary
+
+
+def simulate(binary, workdir, arguments, timeout, error):
+    try:
+        done = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise error(f"vvp ran longer than {timeout} s") from None
+    binary.with_suffix(".log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise error(f"vvp exited with {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return done.stdout
