@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 all: function
 
-build: rtl sizing check-decks layout
+build: rtl sizing check-decks layout model
 
 function: build
 	signoff sim signoff/mazethresh.toml function --corner tt
@@ -42,3 +42,6 @@ clean:
 include sizing/sizing.mk
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
+include doc/plots.mk
+include flow/flow.mk

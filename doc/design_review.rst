@@ -251,3 +251,34 @@ was shown with a failing run, and the design was changed at its cause.
        merged into one device and the loose metal left out, and use the
        KLU solver.
      - layout/merge_fingers.py and its tests; the CI wall time.
+   * - T9
+     - The Verilog-A model decoded bits 7:5 with a nested analog function,
+       and the OpenVAF build returned the wrong value for the nested call,
+       so code 128 came out as three unary legs (0.5129 V against
+       0.5506 V at 1.2 V).
+     - major
+     - No analog function in the model. The decode is written out line
+       by line.
+     - tests/test_model.py runs the compiled model over every code; the
+       model row at every corner.
+   * - T10
+     - In the logic bench, comparators with 0.32 LSB of noise a decision,
+       0.3 to 0.45 LSB of drift and one conversion a level returned 4 of
+       3088 levels 2 codes from the direct transition, each for a pad
+       0.02 of a step inside a code.
+     - minor
+     - The test procedure converts each level three times and takes the
+       median code. test_sar is unchanged. The one-conversion set stays in
+       the bench as a stress set, printed apart from the row.
+     - logic_failures (comparators at 0.24 LSB, the current comparator's
+       largest .noise estimate); stress_misses printed by the logic bench;
+       the test-mode records of every corner.
+   * - T11
+     - The stock flow of test_sar with CTS_BUF_DISTANCE at 100 um closed
+       timing, but its clock root buffer drove all 16 leaf buffers against
+       the Liberty fanout limit of 8.
+     - minor
+     - CTS_BUF_DISTANCE at 50 um, three buffers in every clock path.
+     - the flow bench's electrical report at slow and fast (read, not
+       gated by a row); the clock-fanout note of test_sar.
+

@@ -49,6 +49,14 @@ The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. 
 | comparator decision, 0.25 LSB, bottom and top of the window (own rows) | at most 30 ns | 3.52, 5.95 ns | 5.49, 8.85 | 2.36, 3.89 | 5.13, 15.69 | schematic | signoff/mazethresh.toml |
 | comparator decision held through reset (own row) | held | yes | yes | yes | yes | schematic | signoff/mazethresh.toml |
 | comparator offset drift across the window, 16 mismatch samples (own row) | at most 0.5 LSB | worst 0.234 LSB (sample 7) | | | | schematic | signoff/mazethresh.toml |
+| model INL against transistor INL, every code | at most 0.25 LSB | 0.047 LSB | 0.035 | 0.035 | 0.072 | model and extracted ladder | signoff/mazethresh.toml |
+| observe-mode wait to 0.5 LSB on a 50 pF tester pin (own row) | at most 3 us | 0.78 us | 1.47 | 0.46 | 2.86 | extracted ladder | signoff/mazethresh.toml |
+| logic bench, failed checks | none, at least 256 checks | 0 of 3875 | | | | model at tt, logic in Icarus | signoff/mazethresh.toml |
+| reset test, unknown output bits | none, at least 16 bits | 0 of 28 | | | | logic in Icarus | signoff/mazethresh.toml |
+| test_sar routed by the stock flow, router violations | none | 0 | | | | routed layout | signoff/mazethresh.toml (flow) |
+| test_sar setup slack, 5 % derate | at least 0 ns | | 3.004 ns | 4.085 | | routed layout, OpenRCX | signoff/mazethresh.toml (flow) |
+| test_sar hold slack, 5 % derate | at least 0 ns | | 0.377 ns | 0.128 | | routed layout, OpenRCX | signoff/mazethresh.toml (flow) |
+| retimer hold at its clk pin, against the test_sar constraints (own row) | at most -0.05 ns | | | -0.054 ns | | schematic | signoff/mazethresh.toml |
 
 Settling is taken from the rising clock edge at the retimer's clock pin to the last time the output leaves a band of 0.5 LSB around its final value. The glitch impulse is the area of the absolute difference between the output and its final value over the 20 ns after that edge. The rows marked own are the project's, added for findings of the design review. The two stretch rows gate nothing. They were met on the schematic and are missed on the extracted ladder, whose binary nodes and gate lines carry more wiring than the estimates that the drivers were sized for (see the layout's wiring note).
 
@@ -67,7 +75,7 @@ signoff/crossings.toml holds the project's own rows at the crossings of the spec
 | comparator decision, top of the window | at most 30 ns | 11.09 ns | fs, 1.08 V, -40 C | schematic | signoff/crossings.toml |
 | comparator decision held through reset | held | yes | every crossing | schematic | signoff/crossings.toml |
 
-The model row, the logic bench, the reset test and the flow rows are not built yet, and are listed with every other open item in signoff/pending.
+doc/datasheet.md gives these figures as a reference manual, with the curves, the test procedure and the model's parameters. The logic bench also prints a stress set that no row judges: with one conversion a level and 0.32 LSB of comparator noise, the noise of the comparator before its offset-drift redesign, 4 of 3088 levels come out 2 codes off (see the conversion-noise note of test_sar). doc/records/testmode.md holds the test mode over every transition code at the four corners on the model (`make records`), with no result more than 1 LSB off.
 
 ## Layout
 
@@ -97,8 +105,13 @@ dac_ladder is drawn by layout/dac_ladder.py, which `make layout` runs in KLayout
 | `make layout-png` | draws doc/dac_ladder_layout.png from the GDS with layout/snapshot.py |
 | `make crossings` | runs each block's shortest bench at the seven crossings of signoff/crossings.toml, outside CI |
 | `make decks` | types out the function and power decks from scripts/gen_benches.py |
+| `make model` | compiles the Verilog-A model model/mazethresh_dac.va with OpenVAF into build/model/ |
+| `make records` | runs the model and cmp_offset benches at the four corners into build/records/, then test mode over every transition code on the model into doc/records/testmode.md |
+| `make datasheet-plots` | runs linearity, settling and cmp_offset at the four corners into build/datasheet/, then draws the datasheet's PNGs with scripts/datasheet_plots.py (needs matplotlib) |
+| `make flow` | runs the stock OpenROAD flow of test_sar (flow/run.py) into build/flow, and prints the router violations and the slacks at the slow and fast corners |
+| `make reset-test`, `make logic-test` | the reset test and the logic bench outside signoff, into build/rtl/ |
 
-The sign-off tool `signoff` is required: it runs every bench at the typical, slow, fast and slow_cold corners with fixed-seed mismatch where the specification asks for it, judges the drawn ladder's DRC and LVS, extracts it, and holds each figure to the limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The other required tools are ngspice 45 with the kit's OSDI models, KLayout with its Python module, Icarus Verilog, make, and Python 3.11 with numpy and pytest. The kit is found through PDK_ROOT.
+The sign-off tool `signoff` is required: it runs every bench at the typical, slow, fast and slow_cold corners with fixed-seed mismatch where the specification asks for it, judges the drawn ladder's DRC and LVS, extracts it, and holds each figure to the limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The other required tools are ngspice 45 with the kit's OSDI models, OpenVAF, KLayout with its Python module, Icarus Verilog, OpenROAD-flow-scripts with Yosys and OpenROAD (FLOW_HOME), make, and Python 3.11 with numpy and pytest, and matplotlib for the datasheet's plots. The kit is found through PDK_ROOT.
 
 ## Blocks
 
@@ -141,7 +154,7 @@ The sign-off tool `signoff` is required: it runs every bench at the typical, slo
 | cal_ones[5:0] | out | decisions that read 1 in the last calibration |
 | clipped | out | the search ended at code 0 or 255 |
 
-A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conversion takes 48 cycles from the first trial. The comparator offset is removed as a voltage, not as a code. With the DAC held at 128 by a calibration, the tester searches the pad level at which the decisions flip, takes the offset as DAC(128), read at the pad in observe mode, minus that level, and forces every later level less the offset. Subtracting a whole-code offset from the result would compare the pad with DAC(k + offset) instead of DAC(k), so the ladder's DNL over that span would enter the result. CAL_DECISIONS (32) averages the comparator noise, which a .noise estimate puts at 0.17 to 0.32 LSB per decision.
+A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conversion takes 48 cycles from the first trial. The comparator offset is removed as a voltage, not as a code. With the DAC held at 128 by a calibration, the tester searches the pad level at which the decisions flip, takes the offset as DAC(128), read at the pad in observe mode, minus that level, and forces every later level less the offset. Subtracting a whole-code offset from the result would compare the pad with DAC(k + offset) instead of DAC(k), so the ladder's DNL over that span would enter the result. CAL_DECISIONS (32) averages the comparator noise, which a .noise estimate puts at 0.09 to 0.24 LSB per decision, and the tester converts each level three times and takes the median code.
 
 ## Benches
 
@@ -155,9 +168,15 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 | comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 6 s |
 | cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 31 s a sample |
 | ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 24 s |
+| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 10 s |
+| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3875 checks | 8 s |
+| reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | 1 s |
+| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes | 27 s |
+| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 9.5 min at fast |
+| flow | command: the stock flow of test_sar, then OpenSTA at slow and fast on its routed result | 66 to 78 s on 2 cores |
 
-Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. CPU times are the wall times of the tt runs in one `signoff run` of each configuration with the extracted ladder, up to six runs at a time on 8 cores. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise.
+Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. CPU times are the wall times of the tt runs in one `signoff run` of each configuration with the extracted ladder, up to six runs at a time on 8 cores, and those of model, logic, reset, observe_gate, retimer_hold and flow are the wall times of single `signoff sim` runs. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise.
 
 ## Documents
 
-doc/design_review.rst holds the findings of the design reviews and the test that covers each, doc/sizing.md the device tables that the circuits are sized from, doc/crossings.md the figures of every block at the crossings, and doc/notes/ one note for each design failure met, with its cause and fix. doc/dac_ladder_layout.png is made from the drawn GDS by `make layout-png`.
+doc/datasheet.md is the datasheet. doc/design_review.rst holds the findings of the design reviews and the test that covers each, doc/sizing.md the device tables that the circuits are sized from, doc/crossings.md the figures of every block at the crossings, and doc/notes/ one note for each design failure met, with its cause and fix. doc/dac_ladder_layout.png is made from the drawn GDS by `make layout-png`.

@@ -1,0 +1,196 @@
+# mazethresh datasheet
+
+mazethresh is an 8-bit voltage DAC that sets the slicer threshold of an optical-link receive lane in IHP SG13G2. Its 256 levels span a window from VDD/3 to 7/12 VDD (0.400 V to 0.700 V at 1.2 V) in steps of VDD/1020, and every level is a ratio of the supply. The output drives the slicer preamp's input directly, with no buffer. A code applied at the rising clock edge settles within 5 ns after a major carry.
+
+The core is an asymmetric subranging R-2R ladder (Cox, Noren and Bhattacharya, Asymmetrical Subranging R2R DAC in ULP, sections 4 and 5). Each leg switches one of two mutually exclusive dividers onto its node, one at v+ and one at v-, each with a parallel resistance of 2R = 4 kOhm. Bits 7:5 drive seven unary legs on the output, and bits 4:0 a five-leg binary ladder behind it. A retiming latch with a thermometer decoder and matched inverter drivers applies all twelve legs on one clock edge. For production test, a transmission-gate mux connects the pad to the output or to a PMOS-input StrongARM comparator, and the test logic test_sar runs a successive-approximation search against a level forced on the pad.
+
+## Block diagram
+
+```
+                  clk
+                   |
+ code[7:0] --->+-----------+ 12 q, qb +-----------+ 12 b, bb +------------+  out
+ trial[7:0] -->| retimer,  |--------->| drivers   |--------->| R-2R       |--+--> slicer
+ convert ----->| decoder   |          +-----------+          | ladder     |  |
+               +-----------+                                 +------------+  |
+                   ^                                                         |
+ rst_n, mode,  +-----------+ clk_cmp +------------+ inp                      |
+ start, ------>| test_sar  |-------->| comparator |<-------------------------+
+ calibrate     |  (logic)  |<--------|            |<---+ inm                 |
+               +-----------+ decision+------------+    |                     |
+                   | observe                      +----------+               |
+                   +----------------------------->| test mux |<--------------+
+                                          pad <-->|          |
+                                                  +----------+
+```
+
+## Pins
+
+The analog macro is mazethresh_top (circuits/mazethresh_top.spice). test_sar (rtl/test_sar.sv) is synthesised with the lane's logic and connects to it as the table below shows.
+
+| pin | direction | function |
+|---|---|---|
+| code0 to code7 | in | mission code, taken on the rising edge of clk while convert is low |
+| trial0 to trial7 | in | trial code from test_sar, taken while convert is high |
+| convert | in | selects trial instead of code |
+| clk | in | 100 MHz, the rising edge applies the code |
+| clk_cmp | in | comparator clock, high to evaluate, low to reset |
+| observe | in | 1 connects the pad to out, 0 connects the pad to the comparator |
+| pad | inout | tester pin |
+| out | out | the threshold level, into the slicer preamp's 60 fF |
+| decision | out | 1 when out is above the pad side, held through the comparator's reset |
+| vdd, vss | supply | |
+
+| test_sar port | direction | function |
+|---|---|---|
+| clk, rst_n | in | 100 MHz clock, asynchronous reset released on the second clock edge |
+| mode[1:0] | in | 0 mission, 1 observe, 2 convert |
+| start | in | a rising edge begins a conversion or calibration in convert mode |
+| calibrate | in | with start, the trial is held at 128 for CAL_DECISIONS decisions |
+| decision | in | from the comparator |
+| trial[7:0], convert, clk_cmp, observe | out | to mazethresh_top |
+| result[7:0] | out | the code k with DAC(k) <= pad < DAC(k + 1) |
+| busy, done | out | a search or calibration runs, the last one has finished |
+| cal_ones[5:0] | out | decisions that read 1 in the last calibration |
+| clipped | out | the search ended at code 0 or 255 |
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| supply vdd | 1.08 V | 1.2 V | 1.32 V |
+| junction temperature | -40 C | 25 C | 105 C |
+| clock | | 100 MHz | |
+| load on out | | 60 fF slicer input, about 20 fF of wiring | |
+| tester pin on pad, observe mode | | 50 pF | |
+
+## Transfer
+
+| quantity | value |
+|---|---|
+| code 0 | VDD/3 |
+| code 255 | 7/12 VDD |
+| LSB | VDD/1020 (1.1765 mV at 1.2 V) |
+| level of code k | VDD/3 + k VDD/1020 |
+| source resistance at out | R/4, 447 to 557 Ohm over the corners (model bench) |
+| supply current | 1.007 mA at tt with codes ramping at 100 MHz |
+
+Errors are untrimmed, and INL and DNL are taken against the endpoint line.
+
+## Electrical characteristics
+
+The corners are tt (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 105 C, worst-case passives), fast (ff, 1.32 V, -40 C, best-case passives) and slow_cold (ss, 1.08 V, -40 C, worst-case passives). The view column says whether a figure comes from the extracted layout of the ladder (every other block on its schematic, with junction areas and estimated wire loads), from the schematic alone, or from the model. Unless the run column says otherwise, the figures come from `signoff run signoff/mazethresh.toml` in CI, and mismatch rows use 16 fixed seeds at tt.
+
+| characteristic | limit | tt | slow | fast | slow_cold | view | run |
+|---|---|---|---|---|---|---|---|
+| code-0 error | within +-2 LSB | +0.009 LSB | +0.280 | -0.004 | -0.149 | extracted ladder | mazethresh.toml |
+| full-scale error | within +-2 LSB | +0.019 LSB | -0.062 | +0.234 | -0.217 | extracted ladder | mazethresh.toml |
+| DNL | within +-0.5 LSB | 0.038 LSB | 0.061 | 0.025 | 0.049 | extracted ladder | mazethresh.toml |
+| DNL, mismatch | within +-0.5 LSB | 0.319 LSB | | | | extracted ladder | mazethresh.toml |
+| INL | within +-1 LSB | 0.064 LSB | 0.064 | 0.048 | 0.089 | extracted ladder | mazethresh.toml |
+| INL, mismatch | within +-1 LSB | 0.297 LSB | | | | extracted ladder | mazethresh.toml |
+| monotonic, with mismatch | every code | yes | yes | yes | yes | extracted ladder | mazethresh.toml |
+| settling 127 to 128, to 0.5 LSB from the clock edge | at most 5 ns | 0.55 ns | 1.98 | 0.46 | 1.07 | extracted ladder | mazethresh.toml |
+| settling 128 to 127 | at most 5 ns | 2.84 ns | 3.07 | 2.68 | 3.14 | extracted ladder | mazethresh.toml |
+| settling, worse direction (stretch) | at most 3 ns | 2.84 ns | 3.07, missed | 2.68 | 3.14, missed | extracted ladder | mazethresh.toml |
+| major-carry glitch impulse (stretch) | at most 5 pV s | 4.85 pV s | 4.41 | 5.34, missed | 4.77 | extracted ladder | mazethresh.toml |
+| supply current, codes ramping at 100 MHz, comparator idle | at most 1.5 mA | 1.007 mA | | | | extracted ladder | mazethresh.toml |
+| clocked level error, 20 codes | at most 3 LSB | 0.048 LSB | 0.280 | 0.234 | 0.269 | extracted ladder | mazethresh.toml |
+| test-mode transition code error, offset removed | within +-1 LSB | 1 LSB | 1 | 0 | 1 | extracted ladder | mazethresh.toml |
+| test mode, two mismatch samples | within +-1 LSB | 0 and 1 LSB | | | | extracted ladder | mazethresh.toml |
+| model INL against transistor INL, every code | at most 0.25 LSB | 0.047 LSB | 0.035 | 0.035 | 0.072 | model and extracted ladder | mazethresh.toml |
+| comparator decision, 0.25 LSB at the bottom of the window | at most 30 ns | 3.52 ns | 5.49 | 2.36 | 5.13 | schematic | mazethresh.toml |
+| comparator decision, 0.25 LSB at the top of the window | at most 30 ns | 5.95 ns | 8.85 | 3.89 | 15.69 | schematic | mazethresh.toml |
+| comparator decision held through reset | held | yes | yes | yes | yes | schematic | mazethresh.toml |
+| comparator offset drift across the window, mismatch | at most 0.5 LSB | 0.234 LSB | | | | schematic | mazethresh.toml |
+| observe-mode wait, 50 pF pin | at most 3 us | 0.78 us | 1.47 | 0.46 | 2.86 | extracted ladder | mazethresh.toml |
+
+The two stretch rows gate nothing. They were met on the schematic, and on the extracted ladder the binary nodes and switch gate lines carry more wiring than the drivers were sized for. The minor carry 31 to 32, which no row holds, takes 5.20 ns at slow and 5.13 ns at slow_cold on the extracted ladder (`signoff sim signoff/mazethresh.toml settling`).
+
+The comparator's input-referred noise is 0.09 to 0.17 LSB a decision with its full integration window, and 0.13 to 0.24 LSB with half of it. These are estimates from .noise runs in the evaluation bias, because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+The corners pair slow devices with high rppd and fast devices with low rppd. signoff/crossings.toml holds the crossings where they pull apart, and its worst figures are a code-0 error of +1.091 LSB (ff, 1.08 V, 105 C, best-case rppd), a full-scale error of +0.593 LSB (sf, 1.08 V, 105 C), and with 16 seeds at ss, 1.08 V, 105 C with best-case rppd a DNL of 0.361 LSB and an INL of 0.293 LSB, every sample monotonic (`signoff run signoff/crossings.toml`, extracted ladder).
+
+## Curves
+
+![transfer, INL and DNL](datasheet_transfer.png)
+
+The transfer with its INL and DNL at tt and at slow_cold, the corner with the largest INL (extracted ladder, `make datasheet-plots`).
+
+![major carry](datasheet_carry.png)
+
+The major carry at slow_cold, the corner that settles last (extracted ladder, `make datasheet-plots`).
+
+![comparator offset](datasheet_offset.png)
+
+The comparator's offset at the bottom, middle and top of the window, without mismatch at the four corners, and its change from mid-window in 16 fixed-seed samples at tt (schematic, `make datasheet-plots`).
+
+## Test procedure
+
+A tester measures the transfer without a precision source on the output. It reads a few levels in observe mode, removes the comparator's offset once, and then finds any transition code by a search against a level that it forces on the pad.
+
+1. Hold rst_n low, release it, and set mode to 0. The code path is then the mission path, and test_sar draws only leakage.
+2. Observe. Set mode to 1, so that observe connects the pad to out. Apply code 127, wait, read the pad with a high-impedance voltmeter, then do the same with code 128. The pad settles through the mux gate and the ladder's source resistance, so the wait after a full-window step to 0.5 LSB is ln(510) time constants. The table below is for a 50 pF pin, and the wait grows by 57 ns for every further pF at slow_cold.
+3. Calibrate. Set mode to 2 and force the pad through the tester's source (50 Ohm or less). Raise start with calibrate high. test_sar holds the trial at 128 and takes CAL_DECISIONS (32) comparator decisions, each over four clock cycles, and cal_ones counts those that read 1, which means out was above the pad. Bisect the pad level on cal_ones against 16. Start 16 LSB either side of DAC(128) and halve the span eight times to 0.125 LSB. The flip level, where half of the decisions read 1, less DAC(128) from step 2 is the comparator's offset as seen at the pad.
+4. Convert. To find the transition of a level V, force the pad at V plus that offset and raise start with calibrate low. When done rises, result holds the k with DAC(k) <= V < DAC(k + 1). Convert each level three times and take the median code, so that one noisy decision cannot move the result by 2 LSB. clipped means that the search ended at code 0 or 255, and then result is not a transition.
+
+Start is synchronised over two clock cycles. A calibration takes 32 decisions of six cycles (1.92 us at 100 MHz), and a conversion takes 48 cycles (0.48 us).
+
+| corner | pad-to-out gate, peak | gate and ladder | pad capacitance of the macro | time constant with 50 pF | wait to 0.5 LSB |
+|---|---|---|---|---|---|
+| tt | 1.97 kOhm | 2.47 kOhm | 363 fF | 124 ns | 0.78 us |
+| slow | 4.12 kOhm | 4.68 kOhm | 305 fF | 235 ns | 1.47 us |
+| fast | 1.02 kOhm | 1.47 kOhm | 467 fF | 74 ns | 0.46 us |
+| slow_cold | 8.57 kOhm (code 224) | 9.12 kOhm | 331 fF | 459 ns | 2.86 us |
+
+These figures are from `signoff sim signoff/mazethresh.toml observe_gate --corner tt,slow,fast,slow_cold` (extracted ladder, other blocks schematic), which drives ±1 uA into the pad at 17 codes across the window. The kit's bond-pad model is empty, so no bond-pad or ESD capacitance is included. A scratch transient of a full-window step on 50 pF, which the project does not keep, settled to 0.5 LSB in 2.46 us at slow_cold, so the single-pole wait is about 15 % pessimistic. A wait of 3 us serves every corner.
+
+With the offset removed as a voltage, every result lies within 1 LSB of the direct transition while the comparator's drift across the window, its kickback and the settling residue stay under 0.5 LSB together. On the model, test mode over every transition code at the four corners, with the comparator's measured offset and drift without mismatch and in each of the 16 samples, and with its .noise estimate, gave no result more than 1 LSB from the direct transition (doc/records/testmode.md, `make records`).
+
+## Behavioural model
+
+model/mazethresh_dac.va is a Verilog-A model for OpenVAF. Its output is
+
+    out = vss + (vdd - vss) (vminus + share (vplus - vminus))
+
+behind rout, where share is the sum of the weights of the legs that the code turns on. The code inputs are voltages with a threshold at half the supply and a tanh width of 2 % of the supply, and bits 7:5 are decoded into the seven unary legs by the same logic as the retimer's decoder. The model has no clock, so the code must be applied already retimed.
+
+| parameter | meaning | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| vminus | code 0, share of the supply | 0.333342 | 0.333608 | 0.333329 | 0.333187 |
+| vplus | code 0 plus 256/255 of the span, share of the supply | 0.584333 | 0.584252 | 0.584545 | 0.584101 |
+| wb0 to wb4 | binary legs, share of vplus - vminus (ideal 1/256 to 16/256) | 0.003914 to 0.062435 | 0.003905 to 0.062432 | 0.003926 to 0.062456 | 0.003902 to 0.062407 |
+| wu1 to wu7 | unary legs (ideal 32/256) | 0.124939 to 0.124940 | 0.124971 | 0.124950 | 0.124906 |
+| rout | source resistance at out | 499.8 Ohm | 557.2 | 447.2 | 544.5 |
+
+The parameters are from the model runs of `make records` (`signoff sim signoff/mazethresh.toml model --corner tt,slow,fast,slow_cold`, extracted ladder and driver schematic, no mismatch). The model bench takes them from a DC sweep of the extracted ladder with the driver schematic at each corner: code 0, code 255, each leg alone and a 10 uA probe into out at code 128. It then runs the compiled model over all 256 codes and compares its INL with the transistors' INL at every code (the model row above). Each corner's parameter file is written to the bench's run folder as model_parameters.txt. The model follows a ladder whose legs each keep their resistance in both states. It does not follow a slip in which one leg's two sections switch together, and the planted fault driver_leg4_same_phase moves the model row to 3.7 LSB.
+
+## Test logic
+
+| figure | value | run |
+|---|---|---|
+| logic bench, failed checks | 0 of 3875 | signoff sim signoff/mazethresh.toml logic |
+| logic bench, one-conversion stress set at 0.32 LSB of noise (no row) | 4 of 3088 levels 2 codes off | signoff sim signoff/mazethresh.toml logic |
+| reset test, output bits unknown | 0 of 28 | signoff sim signoff/mazethresh.toml reset |
+| stock flow, router violations | 0 | signoff sim signoff/mazethresh.toml flow |
+| setup slack at slow and fast, 5 % derate | 3.004 ns, 4.085 ns | signoff sim signoff/mazethresh.toml flow |
+| hold slack at slow and fast, 5 % derate | 0.377 ns, 0.128 ns | signoff sim signoff/mazethresh.toml flow |
+| hold that dac_retimer asks of trial and convert at its clk pin | -0.054 ns at fast, -0.087 at tt, -0.149 at slow, -0.172 at slow_cold | signoff sim signoff/mazethresh.toml retimer_hold |
+| setup that dac_retimer asks of trial and convert | 0.353 ns at fast, 0.543 at tt, 0.887 at slow, 0.915 at slow_cold | signoff sim signoff/mazethresh.toml retimer_hold |
+
+The retimer's figures at tt, slow and slow_cold come from the bench before three of its control variables were renamed. The fast corner was run again on the committed deck and gave the same figures.
+
+The logic bench runs test_sar in Icarus against the model's 256 levels at tt and a comparator model with offset, drift across the window and Gaussian noise. With an ideal comparator every code is checked exactly at mid-code and 0.02 LSB either side of each transition. Four calibrated comparators with offsets of ±3.8 LSB, drifts of 0.3 and 0.45 LSB and 0.24 LSB of noise then convert three levels in every code, three times each.
+
+test_sar goes through the kit's stock OpenROAD flow (flow/run.py), and its routed result is timed by OpenSTA at the slow and fast Liberty corners, one at a time, with parasitics from OpenRCX moved 11 % towards the corner. trial and convert change just after the clock edge on which the retimer's master latch closes, so their hold and setup requirements come from transistor runs of the retimer (schematic) with 0.1 ns added for the clock wire between the two blocks. The constraints allow a hold of 0.05 ns and a setup of 1.05 ns.
+
+## Layout
+
+| figure | value | run |
+|---|---|---|
+| dac_ladder | 281.1 um by 226.1 um (63,568 um2) | signoff run signoff/ladder.toml |
+| DRC, LVS | no error, match | signoff run signoff/ladder.toml |
+
+![dac_ladder layout](dac_ladder_layout.png)
+
+Only the ladder and its switches are drawn, as a common-centroid array of rppd segments with dummies and substrate ties. The other blocks are schematics.
