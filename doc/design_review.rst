@@ -281,4 +281,16 @@ was shown with a failing run, and the design was changed at its cause.
      - CTS_BUF_DISTANCE at 50 um, three buffers in every clock path.
      - the flow bench's electrical report at slow and fast (read, not
        gated by a row); the clock-fanout note of test_sar.
+   * - T12
+     - On the extracted ladder, 128 to 127 settled in 3.14 ns at slow_cold
+       and the glitch reached 5.34 pV s at fast, both over their stretch
+       rows. Bit 4's v- top node ran 0.4 um from the v+ top nodes of bits
+       0 and 1 (26 fF), so their rising edge lifted the released node to
+       1.39 V, and its charge drained through the arm for several ns.
+     - minor
+     - The router keeps the lines of switch nodes that swing opposite ways
+       at a carry 2 um apart, and the unary v- bottom nodes take 1.075
+       times the top node's time constant for the top node's wiring.
+     - settle_fast and glitch (stretch) at every corner; the attempts
+       table of the ladder's wiring note.
 

@@ -13,6 +13,7 @@ STUB_OFFSET = 0.26
 TRACK = 0.3
 TRACK_MARGIN = 0.4
 LANE_SPACE = 0.4
+OPPOSED_SPACE = 2.0
 MIM_AREA = 1.30
 
 LAYERS = {
@@ -437,9 +438,16 @@ class Router:
         self.obstacles = []
         self.trunks = {}
         self.tracks = {}
+        self.swing = {}
 
     def width(self, net):
         return NET_WIDTH.get(net, 0.6 if WIDE_NETS.match(net) else TRACK)
+
+    def space(self, net, other, width, other_width, narrow):
+        space = 0.6 if max(width, other_width) > 0.39 else narrow
+        if self.swing.get(net, 0) * self.swing.get(other, 0) < 0:
+            space = max(space, OPPOSED_SPACE)
+        return space
 
     def add(self, terminal):
         self.terminals.append(terminal)
@@ -486,9 +494,9 @@ class Router:
             for step in range(4000):
                 x = snap(goal + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
                 clear = True
-                for other_x, other_width, other_low, other_high in placed + self.obstacles:
+                for other, other_x, other_width, other_low, other_high in placed + self.obstacles:
                     if other_low <= high and low <= other_high:
-                        space = 0.6 if max(width, other_width) > 0.39 else LANE_SPACE
+                        space = self.space(net, other, width, other_width, LANE_SPACE)
                         if abs(x - other_x) < (width + other_width) / 2 + space:
                             clear = False
                             break
@@ -496,7 +504,7 @@ class Router:
                     break
             else:
                 fail(f"no lane for {net}")
-            placed.append((x, width, low, high))
+            placed.append((net, x, width, low, high))
             self.trunks[net] = (x, low, high)
 
     def assign_tracks(self):
@@ -525,7 +533,7 @@ class Router:
                 while moved:
                     moved = False
                     for other in placed:
-                        space = 0.6 if max(item[3], other[3]) > 0.39 else 0.3
+                        space = self.space(item[0], other[0], item[3], other[3], 0.3)
                         if other[1] < item[2] + space and item[1] < other[2] + space:
                             if other[4] < y + item[3] + space and y < other[4] + other[3] + space:
                                 y = other[4] + other[3] + space
@@ -670,9 +678,17 @@ def main():
         ptap_x.append(left + width + gap_n / 2)
         if cap is not None:
             stacks.append((left + body + 0.6 + 0.82, left + 0.4))
-            router.obstacles.append((left + body + 1.42, 1.64, router.index["nrow"], router.index["nrow"]))
-            router.obstacles.append((left + 0.4, 0.3, router.index["nrow"], router.index["nrow"]))
+            router.obstacles.append((None, left + body + 1.42, 1.64, router.index["nrow"], router.index["nrow"]))
+            router.obstacles.append((None, left + 0.4, 0.3, router.index["nrow"], router.index["nrow"]))
     ptap_x.append(min(n_left) - gap_n / 2)
+
+    # a carry flips the binary legs against the unary one, so the switch nodes of the released and the connecting
+    # sections swing opposite ways. Their lines are kept apart, because a coupled edge leaves a slow tail of
+    # charge in the released arms.
+    for leg, name, section in sections:
+        if leg.index != "t":
+            swing = (1 if name == "p" else -1) * (-1 if leg in array.binary else 1)
+            router.swing[section["pmos"].nodes[0]] = router.swing[section["nmos"].nodes[0]] = swing
 
     # rails, taps and ports
     router.add(Terminal("vdd", "cG", snap(ntap_x[len(ntap_x) // 2]), 1, "prow", 0.35))

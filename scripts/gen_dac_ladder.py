@@ -20,6 +20,12 @@ MID_WINDOW = 0.46
 # leaves the top's slower tail on dac_out: its bottom node is sized for the top's time constant instead
 TAIL_RATIO = 1.0
 
+# the drawn top node of a unary v- section carries 12 to 21 fF of wiring that its drain charge leaves out, so
+# on the extracted ladder its tail outlasted the bottom's and held dac_out high after 127 to 128. A longer
+# bottom time constant on the binary legs deepened the undershoot after 128 to 127 instead, so only the unary
+# legs take the longer one.
+UNARY_TAIL_RATIO = 1.075
+
 # a released v+ section returns its bottom charge through ry, the longer arm, and its 0.18 um nmos adds
 # gate charge there, so full charge balance left a 3.9 ns major carry at the slow corner. 0.65 of the top
 # drain's charge was the best of 0.5 to 1 on the settling bench.
@@ -235,8 +241,11 @@ def section(lines, leg, polarity, node, count, nmos, pmos, gates, ron, charge, s
         reason = f"bottom drain made up to {PLUS_BALANCE:g} of the top drain's charge at {MID_WINDOW:g} vdd"
     else:
         top_capacitance = top_charge / ((1 - MID_WINDOW) * vdd)
-        extra = TAIL_RATIO * top_capacitance * top / bottom - bottom_charge / (MID_WINDOW * vdd)
+        ratio = UNARY_TAIL_RATIO if node == "out" else TAIL_RATIO
+        extra = ratio * top_capacitance * top / bottom - bottom_charge / (MID_WINDOW * vdd)
         reason = "bottom node given the top node's time constant, so their tails cancel"
+        if ratio != 1:
+            reason = f"bottom node given {ratio:g} times the top node's time constant, for the top's wiring"
     if switched and extra > 0:
         side = max(cmim_side(extra), CMIM_MIN_SIDE)
         lines.append(f"* {reason}")
