@@ -33,19 +33,19 @@ The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. 
 | code-0 error | within +-2 LSB | +0.009 LSB | +0.280 | -0.004 | -0.149 | extracted ladder | signoff/mazethresh.toml |
 | full-scale error | within +-2 LSB | +0.019 LSB | -0.062 | +0.234 | -0.217 | extracted ladder | signoff/mazethresh.toml |
 | DNL, peak | at most 0.5 LSB | 0.038 LSB | 0.061 | 0.025 | 0.049 | extracted ladder | signoff/mazethresh.toml |
-| DNL, 16 mismatch samples | at most 0.5 LSB | worst 0.319 LSB (sample 3) | | | | extracted ladder | signoff/mazethresh.toml |
+| DNL, 16 mismatch samples | at most 0.5 LSB | worst 0.261 LSB (sample 15) | | | | extracted ladder | signoff/mazethresh.toml |
 | INL, peak | at most 1 LSB | 0.064 LSB | 0.064 | 0.048 | 0.089 | extracted ladder | signoff/mazethresh.toml |
-| INL, 16 mismatch samples | at most 1 LSB | worst 0.297 LSB (sample 3) | | | | extracted ladder | signoff/mazethresh.toml |
+| INL, 16 mismatch samples | at most 1 LSB | worst 0.315 LSB (sample 3) | | | | extracted ladder | signoff/mazethresh.toml |
 | monotonic | every corner and sample | yes | yes | yes | yes | extracted ladder | signoff/mazethresh.toml |
-| settling 127 to 128, 0.5 LSB | at most 5 ns | 0.55 ns | 1.98 | 0.46 | 1.07 | extracted ladder | signoff/mazethresh.toml |
-| settling 128 to 127, 0.5 LSB | at most 5 ns | 2.84 ns | 3.07 | 2.68 | 3.14 | extracted ladder | signoff/mazethresh.toml |
-| settling, worse direction (stretch) | at most 3 ns | 2.84 ns | 3.07, missed | 2.68 | 3.14, missed | extracted ladder | signoff/mazethresh.toml |
-| settling 31 to 32 and back | none | 4.56, 4.09 ns | 5.20, 4.60 | 4.07, 3.60 | 5.13, 4.49 | extracted ladder | signoff sim settling, each corner |
-| glitch impulse (stretch) | at most 5 pV s | 4.85 pV s | 4.41 | 5.34, missed | 4.77 | extracted ladder | signoff/mazethresh.toml |
+| settling 127 to 128, 0.5 LSB | at most 5 ns | 1.34 ns | 1.90 | 0.80 | 0.75 | extracted ladder | signoff/mazethresh.toml |
+| settling 128 to 127, 0.5 LSB | at most 5 ns | 1.47 ns | 1.82 | 1.28 | 1.93 | extracted ladder | signoff/mazethresh.toml |
+| settling, worse direction (stretch) | at most 3 ns | 1.47 ns | 1.90 | 1.28 | 1.93 | extracted ladder | signoff/mazethresh.toml |
+| settling 31 to 32 and back | none | 4.38, 2.36 ns | 4.99, 2.61 | 3.93, 2.18 | 4.95, 2.62 | extracted ladder | signoff sim settling, each corner |
+| glitch impulse (stretch) | at most 5 pV s | 3.67 pV s | 4.24 | 3.39 | 4.55 | extracted ladder | signoff/mazethresh.toml |
 | supply current, codes ramping | at most 1.5 mA | 1.007 mA | | | | extracted ladder | signoff/mazethresh.toml |
 | function, clocked level error | at most 3 LSB | 0.048 LSB | 0.280 | 0.234 | 0.269 | extracted ladder | signoff/mazethresh.toml |
 | test mode, transition code error | at most 1 LSB | 1 LSB | 1 | 0 | 1 | extracted ladder | signoff/mazethresh.toml |
-| test mode, two mismatch samples (own row) | at most 1 LSB | 0 and 1 LSB | | | | extracted ladder | signoff/mazethresh.toml |
+| test mode, two mismatch samples (own row) | at most 1 LSB | 1 and 1 LSB | | | | extracted ladder | signoff/mazethresh.toml |
 | comparator decision, 0.25 LSB, bottom and top of the window (own rows) | at most 30 ns | 3.52, 5.95 ns | 5.49, 8.85 | 2.36, 3.89 | 5.13, 15.69 | schematic | signoff/mazethresh.toml |
 | comparator decision held through reset (own row) | held | yes | yes | yes | yes | schematic | signoff/mazethresh.toml |
 | comparator offset drift across the window, 16 mismatch samples (own row) | at most 0.5 LSB | worst 0.234 LSB (sample 7) | | | | schematic | signoff/mazethresh.toml |
@@ -58,7 +58,7 @@ The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. 
 | test_sar hold slack, 5 % derate | at least 0 ns | | 0.377 ns | 0.128 | | routed layout, OpenRCX | signoff/mazethresh.toml (flow) |
 | retimer hold at its clk pin, against the test_sar constraints (own row) | at most -0.05 ns | | | -0.054 ns | | schematic | signoff/mazethresh.toml |
 
-Settling is taken from the rising clock edge at the retimer's clock pin to the last time the output leaves a band of 0.5 LSB around its final value. The glitch impulse is the area of the absolute difference between the output and its final value over the 20 ns after that edge. The rows marked own are the project's, added for findings of the design review. The two stretch rows gate nothing. They were met on the schematic and are missed on the extracted ladder, whose binary nodes and gate lines carry more wiring than the estimates that the drivers were sized for (see the layout's wiring note).
+Settling is taken from the rising clock edge at the retimer's clock pin to the last time the output leaves a band of 0.5 LSB around its final value. The glitch impulse is the area of the absolute difference between the output and its final value over the 20 ns after that edge. The rows marked own are the project's, added for findings of the design review. The two stretch rows gate nothing, and both are met on the extracted ladder. The first drawn array missed them, and the layout's wiring note records the three attempts that closed them.
 
 ### Crossings
 
@@ -68,8 +68,8 @@ signoff/crossings.toml holds the project's own rows at the crossings of the spec
 |---|---|---|---|---|---|
 | code-0 error, hot at low supply | within +-2 LSB | +1.091 LSB | ff, 1.08 V, 105 C, best-case rppd | extracted ladder | signoff/crossings.toml |
 | full-scale error, hot at low supply | within +-2 LSB | +0.593 LSB | sf, 1.08 V, 105 C | extracted ladder | signoff/crossings.toml |
-| DNL, 16 mismatch samples | at most 0.5 LSB | 0.361 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 3 | extracted ladder | signoff/crossings.toml |
-| INL, 16 mismatch samples | at most 1 LSB | 0.293 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 3 | extracted ladder | signoff/crossings.toml |
+| DNL, 16 mismatch samples | at most 0.5 LSB | 0.302 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 15 | extracted ladder | signoff/crossings.toml |
+| INL, 16 mismatch samples | at most 1 LSB | 0.305 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 3 | extracted ladder | signoff/crossings.toml |
 | monotonic, 16 mismatch samples | every sample | yes | ss, 1.08 V, 105 C, best-case rppd | extracted ladder | signoff/crossings.toml |
 | comparator decision, bottom of the window | at most 30 ns | 5.53 ns | ss, 1.08 V, 105 C, best-case rppd | schematic | signoff/crossings.toml |
 | comparator decision, top of the window | at most 30 ns | 11.09 ns | fs, 1.08 V, -40 C | schematic | signoff/crossings.toml |
@@ -84,9 +84,9 @@ dac_ladder is drawn by layout/dac_ladder.py, which `make layout` runs in KLayout
 | figure | value | run |
 |---|---|---|
 | resistor array with its dummy ring | 216.2 um by 189.7 um (41,007 um2) | `make layout` |
-| whole block | 281.1 um by 226.1 um (63,568 um2) | signoff/ladder.toml (dac_ladder.area_um2) |
+| whole block | 281.1 um by 233.4 um (65,620 um2) | signoff/ladder.toml (dac_ladder.area_um2) |
 | centroid offset of every leg and of the binary section, x and y | within 0.003 um | `make layout-check` |
-| LU.b, farthest N+ point from a substrate tie | 6.13 um (rule 20 um) | `make kit-rules` |
+| LU.b, farthest N+ point from a substrate tie | 6.23 um (rule 20 um) | `make kit-rules` |
 | closest space beside a wide line, Metal2 and Metal3 | 0.600 and 0.625 um (rule 0.24 um) | `make kit-rules` |
 | DRC errors, LVS | none, match | signoff/ladder.toml |
 

@@ -27,8 +27,8 @@ kept as a row of signoff/crossings.toml, which CI runs with `signoff run`.
 
 `signoff run signoff/crossings.toml` with the extracted ladder (other blocks schematic)
 gave a code-0 error of +1.091 LSB at ff_hot_low, a full-scale error of +0.593 LSB at
-sf_hot_low, and at ss_hot_bcs with 16 fixed seeds a worst DNL of 0.361 LSB and a worst
-INL of 0.293 LSB (both sample 3), every sample monotonic. The comparator rows gave the
+sf_hot_low, and at ss_hot_bcs with 16 fixed seeds a worst DNL of 0.302 LSB (sample 15) and a
+worst INL of 0.305 LSB (sample 3), every sample monotonic. The comparator rows gave the
 same figures as the table below.
 
 ## dac_ladder: linearity

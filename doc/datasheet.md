@@ -86,18 +86,18 @@ The corners are tt (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 105 C, worst-case passiv
 | code-0 error | within +-2 LSB | +0.009 LSB | +0.280 | -0.004 | -0.149 | extracted ladder | mazethresh.toml |
 | full-scale error | within +-2 LSB | +0.019 LSB | -0.062 | +0.234 | -0.217 | extracted ladder | mazethresh.toml |
 | DNL | within +-0.5 LSB | 0.038 LSB | 0.061 | 0.025 | 0.049 | extracted ladder | mazethresh.toml |
-| DNL, mismatch | within +-0.5 LSB | 0.319 LSB | | | | extracted ladder | mazethresh.toml |
+| DNL, mismatch | within +-0.5 LSB | 0.261 LSB | | | | extracted ladder | mazethresh.toml |
 | INL | within +-1 LSB | 0.064 LSB | 0.064 | 0.048 | 0.089 | extracted ladder | mazethresh.toml |
-| INL, mismatch | within +-1 LSB | 0.297 LSB | | | | extracted ladder | mazethresh.toml |
+| INL, mismatch | within +-1 LSB | 0.315 LSB | | | | extracted ladder | mazethresh.toml |
 | monotonic, with mismatch | every code | yes | yes | yes | yes | extracted ladder | mazethresh.toml |
-| settling 127 to 128, to 0.5 LSB from the clock edge | at most 5 ns | 0.55 ns | 1.98 | 0.46 | 1.07 | extracted ladder | mazethresh.toml |
-| settling 128 to 127 | at most 5 ns | 2.84 ns | 3.07 | 2.68 | 3.14 | extracted ladder | mazethresh.toml |
-| settling, worse direction (stretch) | at most 3 ns | 2.84 ns | 3.07, missed | 2.68 | 3.14, missed | extracted ladder | mazethresh.toml |
-| major-carry glitch impulse (stretch) | at most 5 pV s | 4.85 pV s | 4.41 | 5.34, missed | 4.77 | extracted ladder | mazethresh.toml |
+| settling 127 to 128, to 0.5 LSB from the clock edge | at most 5 ns | 1.34 ns | 1.90 | 0.80 | 0.75 | extracted ladder | mazethresh.toml |
+| settling 128 to 127 | at most 5 ns | 1.47 ns | 1.82 | 1.28 | 1.93 | extracted ladder | mazethresh.toml |
+| settling, worse direction (stretch) | at most 3 ns | 1.47 ns | 1.90 | 1.28 | 1.93 | extracted ladder | mazethresh.toml |
+| major-carry glitch impulse (stretch) | at most 5 pV s | 3.67 pV s | 4.24 | 3.39 | 4.55 | extracted ladder | mazethresh.toml |
 | supply current, codes ramping at 100 MHz, comparator idle | at most 1.5 mA | 1.007 mA | | | | extracted ladder | mazethresh.toml |
 | clocked level error, 20 codes | at most 3 LSB | 0.048 LSB | 0.280 | 0.234 | 0.269 | extracted ladder | mazethresh.toml |
 | test-mode transition code error, offset removed | within +-1 LSB | 1 LSB | 1 | 0 | 1 | extracted ladder | mazethresh.toml |
-| test mode, two mismatch samples | within +-1 LSB | 0 and 1 LSB | | | | extracted ladder | mazethresh.toml |
+| test mode, two mismatch samples | within +-1 LSB | 1 and 1 LSB | | | | extracted ladder | mazethresh.toml |
 | model INL against transistor INL, every code | at most 0.25 LSB | 0.047 LSB | 0.035 | 0.035 | 0.072 | model and extracted ladder | mazethresh.toml |
 | comparator decision, 0.25 LSB at the bottom of the window | at most 30 ns | 3.52 ns | 5.49 | 2.36 | 5.13 | schematic | mazethresh.toml |
 | comparator decision, 0.25 LSB at the top of the window | at most 30 ns | 5.95 ns | 8.85 | 3.89 | 15.69 | schematic | mazethresh.toml |
@@ -105,11 +105,11 @@ The corners are tt (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 105 C, worst-case passiv
 | comparator offset drift across the window, mismatch | at most 0.5 LSB | 0.234 LSB | | | | schematic | mazethresh.toml |
 | observe-mode wait, 50 pF pin | at most 3 us | 0.78 us | 1.47 | 0.46 | 2.86 | extracted ladder | mazethresh.toml |
 
-The two stretch rows gate nothing. They were met on the schematic, and on the extracted ladder the binary nodes and switch gate lines carry more wiring than the drivers were sized for. The minor carry 31 to 32, which no row holds, takes 5.20 ns at slow and 5.13 ns at slow_cold on the extracted ladder (`signoff sim signoff/mazethresh.toml settling`).
+The two stretch rows gate nothing, and both are met. Their glitch margin rests partly on the order in which the switch gate lines are drawn. The minor carry 31 to 32, which no row holds, takes 4.99 ns at slow and 4.95 ns at slow_cold on the extracted ladder (settling bench in the same run).
 
 The comparator's input-referred noise is 0.09 to 0.17 LSB a decision with its full integration window, and 0.13 to 0.24 LSB with half of it. These are estimates from .noise runs in the evaluation bias, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
-The corners pair slow devices with high rppd and fast devices with low rppd. signoff/crossings.toml holds the crossings where they pull apart, and its worst figures are a code-0 error of +1.091 LSB (ff, 1.08 V, 105 C, best-case rppd), a full-scale error of +0.593 LSB (sf, 1.08 V, 105 C), and with 16 seeds at ss, 1.08 V, 105 C with best-case rppd a DNL of 0.361 LSB and an INL of 0.293 LSB, every sample monotonic (`signoff run signoff/crossings.toml`, extracted ladder).
+The corners pair slow devices with high rppd and fast devices with low rppd. signoff/crossings.toml holds the crossings where they pull apart, and its worst figures are a code-0 error of +1.091 LSB (ff, 1.08 V, 105 C, best-case rppd), a full-scale error of +0.593 LSB (sf, 1.08 V, 105 C), and with 16 seeds at ss, 1.08 V, 105 C with best-case rppd a DNL of 0.302 LSB and an INL of 0.305 LSB, every sample monotonic (`signoff run signoff/crossings.toml`, extracted ladder).
 
 ## Curves
 
@@ -119,7 +119,7 @@ The transfer with its INL and DNL at tt and at slow_cold, the corner with the la
 
 ![major carry](datasheet_carry.png)
 
-The major carry at slow_cold, the corner that settles last (extracted ladder, `make datasheet-plots`).
+The major carry at slow_cold, the corner that settles last (1.93 ns) (extracted ladder, `make datasheet-plots`).
 
 ![comparator offset](datasheet_offset.png)
 
@@ -188,7 +188,7 @@ test_sar goes through the kit's stock OpenROAD flow (flow/run.py), and its route
 
 | figure | value | run |
 |---|---|---|
-| dac_ladder | 281.1 um by 226.1 um (63,568 um2) | signoff run signoff/ladder.toml |
+| dac_ladder | 281.1 um by 233.4 um (65,620 um2) | signoff run signoff/ladder.toml |
 | DRC, LVS | no error, match | signoff run signoff/ladder.toml |
 
 ![dac_ladder layout](dac_ladder_layout.png)

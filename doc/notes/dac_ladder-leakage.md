@@ -49,11 +49,11 @@ v+ bottom-node sizing (see the Ron spread note).
 
 The totals are `signoff sim signoff/crossings.toml linearity --corner ff_hot_low`
 (schematic). The rows without leakage come from an operating point of the ladder alone
-with its gates at the rails and the released sections' switches left out, run by hand
+with its gates at the rails and the released sections' switches left out, run outside signoff
 at the same corner, and the currents above from the same deck with the switches in.
 
 The balance holds for ff and tt but not for the skewed corners, where one device leaks
-and the other does not. The linearity deck run by hand at sf and fs, 1.08 V, 105 C with
+and the other does not. The linearity deck run outside signoff at sf and fs, 1.08 V, 105 C with
 typical rppd (no configuration holds these corners) gave:
 
 | corner | code-0 error, before | code-0 error, now | full-scale error, before | full-scale error, now |

@@ -43,7 +43,7 @@ brought it back (table below).
 | 35·sqrt(32/weight), 0.13 um NMOS | +0.065 to +0.068 | 0.071 | 0.030 | 0.038 |
 | 35·sqrt(32/weight), 0.18 um NMOS (kept) | +0.074 to +0.081 | 0.081 | 0.038 | 0.028 |
 
-All figures are DNL in LSB on the schematic, from the linearity deck run by hand at
+All figures are DNL in LSB on the schematic, from the linearity deck run outside signoff at
 each corner with the candidate ladder (carries read at 32, 64 and 128), except the
 first and last rows. The first row is `signoff sim signoff/crossings.toml linearity
 --corner ss_hot_bcs` and the whole signoff run at tt before the change, and the last is
@@ -66,7 +66,7 @@ Settling at the slow corner, from the settling bench on the schematic:
 | new switches, v+ bottom at full charge balance | 2.33 ns | 3.87 ns | 3.00 ns | 2.93 ns | 5.91 pV s |
 | new switches, v+ bottom at 0.65 (kept) | 1.68 ns | 1.34 ns | 3.27 ns | 2.31 ns | 3.03 pV s |
 
-The v+ bottom node was scanned at the slow corner with the settling deck run by hand
+The v+ bottom node was scanned at the slow corner with the settling deck run outside signoff
 on each candidate ladder (schematic):
 
 | v+ bottom, share of the top's charge | 127 to 128 | 128 to 127 | 31 to 32 | 32 to 31 | glitch |
