@@ -47,10 +47,7 @@ class BenchError(Exception):
 
 
 def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
+    return spice.need(name, BenchError)
 
 
 def pwl(points):

@@ -87,10 +87,7 @@ def run_ngspice(workdir, name, text):
 
 
 def need(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
+    return spice.need(name, MeasurementError)
 
 
 def pattern_table(levels):

@@ -1,4 +1,12 @@
+import os
 import subprocess
+
+
+def need(name, error):
+    value = os.environ.get(name)
+    if not value:
+        raise error(f"{name} is not set")
+    return value
 
 
 def run(deck, timeout, error):
