@@ -24,7 +24,7 @@ mazethresh is the slicer-threshold DAC of an optical-link receive lane in IHP SG
 
 ## Results
 
-The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. Every bench that contains dac_ladder simulates that extracted netlist, with each switch's fingers merged into one device, and every other block as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column unless that column names a single `signoff sim` run, and the whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1252 s and 1433 s in two runs.
+The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. Every bench that contains dac_ladder simulates that extracted netlist, with each switch's fingers merged into one device, and every other block as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column unless that column names a single `signoff sim` run, and the whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1505 s with the redrawn ladder.
 
 | row | limit | tt | slow | fast | slow_cold | view | run |
 |---|---|---|---|---|---|---|---|
@@ -158,24 +158,24 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 
 ## Benches
 
-| bench | circuit | CPU at tt |
+| bench | circuit | wall time at tt |
 |---|---|---|
-| linearity | dac_driver and dac_ladder with the load, 256 operating points | 54 s |
-| settling | mazethresh_top, 127, 128, 31 and 32 alternating every 20 ns | 89 s |
-| function | mazethresh_top, 20 codes held two cycles each | 111 s |
-| power | mazethresh_top, 0 to 255 at 100 MHz, comparator idle | 615 s |
-| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and four conversions | 875 s |
+| linearity | dac_driver and dac_ladder with the load, 256 operating points | 33 s |
+| settling | mazethresh_top, 127, 128, 31 and 32 alternating every 20 ns | 73 s |
+| function | mazethresh_top, 20 codes held two cycles each | 89 s |
+| power | mazethresh_top, 0 to 255 at 100 MHz, comparator idle | 518 s |
+| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and four conversions | 755 s |
 | comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 6 s |
-| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 31 s a sample |
-| ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 24 s |
-| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 10 s |
-| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3875 checks | 8 s |
-| reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | 1 s |
-| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes | 27 s |
-| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 9.5 min at fast |
-| flow | command: the stock flow of test_sar, then OpenSTA at slow and fast on its routed result | 66 to 78 s on 2 cores |
+| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 27 s a sample |
+| ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 3 s |
+| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 8 s |
+| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3875 checks | 5 s |
+| reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | under 1 s |
+| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes | 24 s |
+| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 571 s, at fast only |
+| flow | command: the stock flow of test_sar on 2 cores, then OpenSTA at slow and fast on its routed result | 71 s |
 
-Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. CPU times are the wall times of the tt runs in one `signoff run` of each configuration with the extracted ladder, up to six runs at a time on 8 cores, and those of model, logic, reset, observe_gate, retimer_hold and flow are the wall times of single `signoff sim` runs. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise.
+Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are those of each bench's run in the CI run of the redrawn ladder (`.ci/run`, 8 cores, several runs at a time), taken from its run folders. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise.
 
 ## Documents
 
