@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import bisect
-import os
 import pathlib
 import string
 import sys
@@ -73,14 +72,6 @@ def code_sources(schedule, vdd):
     return "\n".join(lines)
 
 
-def stdcells():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = pathlib.Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    if not path.is_file():
-        raise BenchError(f"kit standard cells not found at {path}")
-    return path
-
-
 def check_logic_build():
     if not VVP.is_file():
         raise BenchError(f"{VVP} is missing; run make rtl")
@@ -124,7 +115,7 @@ def common_fields(env, name):
         "header": env["header"],
         "netlist": env["netlist"],
         "top": str(TOP),
-        "stdcells": str(stdcells()),
+        "stdcells": str(spice.stdcells(BenchError)),
         "vdd": f"{vdd:g}",
         "half": f"{vdd / 2:g}",
         "vvp": str(VVP),

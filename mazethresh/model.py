@@ -1,5 +1,4 @@
 import math
-import os
 import pathlib
 import subprocess
 
@@ -17,6 +16,7 @@ BINARY_LEGS = 5
 UNARY_LEGS = 7
 LEGS = BINARY_LEGS + UNARY_LEGS
 WEIGHTS = [f"wb{bit}" for bit in range(BINARY_LEGS)] + [f"wu{leg}" for leg in range(1, UNARY_LEGS + 1)]
+PARAMETERS = ["vminus", "vplus"] + WEIGHTS + ["rout"]
 
 # Thevenin probe: a small current into dac_out at mid-window
 PROBE_CODE = 128
@@ -66,7 +66,7 @@ def inl_error_peak(model_levels, transistor_levels):
 
 
 def model_card(params):
-    values = " ".join(f"{name}={params[name]:.9g}" for name in ["vminus", "vplus"] + WEIGHTS + ["rout"])
+    values = " ".join(f"{name}={params[name]:.9g}" for name in PARAMETERS)
     return f".model dac_model mazethresh_dac {values}"
 
 
@@ -117,8 +117,7 @@ def transistor_deck(header, netlist, vdd, masks):
     qb = " ".join(f"qb{leg}" for leg in range(LEGS))
     b = " ".join(f"b{leg}" for leg in range(LEGS))
     bb = " ".join(f"bb{leg}" for leg in range(LEGS))
-    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
-        "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    stdcells = spice.stdcells(MeasurementError)
     return "\n".join([
         "model parameters: dac_driver and dac_ladder at each leg pattern",
         f".include {header}",
@@ -213,7 +212,7 @@ def transfer(params, workdir, vdd):
 
 
 def write_parameters(path, params):
-    path.write_text("".join(f"{name} {params[name]:.9g}\n" for name in ["vminus", "vplus"] + WEIGHTS + ["rout"]))
+    path.write_text("".join(f"{name} {params[name]:.9g}\n" for name in PARAMETERS))
 
 
 def read_parameters(path):
@@ -229,7 +228,7 @@ def read_parameters(path):
             params[name] = float(value)
         except ValueError:
             raise MeasurementError(f"{path}:{number}: garbled line {line.strip()!r}") from None
-    missing = [name for name in ["vminus", "vplus"] + WEIGHTS + ["rout"] if name not in params]
+    missing = [name for name in PARAMETERS if name not in params]
     if missing:
         raise MeasurementError(f"{path}: {', '.join(missing)} missing")
     return params

@@ -1,4 +1,5 @@
 import os
+import pathlib
 import subprocess
 
 
@@ -7,6 +8,14 @@ def need(name, error):
     if not value:
         raise error(f"{name} is not set")
     return value
+
+
+def stdcells(error):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = pathlib.Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise error(f"kit standard cells not found at {path}")
+    return path
 
 
 def run(deck, timeout, error):
