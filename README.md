@@ -40,7 +40,7 @@ The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. 
 | settling 127 to 128, 0.5 LSB | at most 5 ns | 1.34 ns | 1.90 | 0.80 | 0.75 | extracted ladder | signoff/mazethresh.toml |
 | settling 128 to 127, 0.5 LSB | at most 5 ns | 1.47 ns | 1.82 | 1.28 | 1.93 | extracted ladder | signoff/mazethresh.toml |
 | settling, worse direction (stretch) | at most 3 ns | 1.47 ns | 1.90 | 1.28 | 1.93 | extracted ladder | signoff/mazethresh.toml |
-| settling 31 to 32 and back | none | 4.38, 2.36 ns | 4.99, 2.61 | 3.93, 2.18 | 4.95, 2.62 | extracted ladder | signoff sim settling, each corner |
+| settling 31 to 32 and back | none | 4.38, 2.36 ns | 4.99, 2.61 | 3.93, 2.18 | 4.95, 2.62 | extracted ladder | signoff/mazethresh.toml (settling bench, no row) |
 | glitch impulse (stretch) | at most 5 pV s | 3.67 pV s | 4.24 | 3.39 | 4.55 | extracted ladder | signoff/mazethresh.toml |
 | supply current, codes ramping | at most 1.5 mA | 1.007 mA | | | | extracted ladder | signoff/mazethresh.toml |
 | function, clocked level error | at most 3 LSB | 0.048 LSB | 0.280 | 0.234 | 0.269 | extracted ladder | signoff/mazethresh.toml |

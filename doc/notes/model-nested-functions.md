@@ -25,3 +25,13 @@ unary leg joins.
 The first deck's operating point ended in NaN. The input threshold width is a share of the
 supply, and the operating-point search starts with every node at 0 V, so the width was 0.
 It is floored at 1 mV.
+
+## Garbled records and a slow sweep
+
+The first model bench echoed each level from a loop of operating points, with ngspice's
+stdout and stderr in one log. A gmin-stepping note on stderr landed inside an echoed
+record ("mt level 28 0.4329Note: ...") and the bench stopped on a garbled line, and each
+operating point started from zero, so 28 codes took 38 s at tt. The bench now runs one DC
+sweep over a pattern index, with every driver input a table of that index, writes dac_out
+with wrdata, and keeps stderr in a file of its own. The whole characterisation takes about
+10 s at tt (`signoff sim signoff/mazethresh.toml model --corner tt`, extracted ladder).
