@@ -18,9 +18,18 @@ $(LADDER_GDS): layout/dac_ladder.py circuits/dac_ladder.spice
 
 # the whole-circuit benches simulate this netlist: Magic's capacitance with each switch's
 # fingers merged back into one device, which runs them several times faster
-$(LADDER_EXTRACTED): $(LADDER_GDS) layout/merge_fingers.py circuits/dac_ladder.spice signoff/ladder.toml
-	signoff extract signoff/ladder.toml dac_ladder
-	$(PYTHON) layout/merge_fingers.py build/extracted/dac_ladder.spice $@
+# signoff/ladder.toml extracts the resistive view under the same name, so the capacitance-only view
+# is extracted through a configuration of its own, renamed at once and refused if it holds wire resistors
+$(LADDER_EXTRACTED): $(LADDER_GDS) layout/merge_fingers.py circuits/dac_ladder.spice mazethresh/netlist.py
+	@mkdir -p build/extracted
+	@rm -f $@ build/extracted/dac_ladder_c.spice
+	printf '%s\n' 'kind = "analog"' 'kit = "ihp-sg13g2"' 'name = "dac_ladder_c"' '[[cell]]' 'name = "dac_ladder"' \
+		'schematic = "circuits/dac_ladder.spice"' 'layout = "$(LADDER_GDS)"' 'parasitics = "c"' \
+		> build/extracted/dac_ladder_c.toml
+	signoff extract build/extracted/dac_ladder_c.toml dac_ladder
+	mv build/extracted/dac_ladder.spice build/extracted/dac_ladder_c.spice
+	$(PYTHON) -m mazethresh.netlist build/extracted/dac_ladder_c.spice --expect c
+	$(PYTHON) layout/merge_fingers.py build/extracted/dac_ladder_c.spice $@
 
 layout-check: $(LADDER_GDS)
 	$(PYTHON) layout/centroids.py $(LADDER_GDS)
