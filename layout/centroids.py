@@ -7,7 +7,7 @@ import klayout.db as db
 
 from kit_rules import InputError, load
 
-SEGMENT = re.compile(r"x(r[xy])([pm])(\d+|t)_\d+|xrs(\d+)_\d+")
+SEGMENT = re.compile(r"x(r[xy])([pm])(\d+|t)[ab]_\d+|xrs(\d+)[ab]_\d+")
 FIRST_UNARY = 5
 
 

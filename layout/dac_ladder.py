@@ -1,4 +1,4 @@
-# dac_ladder as a common-centroid array of rppd segments, drawn from circuits/dac_ladder.spice
+# dac_ladder as a point-symmetric unit array of rppd segments, drawn from circuits/dac_ladder.spice
 # run: klayout -zz -r layout/dac_ladder.py -rd netlist=circuits/dac_ladder.spice -rd gds=build/layout/dac_ladder.gds
 import re
 import sys
@@ -6,23 +6,31 @@ import sys
 import pya
 
 GRID = 0.005
-SEGMENT_CLEAR = 1.0
-HEAD_BOTTOM, HEAD_TOP, BODY = -0.43, 12.43, 12.0
-STUB = 0.29
-STUB_OFFSET = 0.26
+SLOT = 2.2
+SLOTS = 18
+COLUMN_GAP = 1.4
+HEAD = 0.61
+PAD = (0.13, 0.43)
 TRACK = 0.3
-TRACK_MARGIN = 0.4
-LANE_SPACE = 0.4
-OPPOSED_SPACE = 2.0
-MIM_AREA = 1.30
+TRACK_PITCH = 0.7
+LANE = 0.36
+STUB = 0.3
+RAIL = 4.0
+SUPPLY_STRAP = 3.0
+
+# node lanes sit asymmetrically in the column, so a lane never meets the point image of another in the middle
+LANE_LEFT, LANE_RIGHT = 0.9, 1.6
+SERIES_LANE, SERIES_PITCH = 0.9, 0.65
+# the nmos gate stub leaves the column centre, so the top row's stubs and the bottom row's images stay apart
+STUB_OFFSET = -0.6
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "Metal3.pin": (30, 2),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "NWell": (31, 0), "TopMetal2.pin": (134, 2),
+    "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2),
 }
-NET_WIDTH = {"out": 2.0}
-WIDE_NETS = re.compile(r"^(out|n\d+)$")
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 
 def snap(value):
@@ -78,218 +86,72 @@ def read_netlist(path):
     return ports, devices
 
 
-class Arm:
+class Column:
+    """one string of segments from top to bottom of a column, with its switches and taps"""
+
     def __init__(self, key):
-        self.key, self.segments, self.slots, self.directions = key, [], [], []
+        self.key, self.segments = key, []
+        self.pmos = self.nmos = self.cap = None
 
     @property
-    def start(self):
-        return self.segments[0].nodes[0]
-
-    @property
-    def end(self):
-        return self.segments[-1].nodes[1]
+    def fillers(self):
+        return SLOTS - len(self.segments)
 
 
-def build_structure(devices):
-    arms, switches, caps = {}, {}, {}
+def build_columns(devices):
+    tiles, series, switches, caps = {}, {}, {}, {}
     for device in devices:
-        match = re.fullmatch(r"x(r[xy][pm]\w+|rs\d+)_(\d+)", device.name)
-        if device.model == "rppd" and match:
-            arms.setdefault(match.group(1), Arm(match.group(1))).segments.append((int(match.group(2)), device))
+        arm = re.fullmatch(r"xr([xy])([pm])(\d+|t)([ab])_(\d+)", device.name)
+        string = re.fullmatch(r"xrs(\d)([ab])_(\d+)", device.name)
+        if device.model == "rppd" and arm:
+            kind, polarity, leg, half, number = arm.groups()
+            order = (0 if kind == "x" else 1000) + int(number)
+            tiles.setdefault((polarity, leg, half), []).append((order, device))
+        elif device.model == "rppd" and string:
+            index, half, number = string.groups()
+            series.setdefault(half, []).append((int(index) * 10 + int(number), device))
         elif device.model in ("sg13_lv_pmos", "sg13_lv_nmos"):
             switches[device.name] = device
         elif device.model == "cap_cmim":
             caps[device.name] = device
         else:
             fail(f"unexpected device {device.name} ({device.model})")
-    for arm in arms.values():
-        arm.segments = [device for _, device in sorted(arm.segments, key=lambda pair: pair[0])]
-        for before, after in zip(arm.segments, arm.segments[1:]):
+    columns = {}
+    for key, parts in tiles.items():
+        column = Column(key)
+        column.segments = [device for _, device in sorted(parts, key=lambda pair: pair[0])]
+        tag = "".join(key)
+        column.pmos, column.nmos = switches.pop(f"xsp{tag}", None), switches.pop(f"xsn{tag}", None)
+        column.cap = caps.pop(f"xcb{tag}", None)
+        if column.pmos is None or column.nmos is None:
+            fail(f"section half {tag} lacks a switch")
+        if column.pmos.nodes[0] != column.segments[0].nodes[0] or column.nmos.nodes[0] != column.segments[-1].nodes[1]:
+            fail(f"section half {tag}: switches do not meet the string ends")
+        if column.cap is not None and (column.cap.nodes[0] != column.nmos.nodes[0] or column.cap.nodes[1] != "vss"):
+            fail(f"{column.cap.name} is not on its switch drain")
+        columns[key] = column
+    for half, parts in series.items():
+        column = Column(("s", "", half))
+        column.segments = [device for _, device in sorted(parts, key=lambda pair: pair[0])]
+        columns[column.key] = column
+    if switches or caps:
+        fail(f"devices outside the array: {' '.join(sorted(list(switches) + list(caps)))}")
+    for column in columns.values():
+        if len(column.segments) > SLOTS:
+            fail(f"{''.join(column.key)} holds {len(column.segments)} segments, more than {SLOTS} slots")
+        for before, after in zip(column.segments, column.segments[1:]):
             if before.nodes[1] != after.nodes[0]:
-                fail(f"arm {arm.key} is not a series string")
-        if len({to_um(device.params["l"]) for device in arm.segments}) != 1:
-            fail(f"arm {arm.key} mixes segment lengths")
-    for arm in arms.values():
-        for segment in arm.segments:
-            if abs(segment.size("l") - BODY) > 1e-6 or segment.nodes[2] != "vss" or segment.params.get("b", "0") != "0":
-                fail(f"{segment.name}: the array is drawn for straight {BODY} um segments over the vss substrate")
-    for device in switches.values():
-        rail = "vdd" if device.model.endswith("pmos") else "vss"
-        if device.nodes[2:] != [rail, rail]:
-            fail(f"{device.name}: source and bulk must be on {rail}")
-    return arms, switches, caps
+                fail(f"{''.join(column.key)} is not one series string")
+        for segment in column.segments:
+            if segment.nodes[2] != "vss" or segment.params.get("b", "0") != "0":
+                fail(f"{segment.name}: the array is drawn for straight segments over the vss substrate")
+    widths = {segment.params["w"] for column in columns.values() for segment in column.segments}
+    if len(widths) != 1:
+        fail(f"the array is drawn for one unit width, found {sorted(widths)}")
+    return columns
 
 
-class Leg:
-    def __init__(self, index):
-        self.index, self.sections = index, {}
-
-    @property
-    def name(self):
-        if self.index == "t":
-            return "termination"
-        number = int(self.index)
-        return f"bit{number}" if number < 5 else f"u{number - 4}"
-
-
-def build_legs(arms, switches, caps):
-    legs = {}
-    for key, arm in arms.items():
-        match = re.fullmatch(r"r([xy])([pm])(\w+)", key)
-        if not match:
-            continue
-        kind, section, index = match.groups()
-        leg = legs.setdefault(index, Leg(index))
-        leg.sections.setdefault(section, {})["r" + kind] = arm
-    for leg in legs.values():
-        for section, parts in leg.sections.items():
-            if set(parts) != {"rx", "ry"}:
-                fail(f"leg {leg.name} section {section} lacks an arm")
-            pmos = switches.get(f"xsp{section}{leg.index}")
-            nmos = switches.get(f"xsn{section}{leg.index}")
-            if pmos is None or nmos is None:
-                fail(f"leg {leg.name} section {section} lacks a switch")
-            if pmos.nodes[0] != parts["rx"].start or nmos.nodes[0] != parts["ry"].end:
-                fail(f"leg {leg.name} section {section}: switches do not meet the arm ends")
-            if parts["rx"].end != parts["ry"].start:
-                fail(f"leg {leg.name} section {section}: arms do not share the leg node")
-            parts["pmos"], parts["nmos"] = pmos, nmos
-            parts["node"] = parts["rx"].end
-            cap = caps.get(f"xcb{section}{leg.index}")
-            if cap is not None:
-                if cap.nodes[0] != nmos.nodes[0] or cap.nodes[1] != "vss":
-                    fail(f"{cap.name} is not on its switch drain")
-                parts["cap"] = cap
-    used = {part.name for leg in legs.values() for parts in leg.sections.values()
-            for key, part in parts.items() if key in ("pmos", "nmos", "cap")}
-    stray = sorted((set(switches) | set(caps)) - used)
-    if stray:
-        fail(f"devices outside the leg structure: {' '.join(stray)}")
-    return legs
-
-
-# placement
-
-def zigzag(count):
-    """super-column order of the Latin square: out along the even ones, back along the odd ones, so no hop is long"""
-    return list(range(0, count, 2)) + list(range(count - 1 - count % 2, 0, -2))
-
-
-class Array:
-    """slot grid: columns of segments, rows of 12 um bodies, routing channels between rows"""
-
-    def __init__(self, legs, arms):
-        self.unary = sorted((leg for leg in legs.values() if leg.sections.get("p", {}).get("node") == "out"),
-                            key=lambda leg: int(leg.index))
-        self.binary = sorted((leg for leg in legs.values() if leg not in self.unary),
-                             key=lambda leg: (leg.index == "t", int(leg.index) if leg.index != "t" else 0))
-        self.series = sorted((arm for key, arm in arms.items() if key.startswith("rs")), key=lambda arm: int(arm.key[2:]))
-        counts = {len(arm.segments) for leg in self.unary for part in leg.sections.values()
-                  for name, arm in part.items() if name in ("rx", "ry")}
-        if len(counts) != 1:
-            fail(f"unary arms differ in segment count: {sorted(counts)}")
-        self.rows = counts.pop()
-        if self.rows > len(self.unary):
-            fail("more segments in a unary arm than unary legs, so the Latin square does not close")
-        if len(self.unary) % 2 == 0:
-            fail("an even number of unary legs leaves no middle super-column")
-        # slot order in every super-column: each section's two arms sit mirrored about its middle
-        self.types = [("p", "rx"), ("m", "ry"), ("m", "rx"), ("p", "ry")]
-        self.dummies = []
-        self.place_binary()
-        self.place_unary()
-
-    def place_binary(self):
-        """the left edge holds one arm of each mirrored pair, the right edge its point image"""
-        pairs = []
-        for leg in self.binary:
-            for section in leg.sections.values():
-                pairs.append((section["rx"], section["ry"]))
-        series = list(self.series)
-        while len(series) > 1:
-            pairs.append((series.pop(0), series.pop(-1)))
-        self.single = series
-        if self.single and len(self.single[0].segments) > self.rows:
-            fail(f"{self.single[0].key} is longer than the middle column")
-        for first, second in pairs:
-            if len(first.segments) != len(second.segments):
-                fail(f"{first.key} and {second.key} differ in length and cannot mirror")
-        items = sorted((first for first, _ in pairs), key=lambda arm: -len(arm.segments))
-        self.mirror = {first.key: second for first, second in pairs}
-        width = max(len(arm.segments) for arm in items)
-        while True:
-            rows = [[] for _ in range(self.rows)]
-            fill = [0] * self.rows
-            for arm in items:
-                for row in range(self.rows):
-                    if fill[row] + len(arm.segments) <= width:
-                        rows[row].append(arm)
-                        fill[row] += len(arm.segments)
-                        break
-                else:
-                    break
-            else:
-                break
-            width += 1
-        self.half = width
-        self.binary_rows = rows
-
-    def place_unary(self):
-        legs = len(self.unary)
-        middle = legs // 2
-        columns = ["dummy"] + ["binary_left"] * self.half
-        for supercol in range(legs):
-            entries = [("unary", supercol, slot) for slot in range(len(self.types))]
-            if supercol == middle:
-                # the middle super-column parts around one column for the unpaired series resistor
-                entries.insert(len(self.types) // 2, "centre")
-            columns += entries
-        columns += ["binary_right"] * self.half + ["dummy"]
-        self.columns = columns
-        self.column_of = {entry: index for index, entry in enumerate(columns) if isinstance(entry, tuple)}
-        left = columns.index("binary_left")
-        right = columns.index("binary_right")
-        centre = columns.index("centre")
-        # rows fill from the unary side outwards, so spare slots meet the dummy ring
-        for row, arms in enumerate(self.binary_rows):
-            position = 0
-            for arm in arms:
-                image = self.mirror[arm.key]
-                for step in range(len(arm.segments)):
-                    arm.slots.append((row, left + self.half - 1 - position - step))
-                    arm.directions.append(1 if step % 2 == 0 else -1)
-                    image.slots.append((self.rows - 1 - row, right + position + step))
-                    image.directions.append(-1 if step % 2 == 0 else 1)
-                position += len(arm.segments)
-        for arm in self.single:
-            first = (self.rows - len(arm.segments)) // 2
-            arm.slots = [(first + step, centre) for step in range(len(arm.segments))]
-            arm.directions = [1] * len(arm.segments)
-        order = zigzag(legs)
-        for number, leg in enumerate(self.unary):
-            for row in range(self.rows):
-                supercol = order[(number + row) % legs]
-                for slot, (section, kind) in enumerate(self.types):
-                    leg.sections[section][kind].slots.append((row, self.column_of[("unary", supercol, slot)]))
-            for section in leg.sections.values():
-                # rx runs down from its switch at the top, ry up from the output at the bottom
-                section["rx"].slots.reverse()
-                section["rx"].directions = [-1] * self.rows
-                section["ry"].directions = [1] * self.rows
-        used = {slot for arm in self.all_arms() for slot in arm.slots}
-        self.dummies = [(row, column) for row in range(-1, self.rows + 1) for column in range(len(columns))
-                        if (row, column) not in used]
-
-    def all_arms(self):
-        for leg in self.unary + self.binary:
-            for section in leg.sections.values():
-                yield section["rx"]
-                yield section["ry"]
-        yield from self.series
-
-
-# drawing helpers
+# drawing
 
 class Canvas:
     def __init__(self):
@@ -303,39 +165,52 @@ class Canvas:
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+            cell = self.layout.create_cell(name, "SG13_dev", dict(params))
             if cell is None:
                 fail(f"the kit's {name} PCell is not available (KLAYOUT_PATH, technology sg13g2)")
             self.cells[key] = cell
         return self.cells[key]
 
-    def place(self, cell, x, y, name=None):
-        instance = self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+class Frame:
+    """draws in local coordinates through one placement: the top row as it is, the bottom row turned by 180 degrees"""
+
+    def __init__(self, canvas, trans):
+        self.canvas, self.trans = canvas, trans
+
+    def shift(self, dx, dy=0.0):
+        return Frame(self.canvas, self.trans * pya.DTrans(snap(dx), snap(dy)))
+
+    def point(self, x, y):
+        return self.trans * pya.DPoint(x, y)
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.canvas.top.shapes(self.canvas.layers[layer]).insert(box.transformed(self.trans))
+
+    def place(self, cell, x, y, rotation=0, name=None):
+        local = pya.DTrans(rotation, False, snap(x), snap(y))
+        instance = self.canvas.top.insert(pya.DCellInstArray(cell.cell_index(), self.trans * local))
         if name:
             instance.set_property(1, name)
         return instance
 
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layers[layer]).insert(
-            pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
     def via(self, bottom, top, x, y, columns=1, rows=1):
-        cell = self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
+        cell = self.canvas.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
         self.place(cell, x, y)
         # a lone via's inner pads are under the minimum metal area
-        names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-        for inner in names[names.index(bottom) + 1:names.index(top)]:
+        for inner in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
             if inner in ("Metal2", "Metal3", "Metal4"):
                 self.box(inner, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-        return cell
 
-    def label(self, text, x, y, half=0.3):
-        self.box("Metal3.pin", x - half, y - half, x + half, y + half)
-        self.top.shapes(self.layers["Metal3.pin"]).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+    def label(self, layer, text, x1, y1, x2, y2):
+        self.box(f"{layer}.pin", x1, y1, x2, y2)
+        spot = self.point((x1 + x2) / 2, (y1 + y2) / 2)
+        self.canvas.top.shapes(self.canvas.layers[f"{layer}.pin"]).insert(pya.DText(text, pya.DTrans(spot.x, spot.y)))
 
 
-def shape_boxes(cell, layout, layer_spec):
-    layer = layout.find_layer(*layer_spec)
+def shape_boxes(cell, layout, spec):
+    layer = layout.find_layer(*spec)
     boxes = []
     if layer is None:
         return boxes
@@ -347,7 +222,7 @@ def shape_boxes(cell, layout, layer_spec):
 
 
 class Mos:
-    """a kit MOS, drain strips joined by a bar below the fingers, source bar, gate strap and gate bar above"""
+    """a kit MOS with its fingers vertical: one strip parity joined by a bar under the gate strap, the other below"""
 
     def __init__(self, canvas, device):
         self.device = device
@@ -365,471 +240,516 @@ class Mos:
         self.finger_width = max(b.top for b in active) - min(b.bottom for b in active)
         box = self.cell.dbbox()
         self.left, self.width = box.left, box.width()
-        shift = -self.left
-        sources, drains = self.strips[0::2], self.strips[1::2]
-        wf = self.finger_width
-        # geometry relative to the cell box's left edge and the top of the active
-        self.drain_bar = (shift + self.strips[0][0], -wf - 0.65, shift + self.strips[-1][1], -wf - 0.35)
-        self.source_bar = (shift + sources[0][0], 0.35, shift + sources[-1][1], 0.65)
-        first = shift + (self.fingers[0][0] + self.fingers[0][1]) / 2
-        last = shift + (self.fingers[-1][0] + self.fingers[-1][1]) / 2
-        self.gate_bar = (first - 0.13, 0.87, last + 0.13, 1.13)
-        self.bottom, self.top = -wf - 0.65, 1.13
+        # the pmos sources and the nmos drains take the bar under the gate strap
+        self.upper = self.strips[0::2] if self.kind == "pmos" else self.strips[1::2]
+        self.lower = self.strips[1::2] if self.kind == "pmos" else self.strips[0::2]
 
-    def absolute(self, box, x, top):
-        return (x + box[0], top + box[1], x + box[2], top + box[3])
-
-    def draw(self, canvas, x, top):
-        shift = x - self.left
-        wf = self.finger_width
-        bottom = top - wf
-        canvas.place(self.cell, shift, bottom)
-        for left, right in self.strips[1::2]:
-            canvas.box("Metal1", shift + left, bottom - 0.35, shift + right, bottom)
-        for left, right in self.strips[0::2]:
-            canvas.box("Metal1", shift + left, top, shift + right, top + 0.35)
-        for bar in (self.drain_bar, self.source_bar, self.gate_bar):
-            canvas.box("Metal1", *self.absolute(bar, x, top))
+    def draw(self, frame, centre, bottom):
+        """centre x of the device, bottom of its active; returns the bar spans in local coordinates"""
+        shift = centre - self.width / 2 - self.left
+        top = bottom + self.finger_width
+        frame.place(self.cell, shift, bottom)
+        for left, right in self.lower:
+            frame.box("Metal1", shift + left, bottom - 0.35, shift + right, bottom)
+        for left, right in self.upper:
+            frame.box("Metal1", shift + left, top, shift + right, top + 0.35)
+        lower = (shift + self.lower[0][0], shift + self.lower[-1][1])
+        upper = (shift + self.upper[0][0], shift + self.upper[-1][1])
+        frame.box("Metal1", lower[0], bottom - 0.65, lower[1], bottom - 0.35)
+        frame.box("Metal1", upper[0], top + 0.35, upper[1], top + 0.65)
         for left, right, finger_top in self.fingers:
-            canvas.box("GatPoly", shift + left, bottom + finger_top - 0.01, shift + right, top + 0.85)
+            frame.box("GatPoly", shift + left, bottom + finger_top - 0.01, shift + right, top + 0.85)
             middle = shift + (left + right) / 2
-            canvas.box("Cont", middle - 0.08, top + 0.92, middle + 0.08, top + 1.08)
+            frame.box("Cont", middle - 0.08, top + 0.92, middle + 0.08, top + 1.08)
         first = shift + (self.fingers[0][0] + self.fingers[0][1]) / 2
         last = shift + (self.fingers[-1][0] + self.fingers[-1][1]) / 2
-        canvas.box("GatPoly", first - 0.15, top + 0.85, last + 0.15, top + 1.15)
+        frame.box("GatPoly", first - 0.15, top + 0.85, last + 0.15, top + 1.15)
+        gate = (first - 0.13, last + 0.13)
+        frame.box("Metal1", gate[0], top + 0.87, gate[1], top + 1.13)
+        return {"lower": lower, "upper": upper, "gate": gate, "top": top,
+                "device": (centre - self.width / 2, centre + self.width / 2)}
 
 
-def pack(items, gap, lower, upper):
-    """left edges for (desired centre, width) items, in order of desired centre, kept apart by gap"""
-    order = sorted(range(len(items)), key=lambda index: items[index][0])
-    lefts = [0.0] * len(items)
-    cursor = lower
-    for index in order:
-        centre, width = items[index]
-        lefts[index] = max(centre - width / 2, cursor)
-        cursor = lefts[index] + width + gap
-    cursor = upper
-    for index in reversed(order):
-        centre, width = items[index]
-        lefts[index] = max(min(lefts[index], cursor - width), lower if index == order[0] else -1e9)
-        cursor = lefts[index] - gap
-    cursor = -1e9
-    for index in order:
-        lefts[index] = max(lefts[index], cursor)
-        cursor = lefts[index] + items[index][1] + gap
-    # a row longer than the array overhangs it equally on both sides
-    overhang = max(0.0, cursor - gap - upper)
-    return [snap(left - overhang / 2) for left in lefts]
+# array
+
+def column_order(columns):
+    """top row from left to right; the bottom row holds the b halves as point images"""
+    tiles = []
+    for leg in [str(index) for index in range(12)] + ["t"]:
+        for polarity in ("p", "m"):
+            if (polarity, leg, "a") in columns:
+                tiles.append((polarity, leg))
+    return ["dummy", "series"] + tiles + ["dummy", "dummy"]
 
 
-# routing: Metal1 stubs from heads and bars, Metal2 tracks in the channels, Metal3 trunks across rows
+class Geometry:
+    def __init__(self, length, width, nmos_band, pmos_band):
+        self.length, self.width = length, width
+        self.pitch = snap(length + 2 * HEAD + COLUMN_GAP)
+        self.nmos_band, self.pmos_band = nmos_band, pmos_band
+        self.tracks = 2 * 12 + 1
+        self.track_band = snap(self.tracks * TRACK_PITCH + 0.8)
+        self.buses = ["out", "n4", "n3", "n2", "n1", "n0"]
+        self.bus_width = {"out": 4.0}
+        self.rail_band = 6.2
+        # middle channel, from its centre line: vss rail, buses, nmos gate tracks, vss rail
+        bus_height = sum(self.bus_width.get(bus, 1.2) + 0.8 for bus in self.buses) + 0.8
+        self.middle = snap(2 * self.rail_band + bus_height + self.track_band)
+        self.row_bottom = self.middle / 2
+        self.column_bottom = snap(self.row_bottom + self.nmos_band)
+        self.column_top = snap(self.column_bottom + (SLOTS + 2) * SLOT)
+        self.pmos_bottom = snap(self.column_top + 1.7)
+        self.ptrack_bottom = snap(self.pmos_bottom + self.pmos_band)
+        self.vdd_bottom = snap(self.ptrack_bottom + self.track_band)
+        self.row_top = snap(self.vdd_bottom + RAIL)
+        # middle channel positions, absolute
+        y = self.row_bottom - self.rail_band - 0.8
+        self.bus_y = {}
+        for bus in self.buses:
+            width = self.bus_width.get(bus, 1.2)
+            self.bus_y[bus] = (y - width, y)
+            y -= width + 0.8
+        self.ntrack_top = y
 
-class Terminal:
-    def __init__(self, net, level, x, side, anchor, offset, span=None):
-        self.net, self.level, self.x, self.side = net, level, x, side
-        self.anchor, self.offset, self.span = anchor, offset, span
+    def slot_bottom(self, slot):
+        """slot 0 is the dummy at the top of a column, slot SLOTS + 1 the dummy at its bottom"""
+        return snap(self.column_top - (slot + 1) * SLOT + (SLOT - self.width) / 2)
+
+    def pads(self, side):
+        return (-PAD[1], -PAD[0]) if side == "left" else (self.length + PAD[0], self.length + PAD[1])
 
 
-class Router:
-    def __init__(self, levels):
-        self.levels = levels
-        self.index = {name: number for number, name in enumerate(levels)}
-        self.terminals = []
-        self.obstacles = []
-        self.trunks = {}
-        self.tracks = {}
-        self.swing = {}
+def ptrack_y(geometry, index):
+    return snap(geometry.ptrack_bottom + 0.4 + TRACK_PITCH * index + TRACK / 2)
 
-    def width(self, net):
-        return NET_WIDTH.get(net, 0.6 if WIDE_NETS.match(net) else TRACK)
 
-    def space(self, net, other, width, other_width, narrow):
-        space = 0.6 if max(width, other_width) > 0.39 else narrow
-        if self.swing.get(net, 0) * self.swing.get(other, 0) < 0:
-            space = max(space, OPPOSED_SPACE)
-        return space
+def ntrack_y(geometry, index):
+    return snap(geometry.ntrack_top - 0.4 - TRACK_PITCH * index - TRACK / 2)
 
-    def add(self, terminal):
-        self.terminals.append(terminal)
 
-    def settle_stubs(self):
-        """place the stubs of bars (terminals with a span) away from the fixed stubs of their channel"""
-        taken = {}
-        for terminal in self.terminals:
-            if terminal.span is None and terminal.level not in ("top", "bottom"):
-                taken.setdefault(terminal.level, []).append(terminal.x)
-        by_net = {}
-        for terminal in self.terminals:
-            if terminal.x is not None:
-                by_net.setdefault(terminal.net, []).append(terminal.x)
-        for terminal in sorted((t for t in self.terminals if t.span is not None), key=lambda t: (t.level, t.span[0])):
-            low, high = terminal.span[0] + STUB / 2, terminal.span[1] - STUB / 2
-            others = by_net.get(terminal.net, [])
-            goal = min(max(sum(others) / len(others), low), high) if others else (low + high) / 2
-            candidates = sorted((snap(low + step * 0.05) for step in range(int((high - low) / 0.05) + 1)),
-                                key=lambda x: abs(x - goal))
-            for x in candidates:
-                if all(abs(x - other) >= 0.6 for other in taken.get(terminal.level, [])):
-                    terminal.x = x
-                    break
-            else:
-                fail(f"no room for a stub of {terminal.net} in {terminal.level}")
-            taken.setdefault(terminal.level, []).append(terminal.x)
-            by_net.setdefault(terminal.net, []).append(terminal.x)
+GATE_NETS = [f"b{k}" for k in range(12)] + [f"bb{k}" for k in range(12)]
+PMOS_NETS = GATE_NETS + ["vss"]
+NMOS_NETS = GATE_NETS + ["vdd"]
 
-    def assign_trunks(self):
-        nets = {}
-        for terminal in self.terminals:
-            nets.setdefault(terminal.net, []).append(terminal)
-        self.nets = nets
-        placed = []
-        for net in sorted(nets, key=lambda name: (-self.width(name), name)):
-            levels = sorted({self.index[t.level] for t in nets[net]})
-            if len(levels) < 2:
-                continue
-            xs = sorted(t.x for t in nets[net] if t.x is not None)
-            goal = xs[len(xs) // 2]
-            width = self.width(net)
-            low, high = levels[0], levels[-1]
-            for step in range(4000):
-                x = snap(goal + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
-                clear = True
-                for other, other_x, other_width, other_low, other_high in placed + self.obstacles:
-                    if other_low <= high and low <= other_high:
-                        space = self.space(net, other, width, other_width, LANE_SPACE)
-                        if abs(x - other_x) < (width + other_width) / 2 + space:
-                            clear = False
-                            break
-                if clear:
-                    break
-            else:
-                fail(f"no lane for {net}")
-            placed.append((net, x, width, low, high))
-            self.trunks[net] = (x, low, high)
 
-    def assign_tracks(self):
-        """per channel, each net's track spans its stubs and trunk; tracks are stacked upwards from the channel floor"""
-        channels = {}
-        for net, terminals in self.nets.items():
-            by_level = {}
-            for terminal in terminals:
-                if terminal.level not in ("top", "bottom"):
-                    by_level.setdefault(terminal.level, []).append(terminal.x)
-            trunk = self.trunks.get(net)
-            for level, xs in by_level.items():
-                if trunk is None and len(xs) < 2:
-                    continue
-                if trunk is not None:
-                    xs = xs + [trunk[0]]
-                width = self.width(net)
-                channels.setdefault(level, []).append([net, min(xs) - 0.3, max(xs) + 0.3, width, 0.0])
-        self.heights = {}
-        for level, items in channels.items():
-            items.sort(key=lambda item: (item[1], item[0]))
-            placed = []
-            for item in items:
-                y = 0.0
-                moved = True
-                while moved:
-                    moved = False
-                    for other in placed:
-                        space = self.space(item[0], other[0], item[3], other[3], 0.3)
-                        if other[1] < item[2] + space and item[1] < other[2] + space:
-                            if other[4] < y + item[3] + space and y < other[4] + other[3] + space:
-                                y = other[4] + other[3] + space
-                                moved = True
-                item[4] = y
-                placed.append(item)
-            self.tracks[level] = {item[0]: item for item in placed}
-            self.heights[level] = max(item[4] + item[3] for item in placed)
+class Wiring:
+    """stubs and lanes that leave a column for the shared tracks and buses, in absolute coordinates"""
 
-    def draw(self, canvas, floor, anchors, top_edge):
-        track_y = {}
-        for level, items in self.tracks.items():
-            for net, (name, low, high, width, y) in items.items():
-                centre = floor[level] + TRACK_MARGIN + y + width / 2
-                track_y[(net, level)] = centre
-                canvas.box("Metal2", low, centre - width / 2, high, centre + width / 2)
-        for terminal in self.terminals:
-            if terminal.level in ("top", "bottom"):
-                continue
-            key = (terminal.net, terminal.level)
-            if key not in track_y:
-                continue
-            centre = track_y[key]
-            start = anchors[terminal.anchor] + terminal.offset
-            canvas.box("Metal1", terminal.x - STUB / 2, start, terminal.x + STUB / 2,
-                       centre + 0.105 * (1 if centre > start else -1))
-            canvas.via("Metal1", "Metal2", terminal.x, centre)
-        for net, (x, low, high) in self.trunks.items():
-            width = self.width(net)
-            ys = [track_y[(net, level)] for level in self.levels if (net, level) in track_y]
-            ends = list(ys)
-            if self.levels[high] == "top":
-                ends.append(top_edge)
-            if self.levels[low] == "bottom":
-                ends.append(0.0)
-            canvas.box("Metal3", x - width / 2, min(ends) - 0.1, x + width / 2, max(ends) + 0.1)
-            for y in ys:
-                count = max(1, int((width - 0.1) / 0.42))
-                canvas.via("Metal2", "Metal3", x, y, count, count)
-            if self.levels[high] == "top":
-                canvas.label(net, x, top_edge - 0.3, half=min(0.3, width / 2))
-            if self.levels[low] == "bottom":
-                canvas.label(net, x, 0.3, half=min(0.3, width / 2))
+    def __init__(self):
+        self.ptracks, self.ntracks, self.buses = {}, {}, {}
+
+    def add(self, table, key, x):
+        table.setdefault(key, []).append(x)
+
+
+def segment_cell(canvas, segment):
+    return canvas.pcell("rppd", w=segment.params["w"], l=segment.params["l"], b=0)
+
+
+def draw_segment(frame, geometry, cell, slot, name=None):
+    """a segment along x from the column's left edge, pads at both ends"""
+    bottom = geometry.slot_bottom(slot)
+    # the pcell's body runs along y from 0; turned by 90 degrees it runs along -x, so it is moved by its length
+    length = cell.dbbox().height() - 2 * HEAD
+    frame.place(cell, length, bottom, rotation=1, name=name)
+    return length
+
+
+def draw_dummy(frame, geometry, cell, slot):
+    draw_segment(frame, geometry, cell, slot)
+    bottom = geometry.slot_bottom(slot)
+    frame.box("Metal1", -PAD[1], bottom + 0.02, geometry.length + PAD[1], bottom + geometry.width - 0.02)
+
+
+def draw_string(frame, geometry, canvas, column, placed):
+    """segments from the top slot down, joined at alternate ends; returns the side of each junction"""
+    first = 1 + column.fillers
+    sides = []
+    for index, segment in enumerate(column.segments):
+        slot = first + index
+        length = draw_segment(frame, geometry, segment_cell(canvas, segment), slot, segment.name)
+        bottom = geometry.slot_bottom(slot)
+        if length < geometry.length - 1e-6:
+            # a trim segment is drawn from the left edge and its right pad carried to the column's
+            frame.box("Metal1", length + PAD[0], bottom + 0.02, geometry.length + PAD[1], bottom + geometry.width - 0.02)
+        centre = frame.point(length / 2, bottom + geometry.width / 2)
+        placed[segment.name] = (centre.x, centre.y)
+        side = "right" if index % 2 == 0 else "left"
+        sides.append(side)
+        if index + 1 < len(column.segments):
+            pads = geometry.pads(side)
+            frame.box("Metal1", pads[0], geometry.slot_bottom(slot + 1) + 0.02, pads[1], bottom + geometry.width - 0.02)
+    # fillers and the ring slots, joined at the right end
+    dummy = segment_cell(canvas, column.segments[0]) if column.segments else None
+    for slot in range(0, first):
+        draw_dummy(frame, geometry, dummy, slot)
+        if slot > 0:
+            pads = geometry.pads("right")
+            frame.box("Metal1", pads[0], geometry.slot_bottom(slot) + 0.02, pads[1],
+                      geometry.slot_bottom(slot - 1) + geometry.width - 0.02)
+    draw_dummy(frame, geometry, dummy, SLOTS + 1)
+    return first, sides
+
+
+def junction_y(geometry, upper_slot):
+    return snap((geometry.slot_bottom(upper_slot) + geometry.slot_bottom(upper_slot + 1) + geometry.width) / 2)
+
+
+def tap(frame, geometry, side, upper_slot, lane):
+    """finger from a junction's link into the column, then a via onto the lane"""
+    y = junction_y(geometry, upper_slot)
+    pads = geometry.pads(side)
+    edge = pads[0] if side == "left" else pads[1]
+    frame.box("Metal1", edge, y - 0.15, lane + (0.15 if lane > edge else -0.15), y + 0.15)
+    frame.via("Metal1", "Metal2", lane, y)
+    return y
+
+
+def draw_lane(frame, geometry, x, y_from, net, wiring, target):
+    """lane from a tap down to the middle channel; the bus end is drawn with the buses"""
+    start = frame.point(x, y_from)
+    wiring.add(wiring.buses, net, (start.x, start.y))
+
+
+def draw_tile(frame, geometry, canvas, column, wiring, placed):
+    first, sides = draw_string(frame, geometry, canvas, column, placed)
+    length = geometry.length
+    centre = length / 2
+    rx = sum(1 for segment in column.segments if segment.name.startswith("xrx"))
+    node = column.segments[rx - 1].nodes[1]
+
+    # node tap after the rx arm
+    side = sides[rx - 1]
+    lane = LANE_LEFT if side == "left" else length - LANE_RIGHT
+    y = tap(frame, geometry, side, first + rx - 1, lane)
+    draw_lane(frame, geometry, lane, y, node, wiring, "bus")
+
+    # pmos: drain to the first segment's left pad through Metal2, over the fillers and the ring dummy
+    pmos = Mos(canvas, column.pmos)
+    bars = pmos.draw(frame, centre, geometry.pmos_bottom + 0.65)
+    drain_y = geometry.pmos_bottom + 0.15
+    hop = -sum(PAD) / 2
+    frame.box("Metal1", hop - 0.15, drain_y - 0.15, bars["lower"][1], drain_y + 0.15)
+    frame.via("Metal1", "Metal2", hop, drain_y)
+    seg_y = geometry.slot_bottom(first) + geometry.width / 2
+    frame.box("Metal2", hop - 0.15, seg_y, hop + 0.15, drain_y)
+    frame.via("Metal1", "Metal2", hop, seg_y)
+    # sources up to the vdd rail, gate out to the side and up to its track
+    top = bars["top"]
+    for left, right in (pmos.upper[0], pmos.upper[-1]):
+        x = centre - pmos.width / 2 - pmos.left + (left + right) / 2
+        frame.via("Metal1", "Metal2", x, top + 0.5)
+        frame.box("Metal2", x - 0.3, top + 0.5, x + 0.3, geometry.vdd_bottom + 0.5)
+    # well tie beside the device, on its source bar (LU.a)
+    ntap = canvas.pcell("ntap1", w="1u", l="1u")
+    frame.place(ntap, 0.2, top - 0.5)
+    frame.box("Metal1", 0.7, top + 0.35, bars["upper"][0], top + 0.65)
+    gate_x = bars["device"][1] + 0.5
+    frame.box("Metal1", bars["gate"][0], top + 0.87, gate_x + 0.15, top + 1.13)
+    frame.via("Metal1", "Metal2", gate_x, top + 1.0)
+    start = frame.point(gate_x, top + 1.0)
+    wiring.add(wiring.ptracks, column.pmos.nodes[1], (start.x, start.y))
+
+    # nmos: source down to the vss rail, drain to the last segment through Metal2, gate stub down the middle
+    nmos = Mos(canvas, column.nmos)
+    bottom = geometry.row_bottom + 1.2
+    bars = nmos.draw(frame, centre, bottom)
+    frame.box("Metal1", bars["lower"][0], geometry.row_bottom - 1.0, bars["lower"][1], bottom - 0.35)
+    end_side = "right" if (len(column.segments) - 1) % 2 == 0 else "left"
+    pads = geometry.pads(end_side)
+    hop = (pads[0] + pads[1]) / 2
+    top = bars["top"]
+    drain_y = top + 0.5
+    reach = bars["upper"][0] if end_side == "right" else bars["upper"][1]
+    frame.box("Metal1", min(hop - 0.15, reach), drain_y - 0.15, max(hop + 0.15, reach), drain_y + 0.15)
+    frame.via("Metal1", "Metal2", hop, drain_y)
+    seg_y = geometry.slot_bottom(first + len(column.segments) - 1) + geometry.width / 2
+    frame.box("Metal2", hop - 0.15, drain_y, hop + 0.15, seg_y)
+    frame.via("Metal1", "Metal2", hop, seg_y)
+    gate_x = centre + STUB_OFFSET
+    frame.box("Metal1", min(bars["gate"][0], gate_x - 0.15), top + 0.87, max(bars["gate"][1], gate_x + 0.15), top + 1.13)
+    frame.via("Metal1", "Metal2", gate_x, top + 1.0)
+    start = frame.point(gate_x, top + 1.0)
+    wiring.add(wiring.ntracks, column.nmos.nodes[1], (start.x, start.y))
+
+    # balance cap over the vss rail, its plate on the rail and its top plate to the drain bar
+    if column.cap is not None:
+        draw_cap(frame, geometry, canvas, column.cap, centre, bars, end_side, top)
+
+
+def draw_cap(frame, geometry, canvas, cap, centre, bars, end_side, top):
+    side, length = cap.size("w"), cap.size("l")
+    if side * length < 1.3:
+        fail(f"{cap.name} is under the minimum MIM area")
+    cell = canvas.pcell("cmim", w=cap.params["w"], l=cap.params["l"])
+    rail_middle = geometry.row_bottom - geometry.rail_band / 2
+    left, bottom = snap(centre - side / 2), snap(rail_middle - length / 2)
+    frame.place(cell, left, bottom)
+    # bottom plate onto the rail's Metal4 beside the plate
+    frame.box("Metal5", left - 1.5, rail_middle - 0.4, left, rail_middle + 0.4)
+    frame.via("Metal4", "Metal5", left - 1.1, rail_middle)
+    # top plate to a stack at the far end of the drain bar
+    gate_x = centre + STUB_OFFSET
+    if end_side == "left":
+        stack_x = max(bars["upper"][1] + 1.1, gate_x + 1.0)
+    else:
+        stack_x = min(bars["upper"][0] - 1.1, gate_x - 1.0)
+    drain_y = top + 0.5
+    reach = bars["upper"][1] if end_side == "left" else bars["upper"][0]
+    frame.box("Metal1", min(reach, stack_x), drain_y - 0.15, max(reach, stack_x), drain_y + 0.15)
+    frame.via("Metal1", "TopMetal1", stack_x, drain_y)
+    plate_x = centre
+    # the strap either stays 0.6 um inside the plate's edges or covers them (MIM.e)
+    half = 0.82 if length / 2 >= 0.82 + 0.6 else max(0.82, length / 2 + 0.3)
+    frame.box("TopMetal1", plate_x - 0.82, rail_middle - half, plate_x + 0.82, rail_middle + half)
+    frame.box("TopMetal1", min(plate_x, stack_x) - 0.82, rail_middle - half, max(plate_x, stack_x) + 0.82,
+              rail_middle + half)
+    frame.box("TopMetal1", stack_x - 0.82, rail_middle - 0.82, stack_x + 0.82, drain_y + 0.82)
+
+
+def draw_series(frame, geometry, canvas, column, wiring, placed):
+    first, sides = draw_string(frame, geometry, canvas, column, placed)
+    nets = [column.segments[0].nodes[0]] + [segment.nodes[1] for segment in column.segments]
+    taps = {}
+    for index, net in enumerate(nets):
+        if net.startswith("n") or net == "out":
+            taps[net] = index
+    for number, (net, index) in enumerate(sorted(taps.items(), key=lambda item: item[1])):
+        lane = SERIES_LANE + SERIES_PITCH * number
+        if index == 0:
+            # the string's start sits at the top segment's left pad: a finger in the gap above it
+            bottom = geometry.slot_bottom(first)
+            y = snap(bottom + geometry.width + (SLOT - geometry.width) / 2)
+            pads = geometry.pads("left")
+            frame.box("Metal1", pads[0], bottom + 0.5, pads[1], y + 0.15)
+            frame.box("Metal1", pads[0], y - 0.15, lane + 0.15, y + 0.15)
+            frame.via("Metal1", "Metal2", lane, y)
+        elif index == len(column.segments):
+            bottom = geometry.slot_bottom(first + index - 1)
+            y = snap(bottom - (SLOT - geometry.width) / 2)
+            side = sides[-1]
+            pads = geometry.pads(side)
+            frame.box("Metal1", pads[0], y - 0.15, pads[1], bottom + 0.5)
+            frame.box("Metal1", pads[0] if side == "left" else lane - 0.15, y - 0.15,
+                      lane + 0.15 if side == "left" else pads[1], y + 0.15)
+            frame.via("Metal1", "Metal2", lane, y)
+        else:
+            y = tap(frame, geometry, sides[index - 1], first + index - 1, lane)
+        draw_lane(frame, geometry, lane, y, net, wiring, "bus")
+
+
+def draw_dummy_column(frame, geometry, canvas, cell, outer):
+    for slot in range(SLOTS + 2):
+        draw_dummy(frame, geometry, cell, slot)
+    low = geometry.slot_bottom(SLOTS + 1) + 0.02
+    high = geometry.slot_bottom(0) + geometry.width - 0.02
+    for side in ("left", "right"):
+        pads = geometry.pads(side)
+        frame.box("Metal1", pads[0], low, pads[1], high)
+    if outer is None:
+        return
+    # substrate ties outside the ring
+    ptap = canvas.pcell("ptap1", w="0.78u", l="0.78u")
+    pads = geometry.pads(outer)
+    x = pads[0] - HEAD - 1.2 if outer == "left" else pads[1] + HEAD + 0.42
+    for slot in range(0, SLOTS + 2, 4):
+        y = geometry.slot_bottom(slot) + geometry.width / 2
+        frame.place(ptap, x, y - 0.39)
+        frame.box("Metal1", min(x + 0.39, pads[0]), y - 0.15, max(x + 0.39, pads[1]), y + 0.15)
+
+
+def draw_row(frame, geometry, canvas, columns, order, half, wiring, placed, span):
+    for index, entry in enumerate(order):
+        column_frame = frame.shift(index * geometry.pitch)
+        if entry == "dummy":
+            dummy = segment_cell(canvas, columns[("s", "", half)].segments[0])
+            outer = {0: "left", len(order) - 1: "right"}.get(index)
+            draw_dummy_column(column_frame, geometry, canvas, dummy, outer)
+        elif entry == "series":
+            draw_series(column_frame, geometry, canvas, columns[("s", "", half)], wiring, placed)
+        else:
+            draw_tile(column_frame, geometry, canvas, columns[(entry[0], entry[1], half)], wiring, placed)
+    # ring rows joined along the row
+    for slot in (0, SLOTS + 1):
+        bottom = geometry.slot_bottom(slot)
+        frame.box("Metal1", -PAD[1], bottom + 0.02, (len(order) - 1) * geometry.pitch + geometry.length + PAD[1],
+                  bottom + geometry.width - 0.02)
+    # nwell over the pmos and under the vdd rail, with ties under the rail
+    left, right = span
+    frame.box("NWell", left, geometry.pmos_bottom - 0.5, right, geometry.row_top + 0.5)
+    ntap = canvas.pcell("ntap1", w="1u", l="1u")
+    ptap = canvas.pcell("ptap1", w="0.78u", l="0.78u")
+    for index in range(len(order)):
+        x = index * geometry.pitch + geometry.length / 2
+        frame.place(ntap, x - 0.5, geometry.vdd_bottom + RAIL / 2 - 0.5)
+        for offset in (-3.5, 3.5):
+            frame.place(ptap, x + offset - 0.39, geometry.row_bottom - geometry.rail_band + 0.25)
+
+
+def rails(canvas, geometry, left, right, gaps):
+    """gaps: x of the column gaps, where each rail's metals are joined by via stacks"""
+    top = Frame(canvas, pya.DTrans())
+    for sign in (1, -1):
+        low, high = sorted((sign * geometry.vdd_bottom, sign * geometry.row_top))
+        for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "TopMetal2"):
+            top.box(layer, left, low, right, high)
+        top.label("TopMetal2", "vdd", left, low + 0.5, right, high - 0.5)
+        for x in (left, right - SUPPLY_STRAP):
+            for position in range(int(SUPPLY_STRAP / 0.5) - 1):
+                top.via("Metal1", "Metal4", x + 0.5 + 0.5 * position, (low + high) / 2)
+        for x in gaps:
+            for y in (low + 0.8, (low + high) / 2, high - 0.8):
+                top.via("Metal1", "Metal4", x, y)
+        low, high = sorted((sign * (geometry.row_bottom - geometry.rail_band), sign * geometry.row_bottom))
+        for layer in ("Metal1", "Metal3", "Metal4"):
+            top.box(layer, left + SUPPLY_STRAP + 0.6, low, right - SUPPLY_STRAP - 0.6, high)
+        top.label("Metal3", "vss", left + SUPPLY_STRAP + 0.6, low + 0.5, right - SUPPLY_STRAP - 0.6, high - 0.5)
+        xs = [left + SUPPLY_STRAP + 1.0 + 0.7 * k for k in range(3)] + [right - SUPPLY_STRAP - 1.0 - 0.7 * k for k in range(3)]
+        for x in xs:
+            for position in range(int(geometry.rail_band / 0.7) - 1):
+                top.via("Metal1", "Metal4", x, low + 0.6 + 0.7 * position)
+        for x in gaps:
+            for position in range(int(geometry.rail_band / 0.7) - 1):
+                top.via("Metal1", "Metal4", x, low + 0.6 + 0.7 * position)
+    # the two vdd rails are strapped over the whole block on TopMetal2 and the two vss rails on TopMetal1, at every
+    # column gap, so each row's supply current finds its pin within a few tenths of an ohm
+    for x in gaps:
+        top.box("TopMetal2", x - 2.0, -geometry.row_top, x + 2.0, geometry.row_top)
+        top.box("TopMetal1", x - 1.0, -geometry.row_bottom, x + 1.0, geometry.row_bottom)
+        for sign in (1, -1):
+            top.via("Metal4", "TopMetal2", x, sign * (geometry.vdd_bottom + RAIL / 2))
+            top.via("Metal4", "TopMetal1", x, sign * (geometry.row_bottom - geometry.rail_band / 2))
+    # vdd rails joined at both ends on Metal2, vss rails on Metal1 inside them
+    for x in (left, right - SUPPLY_STRAP):
+        top.box("Metal2", x, -geometry.row_top, x + SUPPLY_STRAP, geometry.row_top)
+    for x in (left + SUPPLY_STRAP + 0.6, right - 2 * SUPPLY_STRAP - 0.6):
+        top.box("Metal1", x, -geometry.row_bottom, x + SUPPLY_STRAP, geometry.row_bottom)
 
 
 def main():
     netlist = globals().get("netlist", "circuits/dac_ladder.spice")
     output = globals().get("gds", "build/layout/dac_ladder.gds")
     ports, devices = read_netlist(netlist)
-    arms, switches, caps = build_structure(devices)
-    legs = build_legs(arms, switches, caps)
-    array = Array(legs, arms)
+    columns = build_columns(devices)
     canvas = Canvas()
-    rows = array.rows
 
-    # columns, each as wide as its widest segment needs
-    widths = [segment.size("w") for arm in array.all_arms() for segment in arm.segments]
-    dummy_width = snap(sorted(widths)[len(widths) // 2])
-    widest = {}
-    for arm in array.all_arms():
-        for segment, (_, column) in zip(arm.segments, arm.slots):
-            widest[column] = max(widest.get(column, dummy_width), segment.size("w"))
-    unary_pitch = max(width for column, width in widest.items() if isinstance(array.columns[column], tuple))
-    pitches = []
-    for column, entry in enumerate(array.columns):
-        width = unary_pitch if isinstance(entry, tuple) else max(widest.get(column, dummy_width), dummy_width)
-        pitches.append(snap(width + SEGMENT_CLEAR))
-    # the pitch is made symmetric, so the frame of the array is too
-    pitches = [max(a, b) for a, b in zip(pitches, reversed(pitches))]
-    column_x = [0.0]
-    for before, after in zip(pitches, pitches[1:]):
-        column_x.append(snap(column_x[-1] + (before + after) / 2))
-    array_left = -pitches[0] / 2
-    array_right = column_x[-1] + pitches[-1] / 2
+    units = [segment for column in columns.values() for segment in column.segments]
+    length = max(segment.size("l") for segment in units)
+    width = units[0].size("w")
+    nmos_band = max(Mos(canvas, column.nmos).finger_width for column in columns.values() if column.nmos) + 3.6
+    pmos_band = max(Mos(canvas, column.pmos).finger_width for column in columns.values() if column.pmos) + 3.0
+    geometry = Geometry(length, width, snap(nmos_band), snap(pmos_band))
 
-    # switches along the top, over the ends of their arms
-    def head_x(slot, side):
-        return column_x[slot[1]] + side * STUB_OFFSET
+    order = column_order(columns)
+    count = len(order)
+    middle_x = ((count - 1) * geometry.pitch + geometry.length) / 2
+    array_left = -HEAD - 2.0
+    array_right = (count - 1) * geometry.pitch + geometry.length + HEAD + 2.0
+    collectors = len(GATE_NETS) + 3
+    block_left = snap(array_left - 1.0 - collectors * TRACK_PITCH - 2 * SUPPLY_STRAP - 1.8)
+    block_right = snap(array_right + 2 * SUPPLY_STRAP + 1.8)
 
-    sections = [(leg, name, section) for leg in array.unary + array.binary for name, section in sorted(leg.sections.items())]
-    pmos = {id(section): Mos(canvas, section["pmos"]) for _, _, section in sections}
-    nmos = {id(section): Mos(canvas, section["nmos"]) for _, _, section in sections}
-
-    def rx_start(section):
-        arm = section["rx"]
-        return column_x[arm.slots[0][1]]
-
-    def ry_end(section):
-        arm = section["ry"]
-        return column_x[arm.slots[-1][1]]
-
-    gap_p, gap_n = 2.6, 2.0
-    p_items = [(rx_start(section), pmos[id(section)].width) for _, _, section in sections]
-    p_left = pack(p_items, gap_p, array_left, array_right)
-
-    def slot_geometry(section):
-        device = nmos[id(section)]
-        cap = section.get("cap")
-        plate = cap.size("w") + 1.2 if cap is not None else 0.0
-        body = max(device.width, plate)
-        width = body + (0.6 + 1.64 if cap is not None else 0.0)
-        return device, cap, plate, body, width
-
-    n_items = [(ry_end(section), slot_geometry(section)[4]) for _, _, section in sections]
-    n_left = pack(n_items, gap_n, array_left, array_right)
-
-    # levels from bottom to top
-    levels = ["bottom", "r-1"]
-    for row in range(rows + 1):
-        levels += [f"c{row}", f"r{row}"]
-    levels += ["cP", "prow", "cG", "nrow", "cT", "top"]
-    router = Router(levels)
-
-    # heads of the arms
-    for arm in array.all_arms():
-        nets = [arm.segments[0].nodes[0]] + [segment.nodes[1] for segment in arm.segments]
-        for number, (slot, direction) in enumerate(zip(arm.slots, arm.directions)):
-            row = slot[0]
-            entry, exit = nets[number], nets[number + 1]
-            bottom_net, top_net = (entry, exit) if direction > 0 else (exit, entry)
-            router.add(Terminal(bottom_net, f"c{row}", head_x(slot, -1), -1, f"r{row}", HEAD_BOTTOM + 0.3))
-            router.add(Terminal(top_net, f"c{row + 1}", head_x(slot, 1), 1, f"r{row}", HEAD_TOP - 0.3))
-
-    # switch bars
-    ntap_x, ptap_x = [], []
-    for (leg, name, section), left in zip(sections, p_left):
-        device = pmos[id(section)]
-        bar = device.absolute(device.drain_bar, left, 0)
-        router.add(Terminal(section["pmos"].nodes[0], "cP", None, -1, "prow", device.drain_bar[3], (bar[0], bar[2])))
-        bar = device.absolute(device.gate_bar, left, 0)
-        router.add(Terminal(section["pmos"].nodes[1], "cG", None, 1, "prow", device.gate_bar[1], (bar[0], bar[2])))
-        ntap_x.append(left + device.width + gap_p / 2)
-    ntap_x.append(min(p_left) - gap_p / 2)
-    stacks = []
-    for (leg, name, section), left in zip(sections, n_left):
-        device, cap, plate, body, width = slot_geometry(section)
-        bar = device.absolute(device.drain_bar, left, 0)
-        right = bar[2] if cap is None else max(bar[2], left + body + 0.6)
-        router.add(Terminal(section["nmos"].nodes[0], "cG", None, -1, "nrow", device.drain_bar[3], (bar[0], right)))
-        bar = device.absolute(device.gate_bar, left, 0)
-        router.add(Terminal(section["nmos"].nodes[1], "cT", None, 1, "nrow", device.gate_bar[1], (bar[0], bar[2])))
-        ptap_x.append(left + width + gap_n / 2)
-        if cap is not None:
-            stacks.append((left + body + 0.6 + 0.82, left + 0.4))
-            router.obstacles.append((None, left + body + 1.42, 1.64, router.index["nrow"], router.index["nrow"]))
-            router.obstacles.append((None, left + 0.4, 0.3, router.index["nrow"], router.index["nrow"]))
-    ptap_x.append(min(n_left) - gap_n / 2)
-
-    # a carry flips the binary legs against the unary one, so the switch nodes of the released and the connecting
-    # sections swing opposite ways. Their lines are kept apart, because a coupled edge leaves a slow tail of
-    # charge in the released arms.
-    for leg, name, section in sections:
-        if leg.index != "t":
-            swing = (1 if name == "p" else -1) * (-1 if leg in array.binary else 1)
-            router.swing[section["pmos"].nodes[0]] = router.swing[section["nmos"].nodes[0]] = swing
-
-    # rails, taps and ports
-    router.add(Terminal("vdd", "cG", snap(ntap_x[len(ntap_x) // 2]), 1, "prow", 0.35))
-    router.add(Terminal("vss", "cT", snap(ptap_x[len(ptap_x) // 2]), 1, "nrow", 0.35))
-    for port in ports:
-        router.add(Terminal(port, "bottom" if port == "out" else "top", None, 0, None, 0))
-    router.settle_stubs()
-    for terminal in router.terminals:
-        if terminal.x is None:
-            others = [t.x for t in router.terminals if t.net == terminal.net and t.x is not None]
-            terminal.x = others[0]
-    router.assign_trunks()
-    router.assign_tracks()
-
-    # vertical positions
-    channel = {level: router.heights.get(level, 0.0) + 2 * TRACK_MARGIN for level in levels if level.startswith("c")}
-    # one row pitch through the dummy rows too, so the frame of the array is symmetric
-    inner = max(channel[f"c{row}"] for row in range(rows + 1))
-    for row in range(rows + 1):
-        channel[f"c{row}"] = inner
-    p_bottom = min(device.bottom for device in pmos.values())
-    n_bottom = min(device.bottom for device in nmos.values())
-    extent = {f"r{row}": (HEAD_BOTTOM, HEAD_TOP) for row in range(-1, rows + 1)}
-    extent["prow"] = (p_bottom, 1.3)
-    extent["nrow"] = (n_bottom, 1.15)
-    floor, anchors = {}, {}
-    y = 3.0
-    for level in levels[1:-1]:
-        if level in extent:
-            low, high = extent[level]
-            anchors[level] = y - low
-            floor[level] = y
-            y += high - low
-        else:
-            floor[level] = y
-            y += channel[level]
-    top_edge = y + 1.0
-
-    # draw the array
-    centre_x = (column_x[0] + column_x[-1]) / 2
-    centre_y = (anchors["r0"] + anchors[f"r{rows - 1}"]) / 2 + BODY / 2
+    wiring = Wiring()
     placed = {}
-    for arm in array.all_arms():
-        for segment, slot in zip(arm.segments, arm.slots):
-            width = segment.size("w")
-            cell = canvas.pcell("rppd", w=segment.params["w"], l=segment.params["l"], b=0)
-            left = snap(column_x[slot[1]] - width / 2)
-            canvas.place(cell, left, anchors[f"r{slot[0]}"], segment.name)
-            placed[segment.name] = (left + width / 2, anchors[f"r{slot[0]}"] + BODY / 2)
-    dummy = canvas.pcell("rppd", w=f"{dummy_width}u", l="12u", b=0)
-    for row, column in array.dummies:
-        left = snap(column_x[column] - dummy_width / 2)
-        canvas.place(dummy, left, anchors[f"r{row}"])
-        canvas.box("Metal1", column_x[column] - 0.15, anchors[f"r{row}"] + HEAD_BOTTOM,
-                   column_x[column] + 0.15, anchors[f"r{row}"] + HEAD_TOP)
+    top_frame = Frame(canvas, pya.DTrans())
+    bottom_frame = Frame(canvas, pya.DTrans(2, False, snap(2 * middle_x), 0.0))
+    draw_row(top_frame, geometry, canvas, columns, order, "a", wiring, placed, (array_left, array_right))
+    top_wiring = wiring
+    bottom_wiring = Wiring()
+    draw_row(bottom_frame, geometry, canvas, columns, order, "b", bottom_wiring, placed, (array_left, array_right))
+    gaps = [snap(index * geometry.pitch + geometry.length + (geometry.pitch - geometry.length) / 2)
+            for index in range(count - 1)]
+    rails(canvas, geometry, block_left, block_right, gaps)
 
-    # dummies are shorted to the substrate: a floating one leaves a node with no dc path in the extracted netlist
-    spare = set(array.dummies)
-    last = len(array.columns) - 1
-    reached = [slot for slot in spare if slot[0] in (-1, rows) or slot[1] in (0, last)]
-    seen = set(reached)
-    while reached:
-        row, column = reached.pop()
-        for other in ((row + 1, column), (row - 1, column), (row, column + 1), (row, column - 1)):
-            if other not in spare:
+    shapes = Frame(canvas, pya.DTrans())
+    collector_x = {}
+    for number, net in enumerate(GATE_NETS + ["vss_top", "vss_bottom", "vdd"]):
+        collector_x[net] = snap(array_left - 1.0 - TRACK_PITCH * number)
+
+    # pmos gate tracks of each row, the stubs up (top row) or down (bottom row) to them
+    for sign, row_wiring in ((1, top_wiring), (-1, bottom_wiring)):
+        for index, net in enumerate(PMOS_NETS):
+            y = sign * ptrack_y(geometry, index)
+            stubs = row_wiring.ptracks.get(net, [])
+            if not stubs:
                 continue
-            if other[1] == column:
-                low = min(row, other[0])
-                canvas.box("Metal1", column_x[column] - 0.15, anchors[f"r{low}"] + HEAD_TOP - 0.3,
-                           column_x[column] + 0.15, anchors[f"r{low + 1}"] + HEAD_BOTTOM + 0.3)
-            else:
-                middle = anchors[f"r{row}"] + BODY / 2
-                canvas.box("Metal1", column_x[column], middle - 0.15, column_x[other[1]], middle + 0.15)
-            if other not in seen:
-                seen.add(other)
-                reached.append(other)
-    if seen != spare:
-        fail(f"dummies with no way to the ring: {sorted(spare - seen)}")
-    ptap = canvas.pcell("ptap1", w="0.78u", l="0.78u")
-    for column in range(len(array.columns)):
-        base = anchors["r-1"] + HEAD_BOTTOM
-        canvas.place(ptap, column_x[column] - 0.39, base - 1.6)
-        canvas.box("Metal1", column_x[column] - 0.15, base - 1.0, column_x[column] + 0.15, base + 0.3)
+            key = net if net != "vss" else ("vss_top" if sign > 0 else "vss_bottom")
+            xs = [x for x, _ in stubs] + [collector_x[key]]
+            shapes.box("Metal3", min(xs) - 0.15, y - TRACK / 2, max(xs) + 0.15, y + TRACK / 2)
+            for x, start in stubs:
+                shapes.box("Metal2", x - STUB / 2, min(start, y), x + STUB / 2, max(start, y))
+                shapes.via("Metal2", "Metal3", x, y)
+            shapes.via("Metal2", "Metal3", collector_x[key], y)
 
-    # draw the switches, caps, rails and taps
-    p_top, n_top = anchors["prow"], anchors["nrow"]
-    for (leg, name, section), left in zip(sections, p_left):
-        pmos[id(section)].draw(canvas, left, p_top)
-    row_left = min(p_left + n_left) - 3.0
-    row_right = max(left + width for left, (_, width) in zip(p_left, p_items))
-    row_right = max(row_right, max(left + width for left, (_, width) in zip(n_left, n_items))) + 3.0
-    canvas.box("Metal1", row_left, p_top + 0.35, row_right, p_top + 0.65)
-    canvas.box("Metal1", row_left, n_top + 0.35, row_right, n_top + 0.65)
-    wf_max = max(device.finger_width for device in pmos.values())
-    canvas.box("NWell", row_left - 0.5, p_top - wf_max - 0.31, row_right + 0.5, p_top + 1.3)
-    ntap = canvas.pcell("ntap1", w="1u", l="1u")
-    for x in ntap_x:
-        canvas.place(ntap, x - 0.5, p_top)
-    ptap = canvas.pcell("ptap1", w="0.78u", l="0.78u")
-    for x in ptap_x:
-        canvas.place(ptap, x - 0.39, n_top + 0.11)
-    for (leg, name, section), left in zip(sections, n_left):
-        device, cap, plate, body, width = slot_geometry(section)
-        device.draw(canvas, left, n_top)
-        if cap is None:
+    # nmos gate tracks in the middle, shared by both rows
+    for index, net in enumerate(NMOS_NETS):
+        y = ntrack_y(geometry, index)
+        stubs = top_wiring.ntracks.get(net, []) + bottom_wiring.ntracks.get(net, [])
+        if not stubs:
             continue
-        bar = device.absolute(device.drain_bar, left, n_top)
-        stack_x = left + body + 0.6 + 0.82
-        bar_y = (bar[1] + bar[3]) / 2
-        canvas.box("Metal1", bar[2] - 0.01, bar[1], stack_x + 0.145, bar[3])
-        canvas.via("Metal1", "TopMetal1", stack_x, bar_y)
-        side, length = cap.size("w"), cap.params["l"]
-        if side * cap.size("l") < MIM_AREA:
-            # the kit's smallest square is under the MIM.f area by rounding, so its length grows by one grid step
-            length = f"{snap(MIM_AREA / side + GRID / 2):.3f}u"
-            print(f"note: {cap.name} drawn {cap.params['w']} by {length} for the minimum MIM area")
-        cap_left = snap(left + 0.6)
-        cap_bottom = snap(bar_y - side / 2)
-        canvas.place(canvas.pcell("cmim", w=cap.params["w"], l=length), cap_left, cap_bottom)
-        canvas.box("TopMetal1", cap_left + side / 2 - 0.82, bar_y - 0.82, stack_x + 0.82, bar_y + 0.82)
-        rail_y = n_top + 0.5
-        canvas.via("Metal1", "Metal5", left + 0.4, rail_y)
-        canvas.box("Metal5", left + 0.4 - 0.31, cap_bottom, left + 0.4 + 0.31, rail_y + 0.31)
+        xs = [x for x, _ in stubs] + [collector_x[net]]
+        shapes.box("Metal3", min(xs) - 0.15, y - TRACK / 2, max(xs) + 0.15, y + TRACK / 2)
+        for x, start in stubs:
+            shapes.box("Metal2", x - STUB / 2, min(start, y), x + STUB / 2, max(start, y))
+            shapes.via("Metal2", "Metal3", x, y)
+        shapes.via("Metal2", "Metal3", collector_x[net], y)
 
-    router.draw(canvas, floor, anchors, top_edge)
+    # collectors on the left, each gate net's pin on its own
+    for net in GATE_NETS:
+        x = collector_x[net]
+        index = PMOS_NETS.index(net)
+        low, high = -ptrack_y(geometry, index), ptrack_y(geometry, index)
+        shapes.box("Metal2", x - STUB / 2, low, x + STUB / 2, high)
+        shapes.label("Metal2", net, x - STUB / 2, -0.4, x + STUB / 2, 0.4)
+    index = PMOS_NETS.index("vss")
+    for key, sign in (("vss_top", 1), ("vss_bottom", -1)):
+        x = collector_x[key]
+        low, high = sorted((sign * ptrack_y(geometry, index), sign * (geometry.row_bottom - geometry.rail_band / 2)))
+        shapes.box("Metal2", x - STUB / 2, low, x + STUB / 2, high)
+        shapes.via("Metal2", "Metal3", x, sign * (geometry.row_bottom - geometry.rail_band / 2))
+    x = collector_x["vdd"]
+    shapes.box("Metal2", x - STUB / 2, ntrack_y(geometry, NMOS_NETS.index("vdd")), x + STUB / 2,
+               geometry.vdd_bottom + RAIL / 2)
+
+    # node buses on Metal4 and Metal5, the lanes of both rows end on them
+    for net in geometry.buses:
+        low, high = geometry.bus_y[net]
+        lanes = top_wiring.buses.get(net, []) + bottom_wiring.buses.get(net, [])
+        if not lanes:
+            fail(f"no tap reaches {net}")
+        xs = [x for x, _ in lanes]
+        for layer in ("Metal4", "Metal5"):
+            shapes.box(layer, min(xs) - 0.6, low, max(xs) + 0.6, high)
+        middle = (low + high) / 2
+        for x, start in lanes:
+            shapes.box("Metal2", x - LANE / 2, min(start, middle), x + LANE / 2, max(start, middle))
+            shapes.via("Metal2", "Metal5", x, middle)
+        if net == "out":
+            shapes.label("Metal4", "out", min(xs), low + 0.5, max(xs), high - 0.5)
 
     # report
     print(f"dac_ladder layout from {netlist}")
-    print(f"segment pitch {min(pitches):.3f} to {max(pitches):.3f} um, {len(array.columns)} columns by {rows} rows and a ring of dummies, "
-          f"{len(array.dummies)} dummy segments")
-    groups = [(leg.name, [s for section in leg.sections.values() for key in ("rx", "ry") for s in section[key].segments])
-              for leg in array.unary + array.binary]
-    groups.append(("series", [segment for arm in array.series for segment in arm.segments]))
-    groups.append(("binary section", [s for name, segs in groups if not name.startswith("u") for s in segs]))
-    for name, segments in groups:
-        xs = [placed[segment.name][0] for segment in segments]
-        ys = [placed[segment.name][1] for segment in segments]
-        print(f"centroid offset {name:15s} x {sum(xs) / len(xs) - centre_x:+8.3f} um  y {sum(ys) / len(ys) - centre_y:+8.3f} um")
-    resistors = (array_right - array_left, (anchors[f"r{rows}"] + HEAD_TOP + 0.18) - (anchors["r-1"] + HEAD_BOTTOM - 0.18))
+    print(f"column pitch {geometry.pitch:.3f} um, {count} columns by {SLOTS + 2} slots in each of two rows")
+    frame_box = pya.DBox()
+    for instance in canvas.top.each_inst():
+        if instance.cell.name.startswith("rppd"):
+            frame_box += instance.dbbox()
+    centre = frame_box.center()
+    groups = {}
+    for name, (x, y) in placed.items():
+        match = re.fullmatch(r"xr[xy][pm](\d+|t)[ab]_\d+", name)
+        leg = "series" if name.startswith("xrs") else ("termination" if match.group(1) == "t" else
+                                                         (f"bit{match.group(1)}" if int(match.group(1)) < 5 else
+                                                          f"u{int(match.group(1)) - 4}"))
+        groups.setdefault(leg, []).append((x, y))
+        if not leg.startswith("u"):
+            groups.setdefault("binary section", []).append((x, y))
+    for name in sorted(groups):
+        xs = [x for x, _ in groups[name]]
+        ys = [y for _, y in groups[name]]
+        print(f"centroid offset {name:15s} x {sum(xs) / len(xs) - centre.x:+8.3f} um  y {sum(ys) / len(ys) - centre.y:+8.3f} um")
     box = canvas.top.dbbox()
-    print(f"resistor array {resistors[0]:.1f} x {resistors[1]:.1f} um, {resistors[0] * resistors[1]:.0f} um2")
+    print(f"resistor array {frame_box.width():.1f} x {frame_box.height():.1f} um, {frame_box.width() * frame_box.height():.0f} um2")
     print(f"block {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
     canvas.layout.write(output)
 

@@ -11,7 +11,6 @@ import tempfile
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 OSDI = ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-R_UNIT = 2000.0
 V_PLUS = 1 / 3 + 64 / 255
 V_MINUS = 1 / 3
 MID_WINDOW = 0.46
@@ -31,21 +30,23 @@ UNARY_TAIL_RATIO = 1.075
 # drain's charge was the best of 0.5 to 1 on the settling bench.
 PLUS_BALANCE = 0.65
 
-# rppd segment, as the kit model computes it
-SEGMENT_LENGTH = 12.0
-WIDTH_GRID = 0.005
+# rppd unit segment, as the kit model computes it. Every resistor is built from this one width, so an etch
+# bias of the width moves every arm alike and leaves the ratios.
+UNIT_WIDTH = 1.2
+UNIT_LENGTH = 9.05
+GRID = 0.005
 WIDTH_OFFSET = 0.012
 CONTACT = 35.0
 SHEET = {"bcs": 234.0, "typ": 260.0, "wcs": 286.0}
 TNOM = 27.0
 TC_BODY = (170e-6, 0.4e-6)
 TC_CONTACT = -950e-6
-MIN_SEGMENTS = 4
+MIN_TRIM = 1.0
 
 # cap_cmim
 CMIM_AREA = 1.5
 CMIM_EDGE = 0.04
-CMIM_MIN_SIDE = 1.14
+CMIM_MIN_SIDE = 1.145
 
 # switch layout: shared drains inside, sources at the ends
 Z_END = 0.34
@@ -60,53 +61,62 @@ MOS_CORNERS = ("tt", "ss", "ff")
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-40.0, 105.0)
 
-# leg: port index, name, weight in LSB, mean arm area target (um2), nmos (w, ng), pmos (w, ng)
-# switches give UNARY_RON * sqrt(32 / weight) at the middle of their spread, the termination as bit1.
+# every section is drawn as two equal dividers in parallel, at point images of each other in the array, so
+# each divider has twice the section's arm resistance and switches of half its width
+HALVES = ("a", "b")
+
+# leg: port index, name, weight in LSB, nmos (w, ng), pmos (w, ng) of one half
+# a section's switches give UNARY_RON * sqrt(32 / weight) at the middle of their spread, the termination as bit1.
 # 25 ohm unary switches left a 4.2 ns minor-carry tail at the slow corner, so they are 35 ohm.
 # Ron scaled by 32 / weight gave every binary leg the swing loss of a unary leg and 0.23 LSB of DNL at each
 # unary carry where Ron is high against rppd; equal Ron in every leg overshoots the other way, and the square
 # root lands between them with under half the binary switch charge of equal Ron.
 UNARY_RON = 35
 LEGS = [
-    (0, "bit0", 1, 28, (4.5, 2), (10.9, 4)),  # 198 ohm
-    (1, "bit1", 2, 28, (6.3, 2), (15.42, 6)),  # 140 ohm
-    (2, "bit2", 4, 28, (8.9, 2), (21.6, 8)),  # 99 ohm
-    (3, "bit3", 8, 56, (12.6, 4), (30.8, 10)),  # 70 ohm
-    (4, "bit4", 16, 112, (17.9, 6), (43.4, 14)),  # 49 ohm
-] + [(4 + k, f"u{k}", 32, 225, (25.3, 8), (61.6, 20)) for k in range(1, 8)]  # 35 ohm
-TERMINATION = ("term", 2, 28, (6.3, 2), (15.42, 6))  # as bit1
-SERIES_AREA = 112
+    (0, "bit0", 1, (2.25, 1), (5.45, 2)),  # 198 ohm a section
+    (1, "bit1", 2, (3.15, 1), (7.71, 3)),  # 140 ohm
+    (2, "bit2", 4, (4.45, 1), (10.8, 4)),  # 99 ohm
+    (3, "bit3", 8, (6.3, 2), (15.4, 5)),  # 70 ohm
+    (4, "bit4", 16, (8.95, 3), (21.7, 7)),  # 49 ohm
+] + [(4 + k, f"u{k}", 32, (12.65, 4), (30.8, 10)) for k in range(1, 8)]  # 35 ohm
+TERMINATION = ("term", 2, (3.15, 1), (7.71, 3))  # as bit1
 
 
-def segment_ohms(width, sheet="typ", temp=TYPICAL[2]):
+def segment_ohms(length, width=UNIT_WIDTH, sheet="typ", temp=TYPICAL[2]):
     delta = temp - TNOM
-    body = SHEET[sheet] * SEGMENT_LENGTH / (width + WIDTH_OFFSET) * (1 + TC_BODY[0] * delta + TC_BODY[1] * delta ** 2)
+    body = SHEET[sheet] * length / (width + WIDTH_OFFSET) * (1 + TC_BODY[0] * delta + TC_BODY[1] * delta ** 2)
     contact = 2 * CONTACT / width * (1 + TC_CONTACT * delta)
     return body + contact
 
 
+# R is the unit segment itself, so the series resistors need no trim
+R_UNIT = segment_ohms(UNIT_LENGTH)
+
+
 def sheet_scale(sheet, temp):
-    return segment_ohms(2.0, sheet, temp) / segment_ohms(2.0)
+    return segment_ohms(UNIT_LENGTH, sheet=sheet, temp=temp) / R_UNIT
 
 
-def width_for(ohms, count):
-    low, high = 0.05, 500.0
+def trim_length(ohms):
+    low, high = 0.0, 4 * UNIT_LENGTH
     for _ in range(200):
-        middle = math.sqrt(low * high)
-        if count * segment_ohms(middle) > ohms:
+        middle = (low + high) / 2
+        if segment_ohms(middle) < ohms:
             low = middle
         else:
             high = middle
-    return round(round(middle / WIDTH_GRID) * WIDTH_GRID, 3)
+    return round(round(middle / GRID) * GRID, 3)
 
 
 def junctions(width, fingers):
+    """drain and source areas and perimeters, strips alternating source, drain, source from the left"""
     finger = width / fingers
-    drain_area = finger * Z_SHARED / 2 * fingers
-    drain_edge = (finger + Z_SHARED) * fingers
-    source_area = finger * (2 * Z_END + max(0, fingers - 2) / 2 * Z_SHARED)
-    source_edge = 2 * (finger * (2 + max(fingers - 2, 0) / 2) + 2 * Z_END + max(fingers - 2, 0) / 2 * Z_SHARED)
-    return drain_area, source_area, drain_edge, source_edge
+    areas, edges = [0.0, 0.0], [0.0, 0.0]
+    for strip in range(fingers + 1):
+        depth = Z_END if strip in (0, fingers) else Z_SHARED
+        areas[strip % 2] += finger * depth
+        edges[strip % 2] += 2 * (finger + depth)
+    return areas[1], areas[0], edges[1], edges[0]
 
 
 def mos_line(name, kind, drain, gate, source, bulk, width, fingers):
@@ -201,39 +211,32 @@ def drain_charge(workdir):
 def cmim_side(farads):
     femto = farads * 1e15
     side = (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * femto)) / (2 * CMIM_AREA)
-    return round(round(side / WIDTH_GRID) * WIDTH_GRID, 3)
+    return round(round(side / GRID) * GRID, 3)
 
 
-def section_count(area):
-    # both arms of a section share the count, so the section's area is fixed by its parallel 2R
-    count = MIN_SEGMENTS
-    while SEGMENT_LENGTH * count ** 2 * segment_ohms(1.0) / (2 * R_UNIT) / 2 < area:
-        count += 1
-    return count
+def arm(lines, prefix, start, end, ohms, reason):
+    units = int(ohms // R_UNIT)
+    rest = ohms - units * R_UNIT
+    lengths = [UNIT_LENGTH] * units
+    if rest > MIN_TRIM:
+        lengths.append(trim_length(rest))
+    drawn = sum(segment_ohms(length) for length in lengths)
+    trim = f" and a {lengths[-1]:g} um trim" if len(lengths) > units else ""
+    lines.append(f"* {reason}: {units} units{trim}, {drawn:.0f} ohm")
+    nodes = [start] + [f"{prefix}{k}" for k in range(1, len(lengths))] + [end]
+    for k, length in enumerate(lengths):
+        lines.append(f"x{prefix}{k + 1} {nodes[k]} {nodes[k + 1]} vss rppd w={UNIT_WIDTH:g}u l={length:g}u b=0")
 
 
-def arm(lines, prefix, start, end, ohms, count, reason):
-    width = width_for(ohms, count)
-    drawn = count * segment_ohms(width)
-    lines.append(f"* {reason}: {count} x {width:g} um, {drawn:.0f} ohm, {count * SEGMENT_LENGTH * width:.0f} um2")
-    nodes = [start] + [f"{prefix}{k}" for k in range(1, count)] + [end]
-    for k in range(count):
-        lines.append(f"x{prefix}{k + 1} {nodes[k]} {nodes[k + 1]} vss rppd w={width:g}u l={SEGMENT_LENGTH:g}u b=0")
-
-
-def section(lines, leg, polarity, node, count, nmos, pmos, gates, ron, charge, switched=True):
+def section(lines, leg, polarity, node, nmos, pmos, gates, ron, charge, switched=True):
     fraction = V_PLUS if polarity == "p" else V_MINUS
-    top = 2 * R_UNIT / fraction
-    bottom = 2 * R_UNIT / (1 - fraction)
-    tag = f"{polarity}{leg}"
+    top = 2 * len(HALVES) * R_UNIT / fraction
+    bottom = 2 * len(HALVES) * R_UNIT / (1 - fraction)
     pmos_ron, nmos_ron = ron[("pmos",) + pmos], ron[("nmos",) + nmos]
     label = "v+" if polarity == "p" else "v-"
-    lines.append(f"* {label} section, switches {nmos_ron[0]:.1f} ohm n and {pmos_ron[0]:.1f} ohm p absorbed "
-                 f"(spread {nmos_ron[1]:.1f} to {nmos_ron[2]:.1f} and {pmos_ron[1]:.1f} to {pmos_ron[2]:.1f})")
-    lines.append(mos_line(f"xsp{tag}", "pmos", f"t{tag}", gates[1], "vdd", "vdd", *pmos))
-    arm(lines, f"rx{tag}_", f"t{tag}", node, top - pmos_ron[0], count, f"rx {top:.0f} ohm")
-    arm(lines, f"ry{tag}_", node, f"b{tag}", bottom - nmos_ron[0], count, f"ry {bottom:.0f} ohm")
-    lines.append(mos_line(f"xsn{tag}", "nmos", f"b{tag}", gates[0], "vss", "vss", *nmos))
+    lines.append(f"* {label} section as {len(HALVES)} halves, switches {nmos_ron[0]:.1f} ohm n and {pmos_ron[0]:.1f} "
+                 f"ohm p absorbed (spread {nmos_ron[1]:.1f} to {nmos_ron[2]:.1f} and {pmos_ron[1]:.1f} to "
+                 f"{pmos_ron[2]:.1f})")
     vdd = TYPICAL[1]
     top_charge, bottom_charge = charge[("pmos",) + pmos], charge[("nmos",) + nmos]
     if polarity == "p":
@@ -246,10 +249,16 @@ def section(lines, leg, polarity, node, count, nmos, pmos, gates, ron, charge, s
         reason = "bottom node given the top node's time constant, so their tails cancel"
         if ratio != 1:
             reason = f"bottom node given {ratio:g} times the top node's time constant, for the top's wiring"
-    if switched and extra > 0:
-        side = max(cmim_side(extra), CMIM_MIN_SIDE)
-        lines.append(f"* {reason}")
-        lines.append(f"xcb{tag} b{tag} vss cap_cmim w={side:g}u l={side:g}u")
+    for half in HALVES:
+        tag = f"{polarity}{leg}{half}"
+        lines.append(mos_line(f"xsp{tag}", "pmos", f"t{tag}", gates[1], "vdd", "vdd", *pmos))
+        arm(lines, f"rx{tag}_", f"t{tag}", node, top - pmos_ron[0], f"rx {top:.0f} ohm")
+        arm(lines, f"ry{tag}_", node, f"b{tag}", bottom - nmos_ron[0], f"ry {bottom:.0f} ohm")
+        lines.append(mos_line(f"xsn{tag}", "nmos", f"b{tag}", gates[0], "vss", "vss", *nmos))
+        if switched and extra > 0:
+            side = max(cmim_side(extra), CMIM_MIN_SIDE)
+            lines.append(f"* {reason}")
+            lines.append(f"xcb{tag} b{tag} vss cap_cmim w={side:g}u l={side:g}u")
 
 
 def netlist(ron, charge):
@@ -260,27 +269,26 @@ def netlist(ron, charge):
     def leg_node(index):
         return f"n{index}" if index < 5 else "out"
 
-    for index, name, weight, area, nmos, pmos in LEGS:
-        count = section_count(area)
+    lines += ["", f"* unit segment {UNIT_WIDTH:g} x {UNIT_LENGTH:g} um, r = {R_UNIT:.1f} ohm at typical"]
+    for index, name, weight, nmos, pmos in LEGS:
         target = round(UNARY_RON * math.sqrt(32 / weight))
-        lines += ["", f"* leg {name}, {weight} lsb, switches near {target:g} ohm, {count} segments an arm "
-                      f"for {area} um2 mean arm area"]
+        lines += ["", f"* leg {name}, {weight} lsb, switches near {target:g} ohm a section"]
         # b selects v+: it closes the v+ nmos and opens the v- pmos
-        section(lines, index, "p", leg_node(index), count, nmos, pmos, (f"b{index}", f"bb{index}"), ron, charge)
-        section(lines, index, "m", leg_node(index), count, nmos, pmos, (f"bb{index}", f"b{index}"), ron, charge)
+        section(lines, index, "p", leg_node(index), nmos, pmos, (f"b{index}", f"bb{index}"), ron, charge)
+        section(lines, index, "m", leg_node(index), nmos, pmos, (f"bb{index}", f"b{index}"), ron, charge)
 
-    name, weight, area, nmos, pmos = TERMINATION
-    count = section_count(area)
+    name, weight, nmos, pmos = TERMINATION
     lines += ["", "* termination on n0, a v- section held on, switches as bit1"]
-    section(lines, "t", "m", "n0", count, nmos, pmos, ("vdd", "vss"), ron, charge, switched=False)
+    section(lines, "t", "m", "n0", nmos, pmos, ("vdd", "vss"), ron, charge, switched=False)
 
-    series = 1
-    while SEGMENT_LENGTH * series ** 2 * segment_ohms(1.0) / R_UNIT < SERIES_AREA:
-        series += 1
-    lines += ["", f"* series r, {series} segments for at least {SERIES_AREA} um2"]
+    # r in two parallel strings of two units, one string in each half of the array
+    lines += ["", "* series r, two strings of two units in parallel"]
     for index in range(1, 6):
-        end = leg_node(index) if index < 5 else "out"
-        arm(lines, f"rs{index}_", f"n{index - 1}", end, R_UNIT, series, f"r between n{index - 1} and {end}")
+        end = leg_node(index)
+        for half in HALVES:
+            prefix = f"rs{index}{half}_"
+            lines.append(f"x{prefix}1 n{index - 1} {prefix}1 vss rppd w={UNIT_WIDTH:g}u l={UNIT_LENGTH:g}u b=0")
+            lines.append(f"x{prefix}2 {prefix}1 {end} vss rppd w={UNIT_WIDTH:g}u l={UNIT_LENGTH:g}u b=0")
     lines += ["", ".ends dac_ladder", ""]
     return "\n".join(lines)
 

@@ -24,8 +24,8 @@ def run(path):
 
 
 def balanced():
-    return [("xrxp5_1", -5.0, 0.0), ("xrxp5_2", 5.0, 0.0), ("xrxp6_1", -5.0, 3.0), ("xrxp6_2", 5.0, -3.0),
-            ("xrxp0_1", -8.0, 2.0), ("xrxp0_2", 8.0, -2.0), ("xrs1_1", 0.0, 0.0)]
+    return [("xrxp5a_1", -5.0, 0.0), ("xrxp5a_2", 5.0, 0.0), ("xrxp6a_1", -5.0, 3.0), ("xrxp6a_2", 5.0, -3.0),
+            ("xrxp0a_1", -8.0, 2.0), ("xrxp0a_2", 8.0, -2.0), ("xrs1a_1", 0.0, 0.0)]
 
 
 def test_centred_legs_pass(tmp_path):
@@ -35,13 +35,13 @@ def test_centred_legs_pass(tmp_path):
     assert offsets["binary section"] == (0.0, 0.0)
 
 
-@pytest.mark.parametrize("moved, other", [("xrxp6_2", "u1"), ("xrxp5_2", "u2")])
+@pytest.mark.parametrize("moved, other", [("xrxp6a_2", "u1"), ("xrxp5a_2", "u2")])
 def test_moved_segment(tmp_path, moved, other):
     # one segment 1 um right moves its two-segment leg 0.5 um, in either leg
     placements = [(name, x + (1.0 if name == moved else 0.0), y) for name, x, y in balanced()]
     result, offsets = run(cases.write_array(tmp_path / "moved.gds", placements, FRAME))
     assert result.returncode == 1
-    leg = "u2" if moved.startswith("xrxp6") else "u1"
+    leg = "u2" if moved.startswith("xrxp6a") else "u1"
     assert offsets[leg] == pytest.approx((0.5, 0.0), abs=1e-3)
     assert offsets[other] == (0.0, 0.0)
     assert "off its common centroid" in result.stdout
