@@ -29,12 +29,13 @@ crossings: build
 decks:
 	$(PYTHON) scripts/gen_benches.py
 
-# the committed function and power decks must equal what their generator types out
+# the committed function, power and settling decks must equal what their generator types out
 check-decks:
 	@mkdir -p build/decks
 	@$(PYTHON) scripts/gen_benches.py --out build/decks
 	@diff -q build/decks/function.sp benches/function.sp
 	@diff -q build/decks/power.sp benches/power.sp
+	@diff -q build/decks/settling.sp benches/settling.sp
 
 clean:
 	rm -rf build

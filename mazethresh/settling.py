@@ -10,14 +10,18 @@ from mazethresh.records import (MeasurementError, absolute_integral, crossings, 
 NS = 1e-9
 LEAD = 1 * NS
 AVERAGE = 0.5 * NS
+# a step's last 2 ns must stay within 0.01 LSB of its final level, because 96 to 95 grazes the band at slow
+# and a final level 0.01 LSB off moved its settling by 1.3 ns
+STEADY = 2 * NS
+STEADY_LSB = 0.01
+# the major carry's glitch impulse is taken over 20 ns
+MAJOR_SPAN = 20 * NS
+SPAN_SLACK = 0.05 * NS
 STEP = re.compile(r"^(\d+):(\d+)@([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)$")
 
-KINDS = {
-    "settle_up_ns": (127, 128),
-    "settle_down_ns": (128, 127),
-    "settle_minor_up_ns": (31, 32),
-    "settle_minor_down_ns": (32, 31),
-}
+MAJOR = (127, 128)
+CARRIES = [(32 * unary - 1, 32 * unary) for unary in range(1, 8)]
+DIRECTIONS = [direction for low, high in CARRIES for direction in ((low, high), (high, low))]
 
 
 def parse_steps(text):
@@ -29,6 +33,9 @@ def parse_steps(text):
         before, after, nominal = int(match[1]), int(match[2]), float(match[3]) * NS
         if before > 255 or after > 255 or before == after:
             raise MeasurementError(f"step {item!r} is not a change between codes 0 to 255")
+        if steps and before != steps[-1][1]:
+            raise MeasurementError(f"step {item!r} does not start from code {steps[-1][1]}, where the step "
+                                   f"before it ends")
         steps.append((before, after, nominal))
     if any(later[2] <= earlier[2] for earlier, later in zip(steps, steps[1:])):
         raise MeasurementError("steps are not in time order")
@@ -58,16 +65,31 @@ def clock_edges(time, clock, steps, vdd):
     return edges
 
 
-def settle(time, output, edge, stop, band):
-    if stop - edge <= AVERAGE:
-        raise MeasurementError(f"window after the edge at {edge / NS:.4g} ns is shorter than the averaging span")
-    times, wave = window(time, output, edge, stop)
-    final = mean(*window(times, wave, stop - AVERAGE, stop))
-    error = wave - final
-    outside = np.nonzero(np.abs(error) > band)[0]
-    if len(outside) and outside[-1] == len(error) - 1:
-        raise MeasurementError(f"output still outside the band at {stop / NS:.4g} ns")
+def windows(time, clock, steps, vdd):
+    """each step from its clock edge to the next step's edge, the last to the end of the record"""
+    edges = clock_edges(time, clock, steps, vdd)
+    return list(zip(edges, edges[1:] + [time[-1]]))
 
+
+def steady_level(time, wave, stop, band):
+    """the mean over the averaging span before stop, once the steady span before stop is seen to keep to it"""
+    level = mean(*window(time, wave, stop - AVERAGE, stop))
+    _, tail = window(time, wave, stop - STEADY, stop)
+    stray = float(np.max(np.abs(tail - level))) / (2 * band)
+    if stray > STEADY_LSB:
+        raise MeasurementError(f"output {stray:.4f} LSB from its final level within {STEADY / NS:g} ns before "
+                               f"{stop / NS:.4g} ns, more than {STEADY_LSB:g} LSB")
+    return level
+
+
+def settle(time, output, edge, stop, band):
+    if stop - edge <= STEADY:
+        raise MeasurementError(f"window after the edge at {edge / NS:.4g} ns is shorter than the steady span")
+    times, wave = window(time, output, edge, stop)
+    final = steady_level(times, wave, stop, band)
+    error = wave - final
+
+    outside = np.nonzero(np.abs(error) > band)[0]
     if len(outside) == 0:
         settled = edge
     else:
@@ -80,30 +102,52 @@ def settle(time, output, edge, stop, band):
 
 def measure(time, output, clock, steps, vdd):
     present = {(before, after) for before, after, _ in steps}
-    for name, kind in KINDS.items():
-        if kind not in present:
-            raise MeasurementError(f"the step list has no {kind[0]}:{kind[1]} step for {name}")
+    missing = [f"{before}:{after}" for before, after in DIRECTIONS if (before, after) not in present]
+    if missing:
+        raise MeasurementError(f"the step list has no {', '.join(missing)} step")
 
     band = lsb(vdd) / 2
-    edges = clock_edges(time, clock, steps, vdd)
-    stops = edges[1:] + [time[-1]]
+    spans = windows(time, clock, steps, vdd)
+    first = spans[0][0]
+    if first - time[0] <= STEADY:
+        raise MeasurementError(f"the record starts less than {STEADY / NS:g} ns before the first step")
+    try:
+        steady_level(time, output, first, band)
+    except MeasurementError as error:
+        raise MeasurementError(f"before the first step: {error}") from None
+
     results = {}
-    for (before, after, nominal), edge, stop in zip(steps, edges, stops):
+    for (before, after, nominal), (edge, stop) in zip(steps, spans):
+        name = f"step {before}:{after} at {nominal / NS:g} ns"
+        if {before, after} == set(MAJOR) and abs(stop - edge - MAJOR_SPAN) > SPAN_SLACK:
+            raise MeasurementError(f"{name} is held {(stop - edge) / NS:.3f} ns, where the major carry's "
+                                   f"glitch is taken over {MAJOR_SPAN / NS:g} ns")
         start = float(np.interp(edge, time, output))
-        final, delay, area = settle(time, output, edge, stop, band)
+        try:
+            final, delay, area = settle(time, output, edge, stop, band)
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from None
         moved = (final - start) * np.sign(after - before)
         if moved <= band:
-            raise MeasurementError(f"step {before}:{after} at {nominal / NS:g} ns moves the output "
-                                   f"{(final - start) / lsb(vdd):+.3f} LSB")
+            raise MeasurementError(f"{name} moves the output {(final - start) / lsb(vdd):+.3f} LSB")
         results.setdefault((before, after), []).append((delay, area))
 
-    figures = {name: max(delay for delay, _ in results[kind]) / NS for name, kind in KINDS.items()}
-    figures["settle_peak_ns"] = max(figures["settle_up_ns"], figures["settle_down_ns"])
-    major = results[KINDS["settle_up_ns"]] + results[KINDS["settle_down_ns"]]
-    figures["glitch_peak_pvs"] = max(area for _, area in major) * 1e12
-    order = ["settle_up_ns", "settle_down_ns", "settle_peak_ns", "settle_minor_up_ns", "settle_minor_down_ns",
-             "glitch_peak_pvs"]
-    return {name: figures[name] for name in order}
+    delays = {direction: max(delay for delay, _ in found) / NS for direction, found in results.items()}
+    areas = {direction: max(area for _, area in found) * 1e12 for direction, found in results.items()}
+    up, down = MAJOR, MAJOR[::-1]
+    figures = {
+        "settle_up_ns": delays[up],
+        "settle_down_ns": delays[down],
+        "settle_peak_ns": max(delays[up], delays[down]),
+        "glitch_peak_pvs": max(areas[up], areas[down]),
+    }
+    for before, after in DIRECTIONS:
+        figures[f"settle_{before}_{after}_ns"] = delays[(before, after)]
+    for before, after in DIRECTIONS:
+        figures[f"glitch_{before}_{after}_pvs"] = areas[(before, after)]
+    figures["settle_carry_peak_ns"] = max(delays[direction] for direction in DIRECTIONS)
+    figures["glitch_carry_peak_pvs"] = max(areas[direction] for direction in DIRECTIONS)
+    return figures
 
 
 def main():

@@ -149,10 +149,8 @@ def carry_record(runs, corner, steps, vdd):
 
 def carry_steps(time, output, clock, steps, vdd):
     """for 127 to 128 and back, the instance that settles last: edge, stop, final level and delay"""
-    edges = settling.clock_edges(time, clock, steps, vdd)
-    stops = edges[1:] + [time[-1]]
     chosen = {}
-    for (before, after, _), edge, stop in zip(steps, edges, stops):
+    for (before, after, _), (edge, stop) in zip(steps, settling.windows(time, clock, steps, vdd)):
         if (before, after) not in CARRIES:
             continue
         final, delay, _ = settling.settle(time, output, edge, stop, lsb(vdd) / 2)

@@ -61,8 +61,9 @@ def test_drift_from_mid_window(levels, expected):
 def test_case_config_known_answers():
     loaded = config()
     assert plots.corner_supplies(loaded) == datasheet_runs.SUPPLIES
-    assert plots.settling_steps(loaded)[:2] == [(127, 128, pytest.approx(20e-9)), (128, 127, pytest.approx(30e-9))]
-    assert len(plots.settling_steps(loaded)) == 8
+    assert plots.settling_steps(loaded)[:2] == [(31, 32, pytest.approx(20e-9)), (32, 31, pytest.approx(40e-9))]
+    assert len(plots.settling_steps(loaded)) == 20
+    assert plots.settling_steps(loaded) == plots.settling.parse_steps(synthetic.step_list(datasheet_runs.STEPS))
 
 
 def test_project_config_corners():
@@ -156,39 +157,45 @@ def test_worst_settling_corner(tmp_path, scales, expected):
     figures = {corner: plots.carry_record(tmp_path, corner, steps, datasheet_runs.SUPPLIES[corner])[3]
                for corner in plots.CORNERS}
     assert plots.worst(figures) == expected
-    assert figures[expected] == pytest.approx(answer(0.6 * scales[expected]), abs=1e-3)
+    assert figures[expected] == pytest.approx(answer(0.55 * scales[expected]), abs=1e-3)
 
 
 def test_worst_settling_either_direction(tmp_path):
-    # tt is slowest falling (0.78 ns time constant), slow slowest rising (0.72 ns)
-    datasheet_runs.write_settling(tmp_path, {"tt": 1.3}, steps=synthetic.ORDER_DOWN_SLOW)
+    # tt is slowest falling (0.715 ns time constant), slow slowest rising (0.66 ns)
+    last_slow = synthetic.carry_steps(synthetic.LAST_SLOW)
+    datasheet_runs.write_settling(tmp_path, {"tt": 1.3}, steps=last_slow)
     datasheet_runs.write_settling(tmp_path, {"slow": 1.2, "fast": 1.0, "slow_cold": 0.5})
     steps = plots.settling_steps(config())
     figures = {corner: plots.carry_record(tmp_path, corner, steps, datasheet_runs.SUPPLIES[corner])[3]
                for corner in plots.CORNERS}
     assert plots.worst(figures) == "tt"
-    assert figures["tt"] == pytest.approx(answer(0.78), abs=1e-3)
-    assert figures["slow"] == pytest.approx(answer(0.72), abs=1e-3)
+    assert figures["tt"] == pytest.approx(answer(0.715), abs=1e-3)
+    assert figures["slow"] == pytest.approx(answer(0.66), abs=1e-3)
+
+
+# 127 to 128 and back twice, each step held 20 ns
+REPEATED_UP_SLOW = [(127, 128, 20, 0.6), (128, 127, 40, 0.3), (127, 128, 60, 0.4), (128, 127, 80, 0.2)]
+REPEATED_DOWN_SLOW = [(127, 128, 20, 0.2), (128, 127, 40, 0.4), (127, 128, 60, 0.3), (128, 127, 80, 0.6)]
 
 
 @pytest.mark.parametrize("order, up, down", [
-    (synthetic.ORDER_UP_SLOW, (20, 0.6), (30, 0.3)),
-    (synthetic.ORDER_DOWN_SLOW, (60, 0.3), (70, 0.6)),
+    (REPEATED_UP_SLOW, (20, 0.6), (40, 0.3)),
+    (REPEATED_DOWN_SLOW, (60, 0.3), (80, 0.6)),
 ])
 def test_carry_steps_pick_the_slower_instance(order, up, down):
     steps = plots.settling.parse_steps(synthetic.step_list(order))
-    time, output, clock = synthetic.exponential_steps(order)
+    time, output, clock = synthetic.exponential_steps(order, end=100e-9 + synthetic.CLOCK_LAG)
     chosen = plots.carry_steps(time, output, clock, steps, synthetic.VDD)
     for carry, (nominal, tau) in zip(plots.CARRIES, (up, down)):
         edge, stop, final, delay = chosen[carry]
         assert edge == pytest.approx(nominal * 1e-9 + synthetic.CLOCK_LAG, abs=1e-12)
-        assert stop == pytest.approx(edge + 10e-9, abs=1e-12)
+        assert stop == pytest.approx(edge + 20e-9, abs=1e-12)
         assert final == pytest.approx(synthetic.level(carry[1]), abs=1e-6)
         assert delay * 1e9 == pytest.approx(answer(tau), abs=1e-3)
 
 
 def test_carry_steps_need_both_carries():
-    order = [step for step in synthetic.ORDER_UP_SLOW if step[:2] != (128, 127)]
+    order = [(127, 128, 20, 0.6), (128, 129, 40, 0.3)]
     steps = plots.settling.parse_steps(synthetic.step_list(order))
     time, output, clock = synthetic.exponential_steps(order)
     with pytest.raises(MeasurementError):

@@ -1,73 +1,183 @@
+import pathlib
+import shlex
+import tomllib
+
 import numpy as np
 import pytest
 
 import synthetic
 from mazethresh.settling import clock_edges, parse_steps, record
+from scripts import gen_benches
 
-FIGURES = ["settle_up_ns", "settle_down_ns", "settle_peak_ns", "settle_minor_up_ns", "settle_minor_down_ns",
-           "glitch_peak_pvs"]
-STEPS = synthetic.step_list(synthetic.ORDER_UP_SLOW)
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DIRECTIONS = synthetic.DIRECTIONS
+
+LOCKED = ["settle_up_ns", "settle_down_ns", "settle_peak_ns", "glitch_peak_pvs"]
+FIGURES = (LOCKED + [f"settle_{before}_{after}_ns" for before, after in DIRECTIONS]
+           + [f"glitch_{before}_{after}_pvs" for before, after in DIRECTIONS]
+           + ["settle_carry_peak_ns", "glitch_carry_peak_pvs"])
+STEPS = synthetic.step_list(synthetic.carry_steps(synthetic.FIRST_SLOW))
+GLITCH_SETTLE, GLITCH_AREA = synthetic.glitch_answer()
 
 
 def answer(tau):
     return synthetic.exponential_answer(tau)
 
 
+def area(tau):
+    return synthetic.exponential_area(tau)
+
+
+def expected(taus):
+    """every figure of a record made from taus by synthetic.carry_steps"""
+    settles = {direction: GLITCH_SETTLE if tau is synthetic.GLITCH else answer(tau) for direction, tau in taus.items()}
+    areas = {direction: GLITCH_AREA if tau is synthetic.GLITCH else area(tau) for direction, tau in taus.items()}
+    up, down = (127, 128), (128, 127)
+    figures = {"settle_up_ns": settles[up], "settle_down_ns": settles[down],
+               "settle_peak_ns": max(settles[up], settles[down]), "glitch_peak_pvs": max(areas[up], areas[down])}
+    for before, after in DIRECTIONS:
+        figures[f"settle_{before}_{after}_ns"] = settles[(before, after)]
+    for before, after in DIRECTIONS:
+        figures[f"glitch_{before}_{after}_pvs"] = areas[(before, after)]
+    figures["settle_carry_peak_ns"] = max(settles[direction] for direction in DIRECTIONS)
+    figures["glitch_carry_peak_pvs"] = max(areas[direction] for direction in DIRECTIONS)
+    return figures
+
+
+def check(result, figures):
+    assert result.status == 0, result.stderr
+    assert len(FIGURES) == 34
+    assert list(result.figures) == FIGURES
+    for name, value in figures.items():
+        if name.endswith("_ns"):
+            assert result.figures[name] == pytest.approx(value, abs=1e-3), name
+        else:
+            assert result.figures[name] == pytest.approx(value, rel=1e-3), name
+
+
+# known answers
+
 def test_known_exponential_answers():
     # 0.2 ns switch delay, then 0.5 LSB is reached after tau ln 2 for a 1 LSB step
     assert answer(0.6) == pytest.approx(0.2 + 0.6 * 0.693147, abs=1e-6)
-    assert synthetic.exponential_area(0.6) == pytest.approx(1.2 / 1020 * 0.8e-9 * 1e12, rel=1e-9)
+    assert area(0.6) == pytest.approx(1.2 / 1020 * 0.8e-9 * 1e12, rel=1e-9)
+    assert GLITCH_AREA == pytest.approx(5.238, abs=1e-3)
+    # the triangle falls through 0.5 LSB (0.59 mV) of its 50 mV height 0.504 ns after the edge
+    assert GLITCH_SETTLE == pytest.approx(0.5038, abs=1e-4)
 
 
-def test_up_slower(cases, measure):
-    result = measure("settling", cases / "up_slow.dat", "--steps", STEPS, "--vdd", 1.2)
+def test_every_carry_slowest_first(cases, measure):
+    result = measure("settling", cases / "first_slow.dat", "--steps", STEPS, "--vdd", 1.2)
+    check(result, expected(synthetic.FIRST_SLOW))
+    assert result.figures["settle_up_ns"] == pytest.approx(answer(0.55), abs=1e-3)
+    assert result.figures["settle_down_ns"] == pytest.approx(answer(0.35), abs=1e-3)
+    assert result.figures["settle_carry_peak_ns"] == pytest.approx(answer(0.9), abs=1e-3)
+    assert result.figures["settle_31_32_ns"] == pytest.approx(answer(0.9), abs=1e-3)
+    assert result.figures["glitch_carry_peak_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
+    assert result.figures["glitch_224_223_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
+    # the locked glitch figure keeps to 127/128
+    assert result.figures["glitch_peak_pvs"] == pytest.approx(area(0.55), rel=1e-3)
+
+
+def test_every_carry_slowest_last(cases, measure):
+    steps = synthetic.step_list(synthetic.carry_steps(synthetic.LAST_SLOW))
+    result = measure("settling", cases / "last_slow.dat", "--steps", steps, "--vdd", 1.2)
+    check(result, expected(synthetic.LAST_SLOW))
+    assert result.figures["settle_up_ns"] == pytest.approx(answer(0.35), abs=1e-3)
+    assert result.figures["settle_down_ns"] == pytest.approx(answer(0.55), abs=1e-3)
+    assert result.figures["settle_peak_ns"] == pytest.approx(answer(0.55), abs=1e-3)
+    assert result.figures["settle_carry_peak_ns"] == pytest.approx(answer(0.9), abs=1e-3)
+    assert result.figures["settle_224_223_ns"] == pytest.approx(answer(0.9), abs=1e-3)
+    assert result.figures["glitch_carry_peak_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
+    assert result.figures["glitch_31_32_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
+
+
+def test_major_carry_glitch(cases, measure):
+    steps = synthetic.step_list(synthetic.carry_steps(synthetic.MAJOR_GLITCH))
+    result = measure("settling", cases / "major_glitch.dat", "--steps", steps, "--vdd", 1.2)
+    check(result, expected(synthetic.MAJOR_GLITCH))
+    assert result.figures["glitch_peak_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
+    assert result.figures["settle_up_ns"] == pytest.approx(GLITCH_SETTLE, abs=1e-3)
+    assert result.figures["settle_carry_peak_ns"] == pytest.approx(answer(0.9), abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.25), (0.25, 0.7)])
+def test_repeated_step_keeps_the_slower(tmp_path, measure, first, second):
+    # 127 to 128 and back twice; the first 127:128 at 180 ns, the second at 220 ns
+    taus = dict(synthetic.FIRST_SLOW)
+    steps = synthetic.carry_steps(taus)
+    index = next(number for number, step in enumerate(steps) if step[:2] == (128, 127))
+    repeat = [(127, 128, 220, second), (128, 127, 240, 0.35)]
+    steps = ([step[:3] + ((first if step[:2] == (127, 128) else step[3]),) for step in steps[:index + 1]]
+             + repeat + [(before, after, nominal + 40, tau) for before, after, nominal, tau in steps[index + 1:]])
+    path = tmp_path / "repeated.dat"
+    synthetic.write_record(path, *synthetic.exponential_steps(steps))
+    result = measure("settling", path, "--steps", synthetic.step_list(steps), "--vdd", 1.2)
     assert result.status == 0, result.stderr
-    assert list(result.figures) == FIGURES
-    assert result.figures["settle_up_ns"] == pytest.approx(answer(0.6), abs=1e-3)
-    assert result.figures["settle_down_ns"] == pytest.approx(answer(0.3), abs=1e-3)
-    assert result.figures["settle_peak_ns"] == pytest.approx(answer(0.6), abs=1e-3)
-    assert result.figures["settle_minor_up_ns"] == pytest.approx(answer(0.5), abs=1e-3)
-    assert result.figures["settle_minor_down_ns"] == pytest.approx(answer(0.45), abs=1e-3)
-    assert result.figures["glitch_peak_pvs"] == pytest.approx(synthetic.exponential_area(0.6), rel=1e-3)
-
-
-def test_down_slower(cases, measure):
-    steps = synthetic.step_list(synthetic.ORDER_DOWN_SLOW)
-    result = measure("settling", cases / "down_slow.dat", "--steps", steps, "--vdd", 1.2)
-    assert result.status == 0, result.stderr
-    assert result.figures["settle_up_ns"] == pytest.approx(answer(0.3), abs=1e-3)
-    assert result.figures["settle_down_ns"] == pytest.approx(answer(0.6), abs=1e-3)
-    assert result.figures["settle_peak_ns"] == pytest.approx(answer(0.6), abs=1e-3)
-    assert result.figures["settle_minor_up_ns"] == pytest.approx(answer(0.5), abs=1e-3)
-    assert result.figures["settle_minor_down_ns"] == pytest.approx(answer(0.45), abs=1e-3)
-    assert result.figures["glitch_peak_pvs"] == pytest.approx(synthetic.exponential_area(0.6), rel=1e-3)
-
-
-def test_glitch_area(cases, measure):
-    result = measure("settling", cases / "glitch.dat", "--steps", "127:128@20,128:127@30,31:32@40,32:31@50",
-                     "--vdd", 1.2)
-    assert result.status == 0, result.stderr
-    settle, area = synthetic.glitch_answer()
-    assert area == pytest.approx(5.238, abs=1e-3)
-    assert result.figures["glitch_peak_pvs"] == pytest.approx(area, rel=1e-3)
-    assert result.figures["settle_up_ns"] == pytest.approx(settle, abs=1e-3)
-    assert result.figures["settle_down_ns"] == pytest.approx(answer(0.3), abs=1e-3)
+    assert result.figures["settle_up_ns"] == pytest.approx(answer(0.7), abs=1e-3)
+    assert result.figures["settle_127_128_ns"] == pytest.approx(answer(0.7), abs=1e-3)
+    assert result.figures["glitch_127_128_pvs"] == pytest.approx(area(0.7), rel=1e-3)
+    assert result.figures["settle_down_ns"] == pytest.approx(answer(0.35), abs=1e-3)
 
 
 def test_rising_edges_only(cases):
-    time, _, clock = record(cases / "up_slow.dat")
-    edges = clock_edges(time, clock, parse_steps(STEPS), 1.2)
-    assert np.allclose(np.array(edges) * 1e9, [20.15, 30.15, 40.15, 50.15, 60.15, 70.15, 80.15, 90.15], atol=1e-6)
+    time, _, clock = record(cases / "first_slow.dat")
+    steps = parse_steps(STEPS)
+    edges = clock_edges(time, clock, steps, 1.2)
+    assert np.allclose(np.array(edges) * 1e9, [nominal * 1e9 + 0.15 for _, _, nominal in steps], atol=1e-6)
 
 
 def test_supply_from_environment(cases, measure):
-    result = measure("settling", "up_slow.dat", "--steps", STEPS,
+    result = measure("settling", "first_slow.dat", "--steps", STEPS,
                      environment={"SIGNOFF_DIR": str(cases), "SIGNOFF_VDD": "1.2"})
     assert result.status == 0, result.stderr
-    assert result.figures["settle_up_ns"] == pytest.approx(answer(0.6), abs=1e-3)
+    assert result.figures["settle_up_ns"] == pytest.approx(answer(0.55), abs=1e-3)
 
 
-def rewrite(cases, tmp_path, change, source="up_slow.dat"):
+# the bench's deck and step list
+
+def bench_steps():
+    config = tomllib.loads((ROOT / "signoff" / "mazethresh.toml").read_text())
+    bench = next(bench for bench in config["bench"] if bench["name"] == "settling")
+    words = shlex.split(bench["post"])
+    return words[words.index("--steps") + 1]
+
+
+def test_configuration_steps_follow_the_deck():
+    steps = gen_benches.settling_steps()
+    assert bench_steps() == gen_benches.step_list(steps)
+    assert (ROOT / "benches" / "settling.sp").read_text() == gen_benches.settling_deck(steps)
+
+
+def test_deck_visits_every_carry_both_ways():
+    steps = parse_steps(bench_steps())
+    assert {(before, after) for before, after, _ in steps} >= set(DIRECTIONS)
+    assert steps[0][0] == 31 and len(steps) == 20
+    holds = {(before, after): later[2] - nominal
+             for (before, after, nominal), later in zip(steps, steps[1:])}
+    assert holds[(127, 128)] == pytest.approx(20e-9) and holds[(128, 127)] == pytest.approx(20e-9)
+    assert holds[(32, 31)] == pytest.approx(10e-9) and holds[(64, 63)] == pytest.approx(10e-9)
+    assert holds[(31, 63)] == pytest.approx(20e-9) and holds[(223, 224)] == pytest.approx(20e-9)
+
+
+def test_deck_bits_follow_the_codes():
+    # each code bit's source, read at every capturing edge, spells the step's new code
+    deck = (ROOT / "benches" / "settling.sp").read_text()
+    steps = gen_benches.settling_steps()
+    for bit in range(8):
+        line = next(line for line in deck.splitlines() if line.startswith(f"vcode{bit} "))
+        values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        times = [float(value.rstrip("n")) for value in values[0::2]]
+        levels = [0 if value == "0" else 1 for value in values[1::2]]
+        assert levels[0] == (31 >> bit) & 1
+        for before, after, edge, _ in steps:
+            assert np.interp(edge - 1, times, levels) == (after >> bit) & 1, (bit, after)
+            assert np.interp(edge - 6, times, levels) == (before >> bit) & 1, (bit, before)
+
+
+# records that must fail
+
+def rewrite(cases, tmp_path, change, source="first_slow.dat"):
     table = np.loadtxt(cases / source)
     table = change(table)
     path = tmp_path / "changed.dat"
@@ -77,21 +187,67 @@ def rewrite(cases, tmp_path, change, source="up_slow.dat"):
 
 def test_still_moving_at_window_end_fails(cases, tmp_path, measure):
     def drift(table):
-        late = table[:, 0] > 99e-9
-        table[late, 1] += 4 * synthetic.LSB * (table[late, 0] - 99e-9) / 1e-9
+        late = table[:, 0] > 395e-9
+        table[late, 1] += 4 * synthetic.LSB * (table[late, 0] - 395e-9) / 1e-9
         return table
     assert measure("settling", rewrite(cases, tmp_path, drift), "--steps", STEPS, "--vdd", 1.2).failed()
 
 
+@pytest.mark.parametrize("before, after, tau", [(64, 63, 3.0), (191, 223, 3.0), (223, 224, 8.0)])
+def test_slow_tail_fails(tmp_path, measure, before, after, tau):
+    # each tail strays 0.01 LSB to 0.04 LSB from its final level over the last 2 ns of its hold
+    taus = dict(synthetic.FIRST_SLOW)
+    taus[(before, after)] = tau
+    steps = synthetic.carry_steps(taus)
+    path = tmp_path / "tail.dat"
+    synthetic.write_record(path, *synthetic.exponential_steps(steps))
+    assert measure("settling", path, "--steps", synthetic.step_list(steps), "--vdd", 1.2).failed()
+
+
+def test_tail_within_steady_limit_passes(tmp_path, measure):
+    # a 1.2 ns tail on a 10 ns hold strays 0.001 LSB over its last 2 ns
+    taus = dict(synthetic.FIRST_SLOW)
+    taus[(64, 63)] = 1.2
+    steps = synthetic.carry_steps(taus)
+    path = tmp_path / "tail.dat"
+    synthetic.write_record(path, *synthetic.exponential_steps(steps))
+    result = measure("settling", path, "--steps", synthetic.step_list(steps), "--vdd", 1.2)
+    assert result.status == 0, result.stderr
+    assert result.figures["settle_64_63_ns"] == pytest.approx(answer(1.2), abs=1e-3)
+
+
+def test_moving_before_first_step_fails(cases, tmp_path, measure):
+    def lead(table):
+        early = (table[:, 0] > 18e-9) & (table[:, 0] < 20.2e-9)
+        table[early, 1] += 0.05 * synthetic.LSB * np.sin(table[early, 0] / 0.3e-9)
+        return table
+    result = measure("settling", rewrite(cases, tmp_path, lead), "--steps", STEPS, "--vdd", 1.2)
+    assert result.failed()
+    assert "before the first step" in result.stderr
+
+
+@pytest.mark.parametrize("hold", [10, 30])
+def test_major_carry_not_held_20_ns_fails(tmp_path, measure, hold):
+    steps = synthetic.carry_steps(synthetic.FIRST_SLOW)
+    index = next(number for number, step in enumerate(steps) if step[:2] == (127, 128))
+    steps = steps[:index + 1] + [(before, after, nominal + hold - 20, tau) for before, after, nominal, tau
+                                 in steps[index + 1:]]
+    path = tmp_path / "held.dat"
+    synthetic.write_record(path, *synthetic.exponential_steps(steps))
+    result = measure("settling", path, "--steps", synthetic.step_list(steps), "--vdd", 1.2)
+    assert result.failed()
+    assert "127:128" in result.stderr and "held" in result.stderr
+
+
 def test_missing_clock_edge_fails(cases, tmp_path, measure):
     def stop_clock(table):
-        table[table[:, 0] > 45e-9, 3] = 0
+        table[table[:, 0] > 245e-9, 3] = 0
         return table
     assert measure("settling", rewrite(cases, tmp_path, stop_clock), "--steps", STEPS, "--vdd", 1.2).failed()
 
 
 def test_steps_beyond_record_fail(cases, measure):
-    assert measure("settling", cases / "up_slow.dat", "--steps", STEPS + ",127:128@120", "--vdd", 1.2).failed()
+    assert measure("settling", cases / "first_slow.dat", "--steps", STEPS + ",223:222@400", "--vdd", 1.2).failed()
 
 
 def test_time_columns_differ_fails(cases, tmp_path, measure):
@@ -108,27 +264,38 @@ def test_time_reversed_fails(cases, tmp_path, measure):
     assert measure("settling", rewrite(cases, tmp_path, swap), "--steps", STEPS, "--vdd", 1.2).failed()
 
 
+def test_output_moving_against_the_steps_fails(cases, tmp_path, measure):
+    def mirror(table):
+        table[:, 1] = 2 * table[0, 1] - table[:, 1]
+        return table
+    result = measure("settling", rewrite(cases, tmp_path, mirror), "--steps", STEPS, "--vdd", 1.2)
+    assert result.failed()
+    assert "moves the output" in result.stderr
+
+
 @pytest.mark.parametrize("steps", [
-    "128:127@20,127:128@30,32:31@40,31:32@50,128:127@60,127:128@70,32:31@80,31:32@90",
-    "127:128@20,128:127@30,31:32@40",
-    "127:128@20,128:127@30,31:32@40,32:31",
-    "127-128@20,128:127@30,31:32@40,32:31@50",
-    "127:128@30,128:127@20,31:32@40,32:31@50",
-    "127:127@20,128:127@30,31:32@40,32:31@50",
-    "127:300@20,128:127@30,31:32@40,32:31@50",
+    STEPS.replace("31:63@50,", "31:62@50,").replace("63:64@70", "62:64@70"),
+    STEPS.rsplit(",", 1)[0],
+    STEPS.replace("31:63@50,63:64@70,64:63@90,", "31:63@50,"),
+    STEPS.replace("32:31@40,31:63@50", "32:31@40,32:63@50"),
+    STEPS.replace("@380", ""),
+    STEPS.replace("31:32@20", "31-32@20"),
+    STEPS.replace("@40,", "@60,", 1),
+    STEPS.replace("31:32@20,32:31@40", "31:31@20,31:31@40"),
+    STEPS.replace("223:224@360,224:223@380", "223:300@360,300:223@380"),
     "",
 ])
 def test_bad_step_list_fails(cases, measure, steps):
-    assert measure("settling", cases / "up_slow.dat", "--steps", steps, "--vdd", 1.2).failed()
+    assert measure("settling", cases / "first_slow.dat", "--steps", steps, "--vdd", 1.2).failed()
 
 
 def test_step_list_required(cases, measure):
-    assert measure("settling", cases / "up_slow.dat", "--vdd", 1.2).failed()
+    assert measure("settling", cases / "first_slow.dat", "--vdd", 1.2).failed()
 
 
 @pytest.mark.parametrize("kind", ["token", "three_columns", "five_columns", "nan"])
 def test_garbled_record_fails(cases, tmp_path, measure, kind):
-    lines = (cases / "up_slow.dat").read_text().splitlines()
+    lines = (cases / "first_slow.dat").read_text().splitlines()
     fields = lines[500].split()
     if kind == "token":
         fields[1] = "0.5x"
@@ -151,4 +318,4 @@ def test_empty_and_missing_records_fail(tmp_path, measure):
 
 
 def test_missing_supply_fails(cases, measure):
-    assert measure("settling", cases / "up_slow.dat", "--steps", STEPS).failed()
+    assert measure("settling", cases / "first_slow.dat", "--steps", STEPS).failed()

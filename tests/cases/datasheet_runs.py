@@ -4,7 +4,7 @@ import synthetic
 
 SUPPLIES = {"tt": 1.2, "slow": 1.08, "fast": 1.32, "slow_cold": 1.08}
 CONFIG = pathlib.Path(__file__).resolve().parent / "datasheet.toml"
-STEPS = synthetic.ORDER_UP_SLOW
+STEPS = synthetic.carry_steps(synthetic.FIRST_SLOW)
 
 # peak endpoint INL of planted_steps() is 1.0 LSB (codes 120 to 149), its peak DNL 0.6 LSB (into code 100)
 PLANTED_INL = 1.0
@@ -30,7 +30,8 @@ def write_linearity(runs, scales):
 
 
 def scaled(steps, scale):
-    return [(before, after, nominal, tau * scale) for before, after, nominal, tau in steps]
+    return [(before, after, nominal, tau if tau is synthetic.GLITCH else tau * scale)
+            for before, after, nominal, tau in steps]
 
 
 def write_settling(runs, scales, steps=STEPS):

@@ -71,20 +71,40 @@ def step_grid(nominals, end, extra=()):
     return grid[(grid >= 0) & (grid <= end)]
 
 
-def exponential_output(time, steps, vdd=VDD):
+GLITCH_HEIGHT = 0.05
+GLITCH_BASE = 0.2 * NS
+GLITCH_START = 0.1 * NS
+RAMP = 5e-12
+GLITCH = None
+
+
+def glitch_corners(nominal):
+    begin = nominal * NS + CLOCK_LAG + SWITCH_DELAY
+    apex = begin + RAMP + GLITCH_START + GLITCH_BASE / 2
+    return begin, apex, (begin, begin + RAMP, apex - GLITCH_BASE / 2, apex, apex + GLITCH_BASE / 2)
+
+
+def step_output(time, steps, vdd=VDD):
+    """each step an exponential of time constant tau, or with tau GLITCH a 5 ps ramp and a triangular glitch"""
     output = np.zeros_like(time)
     for before, after, nominal, tau in steps:
-        begin = nominal * NS + CLOCK_LAG + SWITCH_DELAY
-        active = time > begin
-        output[active] += (level(after, vdd) - level(before, vdd)) * (
-            1 - np.exp(-(time[active] - begin) / (tau * NS)))
+        change = level(after, vdd) - level(before, vdd)
+        begin, apex, _ = glitch_corners(nominal)
+        if tau is GLITCH:
+            output += change * np.clip((time - begin) / RAMP, 0, 1)
+            output += GLITCH_HEIGHT * np.clip(1 - np.abs(time - apex) / (GLITCH_BASE / 2), 0, None)
+        else:
+            active = time > begin
+            output[active] += change * (1 - np.exp(-(time[active] - begin) / (tau * NS)))
     return output
 
 
-def exponential_steps(steps, end=100 * NS, vdd=VDD):
+def exponential_steps(steps, end=None, vdd=VDD):
     """steps: (before, after, nominal_ns, tau_ns), the output starting at level(before) of the first"""
-    time = step_grid([nominal * NS for _, _, nominal, _ in steps], end)
-    output = level(steps[0][0], vdd) + exponential_output(time, steps, vdd)
+    end = (steps[-1][2] + 20) * NS if end is None else end
+    extra = [corner for _, _, nominal, tau in steps if tau is GLITCH for corner in glitch_corners(nominal)[2]]
+    time = step_grid([nominal * NS for _, _, nominal, _ in steps], end, extra)
+    output = level(steps[0][0], vdd) + step_output(time, steps, vdd)
     return time, output, clock(time, vdd)
 
 
@@ -96,26 +116,8 @@ def exponential_area(tau_ns, steps_lsb=1.0):
     return abs(steps_lsb) * LSB * (SWITCH_DELAY + tau_ns * NS) * 1e12
 
 
-GLITCH_HEIGHT = 0.05
-GLITCH_BASE = 0.2 * NS
-GLITCH_START = 0.1 * NS
-RAMP = 5e-12
-
-
-def glitch_step(vdd=VDD):
-    """127:128 at 20 ns as a 5 ps ramp with a triangular glitch after it, then plain exponential steps"""
-    begin = 20 * NS + CLOCK_LAG + SWITCH_DELAY
-    apex = begin + RAMP + GLITCH_START + GLITCH_BASE / 2
-    corners = (begin, begin + RAMP, apex - GLITCH_BASE / 2, apex, apex + GLITCH_BASE / 2)
-    rest = [(128, 127, 30, 0.3), (31, 32, 40, 0.3), (32, 31, 50, 0.3)]
-    time = step_grid([20 * NS] + [nominal * NS for _, _, nominal, _ in rest], 100 * NS, corners)
-    output = level(127, vdd) + (level(128, vdd) - level(127, vdd)) * np.clip((time - begin) / RAMP, 0, 1)
-    output += GLITCH_HEIGHT * np.clip(1 - np.abs(time - apex) / (GLITCH_BASE / 2), 0, None)
-    output += exponential_output(time, rest, vdd)
-    return time, output, clock(time, vdd)
-
-
 def glitch_answer():
+    """settling and area of a 1 LSB step, either way, with the triangular glitch"""
     band = LSB / 2
     settle = SWITCH_DELAY + RAMP + GLITCH_START + GLITCH_BASE * (1 - band / (2 * GLITCH_HEIGHT))
     area = LSB * (SWITCH_DELAY + RAMP / 2) + GLITCH_HEIGHT * GLITCH_BASE / 2
@@ -126,10 +128,38 @@ def write_record(path, time, output, clocks):
     write_rows(path, zip(time, output, time, clocks))
 
 
-ORDER_UP_SLOW = [(127, 128, 20, 0.6), (128, 127, 30, 0.3), (31, 32, 40, 0.5), (32, 31, 50, 0.25),
-                 (127, 128, 60, 0.4), (128, 127, 70, 0.2), (31, 32, 80, 0.35), (32, 31, 90, 0.45)]
-ORDER_DOWN_SLOW = [(127, 128, 20, 0.2), (128, 127, 30, 0.4), (31, 32, 40, 0.35), (32, 31, 50, 0.45),
-                   (127, 128, 60, 0.3), (128, 127, 70, 0.6), (31, 32, 80, 0.5), (32, 31, 90, 0.25)]
+# the settling bench's order: from 31 each carry up and back, then one unary leg up to the next carry
+
+CARRIES = [(32 * unary - 1, 32 * unary) for unary in range(1, 8)]
+DIRECTIONS = [direction for low, high in CARRIES for direction in ((low, high), (high, low))]
+ONE_PERIOD = {(32, 31), (64, 63)}
+UNARY_TAU = 0.3
+
+
+def carry_steps(taus):
+    """taus: every carry direction to its time constant or GLITCH, from 20 ns on, held 20 ns or 10 ns in ONE_PERIOD"""
+    steps = []
+    code, nominal = CARRIES[0][0], 20
+    for low, high in CARRIES:
+        for after in [high, low] if code == low else [low, high, low]:
+            steps.append((code, after, nominal, taus.get((code, after), UNARY_TAU)))
+            nominal += 10 if (code, after) in ONE_PERIOD else 20
+            code = after
+    return steps
+
+
+def spread_taus(slowest, glitch, major=(0.55, 0.35)):
+    """distinct time constants from 0.20 ns up, slowest at 0.9 ns, glitch with the triangle, major for 127/128"""
+    taus = {direction: 0.20 + 0.02 * index for index, direction in enumerate(DIRECTIONS)}
+    taus[(127, 128)], taus[(128, 127)] = major
+    taus[slowest] = 0.9
+    taus[glitch] = GLITCH
+    return taus
+
+
+FIRST_SLOW = spread_taus(slowest=(31, 32), glitch=(224, 223))
+LAST_SLOW = spread_taus(slowest=(224, 223), glitch=(31, 32), major=(0.35, 0.55))
+MAJOR_GLITCH = spread_taus(slowest=(191, 192), glitch=(127, 128))
 
 
 def step_list(steps):
@@ -141,9 +171,9 @@ def write_all(folder):
     folder.mkdir(parents=True, exist_ok=True)
     write_transfer(folder / "planted.dat", transfer(planted_steps(), code0_lsb=1.5, fullscale_lsb=-0.7))
     write_transfer(folder / "nonmonotonic.dat", transfer(broken_monotonicity()))
-    write_record(folder / "up_slow.dat", *exponential_steps(ORDER_UP_SLOW))
-    write_record(folder / "down_slow.dat", *exponential_steps(ORDER_DOWN_SLOW))
-    write_record(folder / "glitch.dat", *glitch_step())
+    write_record(folder / "first_slow.dat", *exponential_steps(carry_steps(FIRST_SLOW)))
+    write_record(folder / "last_slow.dat", *exponential_steps(carry_steps(LAST_SLOW)))
+    write_record(folder / "major_glitch.dat", *exponential_steps(carry_steps(MAJOR_GLITCH)))
 
 
 if __name__ == "__main__":
