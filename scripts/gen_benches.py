@@ -15,8 +15,8 @@ FUNCTION_CODES = [0, 255, 127, 128, 127, 64, 63, 191, 192, 31,
 CARRY_CODES = [32 * unary - 1 for unary in range(1, 8)]
 SETTLING_FIRST_EDGE_NS = 25.0
 # every step is held two periods, because one leaves up to 0.05 LSB of the extracted ladder's slow tail
-# on a carry at the slow corners; these two come within 0.004 LSB of their final level in one
-ONE_PERIOD_STEPS = {(32, 31), (64, 63)}
+# on a carry at the slow corners
+HOLD_NS = 2 * PERIOD_NS
 
 
 def header(title):
@@ -117,9 +117,8 @@ def settling_steps():
     code, edge = CARRY_CODES[0], SETTLING_FIRST_EDGE_NS
     for low in CARRY_CODES:
         for after in [low + 1, low] if code == low else [low, low + 1, low]:
-            hold = PERIOD_NS if (code, after) in ONE_PERIOD_STEPS else 2 * PERIOD_NS
-            steps.append((code, after, edge, hold))
-            code, edge = after, edge + hold
+            steps.append((code, after, edge, HOLD_NS))
+            code, edge = after, edge + HOLD_NS
     return steps
 
 
@@ -144,11 +143,7 @@ def settling_deck(steps):
     sources = "\n".join(f"vcode{bit} icode{bit} 0 {bit_pwl(bit)}" for bit in range(8))
     buffers = "\n".join(f"xcode{bit} code{bit} icode{bit} vdd vss sg13g2_buf_1" for bit in range(8))
     codes = ", ".join(str(after) for _, after, _, _ in steps)
-    short = " and ".join(f"{before} to {after}" for before, after, _, hold in steps if hold < 2 * PERIOD_NS)
-    holds = "* every code changes 5 ns before the edge that captures it and is held 20 ns"
-    if short:
-        holds += (f", except in the steps\n* {short}, which are held one 10 ns period, "
-                  f"so their glitch impulse is taken over those 10 ns")
+    holds = f"* every code changes 5 ns before the edge that captures it and is held {HOLD_NS:g} ns"
     first = steps[0][2]
     stop = steps[-1][2] + steps[-1][3]
     return f"""settling: every binary-to-unary carry both ways, from the retimer clock to the slicer load

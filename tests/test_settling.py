@@ -155,9 +155,7 @@ def test_deck_visits_every_carry_both_ways():
     assert steps[0][0] == 31 and len(steps) == 20
     holds = {(before, after): later[2] - nominal
              for (before, after, nominal), later in zip(steps, steps[1:])}
-    assert holds[(127, 128)] == pytest.approx(20e-9) and holds[(128, 127)] == pytest.approx(20e-9)
-    assert holds[(32, 31)] == pytest.approx(10e-9) and holds[(64, 63)] == pytest.approx(10e-9)
-    assert holds[(31, 63)] == pytest.approx(20e-9) and holds[(223, 224)] == pytest.approx(20e-9)
+    assert all(hold == pytest.approx(20e-9) for hold in holds.values())
 
 
 def test_deck_bits_follow_the_codes():
