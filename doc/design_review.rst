@@ -294,3 +294,69 @@ was shown with a failing run, and the design was changed at its cause.
      - settle_fast and glitch (stretch) at every corner; the attempts
        table of the ladder's wiring note.
 
+
+Review of the drawn ladder
+--------------------------
+
+The signed-off ladder was read again against the die. Each case below was
+shown with a run on the landed array, and the array was redrawn at the cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The ladder's static rows were judged on a capacitance-only
+       extraction. The kit's resistive extraction of the same GDS gave
+       code-0 errors of +12.1 to +14.7 LSB and full-scale errors of -5.3 to
+       -6.2 LSB at the four corners. The rails were single 0.3 um Metal1
+       lines 280 um long, fed from one pin each, and the arm wiring sat in
+       series with the ratios.
+     - critical
+     - Each row's vdd rail is Metal1 to Metal4 and TopMetal2, each vss rail
+       Metal1, Metal3 and Metal4, joined by via stacks at every column gap.
+       The two vdd rails are strapped across the block on TopMetal2 and the
+       two vss rails on TopMetal1 at every column gap, and the pins span the
+       rails. Every half-section is wired alike, so its wiring adds to its
+       switches' resistance.
+     - signoff/ladder.toml extracts dac_ladder with wire resistance:
+       code0_error and fullscale_error at every corner, and the own rows
+       dnl, inl and monotonic over 256 codes on the same view.
+   * - D2
+     - The arms were drawn at one length in 23 widths, with the four arms
+       of a section each at its own width. Every rppd 10 nm wider moved code
+       0 by +0.657 LSB and full scale by -0.300 LSB, and the kit's corners
+       vary sheet resistance only.
+     - major
+     - One unit segment everywhere (1.2 um by 9.05 um, R = 2 kOhm). Each arm
+       is a string of units with at most one trim segment of the same width,
+       the series R are two parallel strings of two units, and switch Ron
+       takes up the rest.
+     - the own rows width_bias_code0, width_bias_fullscale and
+       width_bias_carry_dnl at every corner; the 16-seed linearity rows.
+   * - D3
+     - Between conversions the trial rested at the last result, so the first
+       trial of the next conversion (128) could be a step of up to 128
+       codes with one period to settle. A full-window step takes 10.4 ns at
+       slow.
+     - minor
+     - test_sar parks the trial at 128 between conversions and after reset.
+     - the logic bench checks the resting trial after conversions that end
+       at 0 and at 255; testmode converts a level just below the 127/128
+       transition right after a conversion that ended at 255.
+   * - D4
+     - A clean clone in a folder with an upper-case letter ended SIGNOFF
+       FAIL. ngspice lower-cases the d_cosim model's sim_args, so the
+       compiled test_sar was looked for under a lower-case path, and both
+       test-mode passes ran with no logic.
+     - major
+     - The compiled logic is copied into each run folder under a lower-case
+       relative name, and the bench stops at once when the co-simulation
+       did not load.
+     - a pytest case that loads test_sar through d_cosim from a folder with
+       capitals; testmode at every corner.

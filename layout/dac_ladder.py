@@ -430,15 +430,15 @@ def draw_tile(frame, geometry, canvas, column, wiring, placed):
     drain_y = geometry.pmos_bottom + 0.15
     hop = -sum(PAD) / 2
     frame.box("Metal1", hop - 0.15, drain_y - 0.15, bars["lower"][1], drain_y + 0.15)
-    frame.via("Metal1", "Metal2", hop, drain_y)
+    frame.via("Metal1", "Metal2", hop, drain_y, rows=2)
     seg_y = geometry.slot_bottom(first) + geometry.width / 2
     frame.box("Metal2", hop - 0.15, seg_y, hop + 0.15, drain_y)
-    frame.via("Metal1", "Metal2", hop, seg_y)
+    frame.via("Metal1", "Metal2", hop, seg_y, rows=2)
     # sources up to the vdd rail, gate out to the side and up to its track
     top = bars["top"]
     for left, right in (pmos.upper[0], pmos.upper[-1]):
         x = centre - pmos.width / 2 - pmos.left + (left + right) / 2
-        frame.via("Metal1", "Metal2", x, top + 0.5)
+        frame.via("Metal1", "Metal2", x, top + 0.5, columns=2)
         frame.box("Metal2", x - 0.3, top + 0.5, x + 0.3, geometry.vdd_bottom + 0.5)
     # well tie beside the device, on its source bar (LU.a)
     ntap = canvas.pcell("ntap1", w="1u", l="1u")
@@ -462,10 +462,10 @@ def draw_tile(frame, geometry, canvas, column, wiring, placed):
     drain_y = top + 0.5
     reach = bars["upper"][0] if end_side == "right" else bars["upper"][1]
     frame.box("Metal1", min(hop - 0.15, reach), drain_y - 0.15, max(hop + 0.15, reach), drain_y + 0.15)
-    frame.via("Metal1", "Metal2", hop, drain_y)
+    frame.via("Metal1", "Metal2", hop, drain_y, rows=2)
     seg_y = geometry.slot_bottom(first + len(column.segments) - 1) + geometry.width / 2
     frame.box("Metal2", hop - 0.15, drain_y, hop + 0.15, seg_y)
-    frame.via("Metal1", "Metal2", hop, seg_y)
+    frame.via("Metal1", "Metal2", hop, seg_y, rows=2)
     gate_x = centre + STUB_OFFSET
     frame.box("Metal1", min(bars["gate"][0], gate_x - 0.15), top + 0.87, max(bars["gate"][1], gate_x + 0.15), top + 1.13)
     frame.via("Metal1", "Metal2", gate_x, top + 1.0)

@@ -9,10 +9,12 @@ KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout: $(LADDER_GDS) layout-check kit-rules $(LADDER_EXTRACTED)
 
 # written under a temporary name, so a failed run leaves no GDS behind
+# the kit's PCell library writes its preprocessed modules into the temporary folder under fixed names,
+# so each KLayout run gets a folder of its own
 $(LADDER_GDS): layout/dac_ladder.py circuits/dac_ladder.spice
 	@mkdir -p $(LAYOUT_BUILD)
 	@rm -f $@ $(LAYOUT_BUILD)/dac_ladder.new.gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/dac_ladder.py \
+	TMPDIR=$$(mktemp -d) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/dac_ladder.py \
 		-rd netlist=circuits/dac_ladder.spice -rd gds=$(LAYOUT_BUILD)/dac_ladder.new.gds
 	mv $(LAYOUT_BUILD)/dac_ladder.new.gds $@
 

@@ -15,14 +15,11 @@ V_PLUS = 1 / 3 + 64 / 255
 V_MINUS = 1 / 3
 MID_WINDOW = 0.46
 
-# a released v- section returns its top and bottom charge through rx = 2 ry, and the charge balance alone
-# leaves the top's slower tail on dac_out: its bottom node is sized for the top's time constant instead
-TAIL_RATIO = 1.0
-
-# the drawn top node of a unary v- section carries 12 to 21 fF of wiring that its drain charge leaves out, so
-# on the extracted ladder its tail outlasted the bottom's and held dac_out high after 127 to 128. A longer
-# bottom time constant on the binary legs deepened the undershoot after 128 to 127 instead, so only the unary
-# legs take the longer one.
+# a released unary v- section returns its top and bottom charge through rx = 2 ry, and the charge balance alone
+# leaves the top's slower tail on dac_out: its bottom node is sized for 1.075 times the top's time constant
+# instead, which also covers the top node's wiring. The binary v- sections take no bottom cap: their unit arms
+# already pull dac_out down after a carry that releases them, and a cap for the top's time constant left
+# 128 to 127 at 5.2 ns at the slow corner on the drawn array, against 1.5 ns without one.
 UNARY_TAIL_RATIO = 1.075
 
 # a released v+ section returns its bottom charge through ry, the longer arm, and its 0.18 um nmos adds
@@ -239,23 +236,22 @@ def section(lines, leg, polarity, node, nmos, pmos, gates, ron, charge, switched
                  f"{pmos_ron[2]:.1f})")
     vdd = TYPICAL[1]
     top_charge, bottom_charge = charge[("pmos",) + pmos], charge[("nmos",) + nmos]
+    capped = switched
     if polarity == "p":
         extra = (PLUS_BALANCE * top_charge - bottom_charge) / (MID_WINDOW * vdd)
         reason = f"bottom drain made up to {PLUS_BALANCE:g} of the top drain's charge at {MID_WINDOW:g} vdd"
     else:
         top_capacitance = top_charge / ((1 - MID_WINDOW) * vdd)
-        ratio = UNARY_TAIL_RATIO if node == "out" else TAIL_RATIO
-        extra = ratio * top_capacitance * top / bottom - bottom_charge / (MID_WINDOW * vdd)
-        reason = "bottom node given the top node's time constant, so their tails cancel"
-        if ratio != 1:
-            reason = f"bottom node given {ratio:g} times the top node's time constant, for the top's wiring"
+        extra = UNARY_TAIL_RATIO * top_capacitance * top / bottom - bottom_charge / (MID_WINDOW * vdd)
+        reason = f"bottom node given {UNARY_TAIL_RATIO:g} times the top node's time constant, so their tails cancel"
+        capped = switched and node == "out"
     for half in HALVES:
         tag = f"{polarity}{leg}{half}"
         lines.append(mos_line(f"xsp{tag}", "pmos", f"t{tag}", gates[1], "vdd", "vdd", *pmos))
         arm(lines, f"rx{tag}_", f"t{tag}", node, top - pmos_ron[0], f"rx {top:.0f} ohm")
         arm(lines, f"ry{tag}_", node, f"b{tag}", bottom - nmos_ron[0], f"ry {bottom:.0f} ohm")
         lines.append(mos_line(f"xsn{tag}", "nmos", f"b{tag}", gates[0], "vss", "vss", *nmos))
-        if switched and extra > 0:
+        if capped and extra > 0:
             side = max(cmim_side(extra), CMIM_MIN_SIDE)
             lines.append(f"* {reason}")
             lines.append(f"xcb{tag} b{tag} vss cap_cmim w={side:g}u l={side:g}u")
