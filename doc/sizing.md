@@ -42,18 +42,69 @@ Ron·W depends on the finger width. At tt the NMOS gives 698, 659, 620 and 595 O
 
 ## Ladder switches
 
-scripts/gen_dac_ladder.py sizes the switches by their Ron and absorbs the middle of each switch's Ron spread into its arms. The unary switches are 35 Ohm and a binary leg's are 35·sqrt(32/weight) Ohm, so that the binary legs' share of the Ron spread follows their weight closely enough for the unary carries, at about half the switch charge of equal Ron. The termination is sized as bit 1. Every NMOS switch has L = 0.18 um, where the kit's lv NMOS leaks about as much per Ohm of Ron as the 0.13 um PMOS, so a released section puts little net current into its node.
+scripts/gen_dac_ladder.py sizes the switches by their Ron and absorbs the middle of each switch's Ron spread into its arms. A section's switches are 35 Ohm in the unary legs and 35·sqrt(32/weight) Ohm in a binary leg, so that the binary legs' share of the Ron spread follows their weight closely enough for the unary carries, at about half the switch charge of equal Ron. The termination is sized as bit 1. Every section is drawn as two equal halves in parallel, so each half has switches of half the section's width and twice its Ron. Every NMOS switch has L = 0.18 um, where the kit's lv NMOS leaks about as much per Ohm of Ron as the 0.13 um PMOS, so a released section puts little net current into its node.
 
-| leg | Ron | NMOS W / fingers (L = 0.18 um) | PMOS W / fingers (L = 0.13 um) |
+| leg | Ron of a section | NMOS W / fingers of a half (L = 0.18 um) | PMOS W / fingers of a half (L = 0.13 um) |
 |---|---|---|---|
-| bit0 | 198 Ohm | 4.5 um / 2 | 10.9 um / 4 |
-| bit1, termination | 140 Ohm | 6.3 um / 2 | 15.42 um / 6 |
-| bit2 | 99 Ohm | 8.9 um / 2 | 21.6 um / 8 |
-| bit3 | 70 Ohm | 12.6 um / 4 | 30.8 um / 10 |
-| bit4 | 49 Ohm | 17.9 um / 6 | 43.4 um / 14 |
-| u1 to u7 | 35 Ohm | 25.3 um / 8 | 61.6 um / 20 |
+| bit0 | 198 Ohm | 2.25 um / 1 | 5.45 um / 2 |
+| bit1, termination | 140 Ohm | 3.15 um / 1 | 7.71 um / 3 |
+| bit2 | 99 Ohm | 4.45 um / 1 | 10.8 um / 4 |
+| bit3 | 70 Ohm | 6.3 um / 2 | 15.4 um / 5 |
+| bit4 | 49 Ohm | 8.95 um / 3 | 21.7 um / 7 |
+| u1 to u7 | 35 Ohm | 12.65 um / 4 | 30.8 um / 10 |
 
-The budgets below come from the linearity bench on the schematic, run by `signoff sim` of signoff/mazethresh.toml at its four corners and of signoff/crossings.toml at its five, and with `--samples 16` at tt and at ss, 1.08 V, 105 C with best-case rppd. Without mismatch the DNL at the unary carries is +0.002 to +0.081 LSB, highest at that ss crossing, and 16 fixed seeds raise the peak to 0.375 LSB there, which leaves 0.125 LSB of the 0.5 LSB for the drawn array. Of the +-2 LSB code-0 error at ff, 1.08 V, 105 C, the Ron spread with supply and temperature takes +0.62 LSB, off-switch leakage +0.47 LSB and mismatch 0.31 LSB (3 sigma), which leaves 0.6 LSB for extraction. The full-scale error there takes +0.40, +0.15 and 0.29 LSB.
+The budgets below come from the linearity bench on the schematic of the first ladder, run by `signoff sim` of signoff/mazethresh.toml at its four corners and of signoff/crossings.toml at its five, and with `--samples 16` at tt and at ss, 1.08 V, 105 C with best-case rppd. Without mismatch the DNL at the unary carries is +0.002 to +0.081 LSB, highest at that ss crossing, and 16 fixed seeds raise the peak to 0.375 LSB there, which leaves 0.125 LSB of the 0.5 LSB for the drawn array. Of the +-2 LSB code-0 error at ff, 1.08 V, 105 C, the Ron spread with supply and temperature takes +0.62 LSB, off-switch leakage +0.47 LSB and mismatch 0.31 LSB (3 sigma), which leaves 0.6 LSB for extraction. The full-scale error there takes +0.40, +0.15 and 0.29 LSB.
+
+## Unit array
+
+Every resistor of the ladder is built from one rppd unit segment, 1.2 um wide and 9.05 um long, whose 1999.2 Ohm at tt is R. An arm of a half-section is a string of whole units and at most one trim segment of the same width, and the switches' absorbed Ron takes up the rest. Each series R is two parallel strings of two units, one string in each row of the array, and the termination is a v- section built like the others. A width bias then moves every segment alike, and the ratios move only through the trim segments' shorter bodies and through Ron. The 20 nm case moves code 0 by at most 0.017 LSB, full scale by at most 0.014 LSB and the DNL at any binary-to-unary carry by at most 0.0033 LSB (`signoff run signoff/ladder.toml`, resistive extraction).
+
+| arm of a half-section | target (switch included) | units | trim, unary legs | trim, bit 0 |
+|---|---|---|---|---|
+| v- rx | 24.0 kOhm | 11 | 8.72 um | 7.195 um |
+| v- ry | 12.0 kOhm | 5 | 8.725 um | 7.175 um |
+| v+ rx | 13.69 kOhm | 6 | 7.28 um | 5.755 um |
+| v+ ry | 19.24 kOhm | 9 | 5.205 um | 3.655 um |
+
+A unary leg holds 70 segments (both halves of both sections), the binary legs the same, the termination 36 and the series resistors 20, 896 in all. The unit's area of 10.9 um2 gives a unary section 391 um2 of rppd. With 16 fixed seeds at each of the four corners the schematic of this ladder gave a worst DNL of 0.33 LSB and a worst INL of 0.39 LSB (`signoff sim signoff/mazethresh.toml linearity --corner tt,slow,fast,slow_cold --schematic`).
+
+## Switch-node capacitance
+
+The table gives the wiring capacitance of each section's switch nodes, summed over both halves, from the capacitance-only extraction of the drawn ladder that the transient benches simulate (build/extracted/dac_ladder_merged.spice), with coupling capacitors counted in full at the node. The cap_cmim column is the bottom-node capacitor that the generator adds. The last column is the same sum on the first drawn ladder. Drain junctions come from the switch sizes above and are the same in both.
+
+| section | top node wiring | bottom node wiring | cap_cmim | total | first drawn ladder |
+|---|---|---|---|---|---|
+| bit0 v+ | 4.2 fF | 10.4 fF | 4.3 fF | 18.9 fF | 50.0 fF |
+| bit0 v- | 3.8 fF | 4.5 fF | none | 8.3 fF | 64.9 fF |
+| bit1 v+ | 5.1 fF | 10.6 fF | 4.3 fF | 20.0 fF | 56.2 fF |
+| bit1 v- | 4.7 fF | 4.6 fF | none | 9.3 fF | 66.2 fF |
+| bit2 v+ | 5.6 fF | 11.0 fF | 4.3 fF | 20.9 fF | 55.9 fF |
+| bit2 v- | 5.2 fF | 4.7 fF | none | 9.9 fF | 60.2 fF |
+| bit3 v+ | 7.0 fF | 11.0 fF | 5.0 fF | 23.0 fF | 54.8 fF |
+| bit3 v- | 6.6 fF | 4.9 fF | none | 11.5 fF | 58.9 fF |
+| bit4 v+ | 8.6 fF | 12.0 fF | 6.1 fF | 26.7 fF | 41.6 fF |
+| bit4 v- | 8.2 fF | 6.2 fF | none | 14.4 fF | 65.4 fF |
+| termination | 4.7 fF | 4.5 fF | none | 9.2 fF | 39.4 fF |
+| u1 to u7 v+ | 10.5 fF | 12.8 fF | 9.3 fF | 32.6 fF | 34.3 to 42.3 fF |
+| u1 to u7 v- | 10.1 fF | 12.3 fF | 55.7 fF | 78.1 fF | 81.6 to 89.8 fF |
+
+Every section carries less than on the first drawn ladder. The bottom node of a unary v+ section alone carries 12.8 fF against 11.9 to 13.4 fF there, because its drain reaches both the last segment and the cap over the vss rail.
+
+## Rails and wiring
+
+Each row of the array has a vdd rail on Metal1 to Metal4 and TopMetal2 above its PMOS switches and a vss rail on Metal1, Metal3 and Metal4 below its NMOS switches, every rail 4 um (vdd) or 6.2 um (vss) wide across the whole block, with its metals joined by via stacks at every column gap. The two vdd rails are strapped by 4 um TopMetal2 lines and the two vss rails by 2 um TopMetal1 lines at each of the 28 column gaps, and the pins span the rails. Every half-section reaches its rails through the same pattern: two 0.6 um Metal2 straps from the PMOS source bar, and the NMOS source bar directly on the rail.
+
+On the resistive extraction at tt the effective resistance from the vdd pin to a PMOS source is 5.6 to 12.6 Ohm (median 6.0 Ohm) and from the vss pin to an NMOS source 3.3 to 5.0 Ohm (median 3.6 Ohm), each including the device's own source bar. The same pattern at every half-section makes most of it a common resistance in series with the switches. Shorting every wire resistor of one net in the extracted netlist at tt gives the share of each in the ladder's errors.
+
+| wiring shorted | code-0 error | full-scale error |
+|---|---|---|
+| none (resistive view) | +0.053 LSB | -0.192 LSB |
+| vdd net | +0.177 LSB | +0.047 LSB |
+| vss net | -0.135 LSB | -0.320 LSB |
+| every other net (arms, nodes, switch drains) | -0.089 LSB | -0.155 LSB |
+| every wire | -0.153 LSB | -0.044 LSB |
+
+The vdd wiring thus moves code 0 by -0.12 LSB and full scale by -0.24 LSB, the vss wiring by +0.19 and +0.13 LSB, and the rest by +0.14 and -0.04 LSB, inside the 0.3 LSB wiring budget each. These runs used the netlist of `signoff run signoff/ladder.toml`, ladder bench at tt, run again in plain ngspice with the resistors of one net set to 1 mOhm.
 
 ## Comparator input pair
 
