@@ -5,6 +5,7 @@ import pathlib
 import subprocess
 import sys
 from dataclasses import dataclass
+from typing import NamedTuple
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -26,6 +27,9 @@ STEPS = 8
 FRACTIONS = (0.02, 0.5, 0.98)
 BESIDE_LSB = 0.02
 OUTSIDE_LSB = 2.0
+
+# the trial that test_sar holds between searches and after reset
+REST_CODE = 128
 
 
 @dataclass(frozen=True)
@@ -180,32 +184,45 @@ def write_plan(path, steps, vdd):
     path.write_text("\n".join(lines) + "\n")
 
 
+class Conversion(NamedTuple):
+    pad: float
+    result: int
+    clipped: int
+    rest: int
+    status: str
+
+
 @dataclass
 class Records:
     calibrations: list
     conversions: list
     decisions: dict
     commands: int
+    reset_trial: int
 
 
 def parse(text):
-    # bench lines: calibration N OFFSET STATUS, conversion N PAD RESULT CLIPPED STATUS,
-    # decisions BIT ONES ZEROS, finished COMMANDS
+    # bench lines: reset trial CODE, calibration N OFFSET STATUS,
+    # conversion N PAD RESULT CLIPPED REST STATUS, decisions BIT ONES ZEROS, finished COMMANDS
     calibrations, conversions, decisions = [], [], {}
     commands = None
+    reset_trial = None
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("calibration", "conversion", "decisions", "finished"):
+        if not words or words[0] not in ("reset", "calibration", "conversion", "decisions", "finished"):
             continue
         try:
-            if words[0] == "calibration" and len(words) == 4:
+            if words[:2] == ["reset", "trial"] and len(words) == 3 and reset_trial is None:
+                reset_trial = int(words[2])
+            elif words[0] == "calibration" and len(words) == 4:
                 if int(words[1]) != len(calibrations):
                     raise BenchError(f"calibration out of order: {line.strip()}")
                 calibrations.append((float(words[2]), words[3]))
-            elif words[0] == "conversion" and len(words) == 6:
+            elif words[0] == "conversion" and len(words) == 7:
                 if int(words[1]) != len(conversions):
                     raise BenchError(f"conversion out of order: {line.strip()}")
-                conversions.append((float(words[2]), int(words[3]), int(words[4]), words[5]))
+                conversions.append(Conversion(float(words[2]), int(words[3]), int(words[4]), int(words[5]),
+                                              words[6]))
             elif words[0] == "decisions" and len(words) == 4:
                 bit, ones, zeros = (int(word) for word in words[1:])
                 if not 0 <= bit <= 7 or bit in decisions or min(ones, zeros) < 0:
@@ -219,9 +236,11 @@ def parse(text):
             raise BenchError(f"garbled line: {line.strip()}") from None
     if commands is None:
         raise BenchError("the bench did not finish")
+    if reset_trial is None:
+        raise BenchError("no trial read after reset")
     if sorted(decisions) != list(range(8)):
         raise BenchError(f"decision counts for {len(decisions)} of 8 bits")
-    return Records(calibrations, conversions, decisions, commands)
+    return Records(calibrations, conversions, decisions, commands, reset_trial)
 
 
 def median(codes):
@@ -283,21 +302,38 @@ def judge(steps, records, vdd):
 
     for item, rows in groups:
         failure = None
-        statuses = [status for _, _, _, status in rows if status != "ok"]
+        statuses = [row.status for row in rows if row.status != "ok"]
         if statuses:
             failure = f"{item.comparator.name}: {item.label}: conversion {', '.join(statuses)}"
         else:
-            pad = rows[0][0]
-            codes = [result for _, result, _, _ in rows]
-            flags = [clipped for _, _, clipped, _ in rows]
+            codes = [row.result for row in rows]
+            flags = [row.clipped for row in rows]
+            rests = [row.rest for row in rows]
             code = median(codes)
             wrong_flag = any(flag != int(result in (0, 255)) for result, flag in zip(codes, flags))
-            if abs(code - item.expected) > item.tolerance or wrong_flag:
-                shown = " ".join(map(str, codes))
-                failure = (f"{item.comparator.name}: {item.label}: pad {pad:.6f} V gives {shown} "
-                           f"clipped {' '.join(map(str, flags))}, expected {item.expected:.0f} "
-                           f"within {item.tolerance:.0f}")
+            wrong_rest = any(rest != REST_CODE for rest in rests)
+            if abs(code - item.expected) > item.tolerance or wrong_flag or wrong_rest:
+                failure = (f"{item.comparator.name}: {item.label}: pad {rows[0].pad:.6f} V gives "
+                           f"{' '.join(map(str, codes))} clipped {' '.join(map(str, flags))}, trial rests at "
+                           f"{' '.join(map(str, rests))}, expected {item.expected:.0f} within "
+                           f"{item.tolerance:.0f} and a rest at {REST_CODE}")
         count(item, failure)
+
+    # the rest after reset, and after searches that end at either end of the range, where the
+    # first trial of the next search would otherwise step by 128 codes
+    verdict.checks += 1
+    if records.reset_trial != REST_CODE:
+        verdict.failures.append(f"trial rests at {records.reset_trial} after reset, not {REST_CODE}")
+    for end in (0, 255):
+        verdict.checks += 1
+        rests = [row.rest for item, rows in groups if not item.comparator.stress
+                 for row in rows if row.status == "ok" and row.result == end]
+        if not rests:
+            verdict.failures.append(f"no conversion ended at {end}, so the rest after it went unchecked")
+        elif any(rest != REST_CODE for rest in rests):
+            wrong = sorted({rest for rest in rests if rest != REST_CODE})
+            verdict.failures.append(f"trial rests at {' '.join(map(str, wrong))} after a conversion that "
+                                    f"ended at {end}, not {REST_CODE}")
 
     # every bit decided both ways over the whole run
     for bit in range(7, -1, -1):
@@ -312,8 +348,8 @@ def worst_errors(steps, records):
     # largest |median code - expected| of each comparator's conversions that finished
     worst = {}
     for item, rows in group(steps, records):
-        if all(status == "ok" for _, _, _, status in rows):
-            error = abs(median([result for _, result, _, _ in rows]) - item.expected)
+        if all(row.status == "ok" for row in rows):
+            error = abs(median([row.result for row in rows]) - item.expected)
             worst[item.comparator.name] = max(worst.get(item.comparator.name, 0), error)
     return worst
 
@@ -321,7 +357,8 @@ def worst_errors(steps, records):
 def planned_checks(steps, stress=False):
     judged = [item for item in steps if item.command in ("calibrate", "convert")]
     number = sum(1 for item in judged if item.comparator.stress == stress)
-    return number if stress else number + 16
+    # non-stress: 16 decision checks, the rest after reset and the rests after both ends
+    return number if stress else number + 16 + 3
 
 
 def build(workdir):

@@ -7,16 +7,27 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from mazethresh import spice  # noqa: E402
+from mazethresh import icarus, spice  # noqa: E402
 
 HARNESS = ROOT / "benches" / "testmode" / "harness.sp"
+LOGIC = ROOT / "benches" / "testmode" / "logic.sp"
 TOP = ROOT / "circuits" / "mazethresh_top.spice"
 VVP = ROOT / "build" / "rtl" / "test_sar_testmode.vvp"
 RTL_SOURCES = [ROOT / "rtl" / "test_sar.sv", ROOT / "rtl" / "test_sar_cosim.sv"]
 
-# forced levels as (code, fraction of the way to the next code)
-LEVELS = [(12, 0.02), (127, 0.5), (160, 0.98), (243, 0.98)]
-KICK_LEVELS = {"kick_low_mv": 0, "kick_mid_mv": 1, "kick_high_mv": 3}
+# forced levels in the order converted, as (code, fraction of the way to the next code).
+# ABOVE_TOP lies beyond the specification's full-scale error, so its search must end clipped at
+# 255, and the level after it, just below the 127/128 transition, starts from the rest that
+# follows that search.
+ABOVE_TOP = (255, None)
+ABOVE_TOP_LSB = 4.0
+LEVELS = [(12, 0.02), (160, 0.98), (243, 0.98), ABOVE_TOP, (127, 0.98)]
+KICK_LEVELS = {"kick_low_mv": 0, "kick_mid_mv": 4, "kick_high_mv": 2}
+
+# test_sar's outputs after reset release and the mode synchronisers, before the first start
+LOGIC_CHECK = 95.0
+LOGIC_NODES = ["s_observe", "s_convert"] + [f"s_trial{bit}" for bit in range(7, -1, -1)]
+REST_CODE = 128
 
 # test_sar timing in ns; source clock edges rise at 5 ns + k 10 ns
 PERIOD = 10.0
@@ -81,6 +92,14 @@ def check_logic_build():
             raise BenchError(f"{VVP} is older than {source.name}; run make rtl")
 
 
+def stage_logic(workdir, binary=VVP):
+    return icarus.cosim_copy(binary, workdir, BenchError)
+
+
+def logic_block(vvp, vdd):
+    return string.Template(LOGIC.read_text()).substitute({"vvp": vvp, "half": f"{vdd / 2:g}", "vdd": f"{vdd:g}"})
+
+
 def write_deck(workdir, name, fields):
     text = string.Template(HARNESS.read_text()).substitute(fields)
     path = workdir / f"{name}.sp"
@@ -88,8 +107,71 @@ def write_deck(workdir, name, fields):
     return path
 
 
-def run_ngspice(workdir, deck):
-    return spice.run(deck, 3600, BenchError)
+def logic_check(analysis, mode_node, vdd):
+    # a d_cosim model that did not load leaves every logic output low, so the deck quits at once
+    # when the pass's mode output is low instead of simulating on without logic
+    names = [f"{node}_seen" for node in LOGIC_NODES]
+    return [
+        f"stop when time = {LOGIC_CHECK:.3f}n",
+        analysis,
+        "let n = length(time) - 1",
+        "let now = time[n]",
+        *[f"let {name} = v({node})[n]" for name, node in zip(names, LOGIC_NODES)],
+        "echo tm logic $&now " + " ".join(f"$&{name}" for name in names),
+        f"if v({mode_node})[n] < {vdd / 2:g}",
+        "  quit 1",
+        "end",
+        "delete all",
+    ]
+
+
+def load_error(text, errors):
+    # the line with which d_cosim reports a build that it could not open, or None
+    lines = [line.strip() for line in errors.splitlines() if "Unable to open input file" in line]
+    lines += [line.strip() for line in text.splitlines() if "mismatched XSPICE/co-simulator" in line]
+    return lines[0] if lines else None
+
+
+def cosim_failure(text, errors):
+    # d_cosim often hangs at the first time step after a failed load, so the run stops at once
+    line = load_error(text, errors)
+    return f"test_sar's co-simulation did not load ({line})" if line else None
+
+
+def check_logic(text, errors, mode_node, vdd):
+    # the logic record of a deck: the pass's mode output high, the other low, the trial at its rest
+    line = load_error(text, errors)
+    cause = f" ({line})" if line else ""
+    rows = records(text, "logic", 1 + len(LOGIC_NODES))
+    if len(rows) != 1:
+        raise BenchError(f"{len(rows)} readings of test_sar's outputs after reset, 1 expected{cause}")
+    now, *levels = rows[0]
+    if abs(now * 1e9 - LOGIC_CHECK) > 0.5:
+        raise BenchError(f"test_sar's outputs read at {now * 1e9:.2f} ns, not {LOGIC_CHECK:.2f} ns")
+    bits = dict(zip(LOGIC_NODES, (int(level > vdd / 2) for level in levels)))
+    other = "s_convert" if mode_node == "s_observe" else "s_observe"
+    if not bits[mode_node] or bits[other]:
+        raise BenchError(f"test_sar's co-simulation did not load: {mode_node} reads {bits[mode_node]} and "
+                         f"{other} {bits[other]} after reset{cause}")
+    trial = sum(bits[f"s_trial{bit}"] << bit for bit in range(8))
+    if trial != REST_CODE:
+        raise BenchError(f"test_sar's trial reads {trial} after reset, not {REST_CODE}")
+
+
+def run_ngspice(deck, mode_node, vdd):
+    # a deck that fails before the logic is read keeps its own error
+    failure = None
+    try:
+        spice.run(deck, 3600, BenchError, watch=cosim_failure)
+    except BenchError as error:
+        failure = error
+    text = spice.read(deck.with_suffix(".log"))
+    if failure and not records(text, "logic", 1 + len(LOGIC_NODES)):
+        raise failure
+    check_logic(text, spice.read(deck.with_suffix(".err")), mode_node, vdd)
+    if failure:
+        raise failure
+    return text
 
 
 def records(text, tag, fields):
@@ -117,8 +199,7 @@ def common_fields(env, name):
         "top": str(TOP),
         "stdcells": str(spice.stdcells(BenchError)),
         "vdd": f"{vdd:g}",
-        "half": f"{vdd / 2:g}",
-        "vvp": str(VVP),
+        "logic": logic_block(env["vvp"], vdd),
         "rst_pwl": pwl([(0.0, 0.0), (RESET_RELEASE, vdd)]),
         "reltol": RELTOL,
     }
@@ -157,7 +238,7 @@ def load_waveform(path, columns):
 def observe_pass(env, workdir):
     vdd = env["vdd"]
     lsb = vdd / 1020
-    codes = sorted({128} | {code for code, _ in LEVELS} | {code + 1 for code, _ in LEVELS})
+    codes = sorted({128} | {code for code, _ in transitions()} | {code + 1 for code, _ in transitions()})
     schedule, readings = [], []
     time = 0.0
     for index, code in enumerate(codes):
@@ -180,14 +261,15 @@ def observe_pass(env, workdir):
         "cal_pwl": pwl([(0.0, 0.0)]),
         "code_sources": code_sources(schedule, vdd),
         "tester": "* released: the voltmeter reads the pad, 1 pF of tester\nct pad 0 1p",
-        "saves": "v(pad) v(out)",
+        "saves": " ".join(["v(pad) v(out)", *(f"v({node})" for node in LOGIC_NODES)]),
         "control": "\n".join([
-            f"tran 0.5n {end:.1f}n",
+            *logic_check(f"tran 0.5n {end:.1f}n", "s_observe", vdd),
+            "resume",
             "wrdata observe.dat v(pad) v(out)",
         ]),
     })
     deck = write_deck(workdir, "observe", fields)
-    run_ngspice(workdir, deck)
+    run_ngspice(deck, "s_observe", vdd)
     times, (pad, out) = load_waveform(workdir / "observe.dat", 2)
 
     levels = {}
@@ -199,7 +281,7 @@ def observe_pass(env, workdir):
         if not vdd / 3 - 20 * lsb < now < vdd * 7 / 12 + 20 * lsb:
             raise BenchError(f"pad reads {now:.4f} V at code {code}, outside the window")
         levels[code] = now
-    for code, _ in LEVELS:
+    for code, _ in transitions():
         if levels[code + 1] <= levels[code]:
             raise BenchError(f"DAC({code + 1}) is not above DAC({code})")
     return levels
@@ -223,7 +305,7 @@ def convert_pass(env, workdir, levels):
     start_points = [(0.0, 0.0), (100.0, vdd), (130.0, 0.0)]
     for accept in accepts:
         start_points += [(accept - ACCEPT, vdd), (accept - ACCEPT + 30.0, 0.0)]
-    targets = [levels[code] + fraction * (levels[code + 1] - levels[code]) for code, fraction in LEVELS]
+    targets = [level_voltage(levels, level, vdd) for level in LEVELS]
 
     control = [
         f"let half = {half:.6g}",
@@ -231,12 +313,13 @@ def convert_pass(env, workdir, levels):
         f"let high = {dac128 + SPAN_LSB * lsb:.9g}",
         "let middle = (low + high) / 2",
         "alter vtester dc = $&middle",
+        *logic_check(f"tran 0.5n {end:.1f}n", "s_convert", vdd),
     ]
 
     # bisection on the calibration decisions, pad moved in each reset phase
     for index, when in enumerate(decision_reads):
         control.append(f"stop when time = {when:.3f}n")
-        control.append(f"tran 0.5n {end:.1f}n" if index == 0 else "resume")
+        control.append("resume")
         control += [
             "let n = length(time) - 1",
             "let now = time[n]",
@@ -291,11 +374,12 @@ def convert_pass(env, workdir, levels):
         "tester": "* forcing: 50 Ohm into 1 pF\nvtester tester 0 dc 0\nrtester tester pad 50\nct pad 0 1p",
         "saves": "v(pad) v(out) v(xdut.inm) v(clk_cmp) v(decision) v(xdut.xcmp.op) v(xdut.xcmp.om)"
                  " v(result7) v(result6) v(result5) v(result4) v(result3) v(result2) v(result1) v(result0)"
-                 " v(busy) v(done) v(clipped) v(ones5) v(ones4) v(ones3) v(ones2) v(ones1) v(ones0)",
+                 " v(busy) v(done) v(clipped) v(ones5) v(ones4) v(ones3) v(ones2) v(ones1) v(ones0) "
+                 + " ".join(f"v({node})" for node in LOGIC_NODES),
         "control": "\n".join(control),
     })
     deck = write_deck(workdir, "convert", fields)
-    text = run_ngspice(workdir, deck)
+    text = run_ngspice(deck, "s_convert", vdd)
 
     # calibration
     decisions = records(text, "decision", 4)
@@ -320,14 +404,14 @@ def convert_pass(env, workdir, levels):
     results = records(text, "result", 7)
     if len(results) != len(LEVELS):
         raise BenchError(f"{len(results)} conversions read, {len(LEVELS)} expected")
-    codes = []
-    for (index, forced, code, finished, running, flagged, now), (direct, _), when in zip(results, LEVELS, result_reads):
+    read = []
+    for (index, forced, code, finished, running, flagged, now), level, when in zip(results, LEVELS, result_reads):
         if abs(now * 1e9 - when) > 0.5:
             raise BenchError(f"result {int(index)} read at {now * 1e9:.2f} ns, not {when:.2f} ns")
         if finished < 0.5 or running > 0.5:
             raise BenchError(f"conversion {int(index)} did not finish")
-        codes.append(code)
-        print(f"level {direct}+: pad {forced:.6f} V, result {round(code)}, clipped {round(flagged)}",
+        read.append((code, flagged))
+        print(f"{describe(level)}: pad {forced:.6f} V, result {round(code)}, clipped {round(flagged)}",
               file=sys.stderr)
 
     # kickback on inp - inm before the latch decides
@@ -336,17 +420,44 @@ def convert_pass(env, workdir, levels):
     for name, index in KICK_LEVELS.items():
         rise = (accepts[index] + 7 * BIT + 2 * PERIOD) * 1e-9
         kicks[name] = kick(times, out, inm, clk_cmp, op, om, rise, half, vdd)
-    return peak_code_error(codes, [direct for direct, _ in LEVELS]), offset, kicks
+    return peak_code_error(read, [expected(level) for level in LEVELS]), offset, kicks
 
 
-def peak_code_error(codes, directs):
-    # worst |result - direct transition| in codes; results are read as analog sums of bits
-    if len(codes) != len(directs) or not codes:
-        raise BenchError(f"{len(codes)} results for {len(directs)} levels")
-    for code in codes:
+def transitions():
+    return [level for level in LEVELS if level != ABOVE_TOP]
+
+
+def level_voltage(levels, level, vdd):
+    if level == ABOVE_TOP:
+        return vdd * 7 / 12 + ABOVE_TOP_LSB * vdd / 1020
+    code, fraction = level
+    return levels[code] + fraction * (levels[code + 1] - levels[code])
+
+
+def expected(level):
+    return 255 if level == ABOVE_TOP else level[0]
+
+
+def describe(level):
+    return f"{ABOVE_TOP_LSB:g} LSB above code 255" if level == ABOVE_TOP else f"level {level[0]} + {level[1]:g}"
+
+
+def peak_code_error(read, wanted):
+    # worst |result - wanted code| over (result, clipped) pairs read as analog sums of bits. A level
+    # beyond an end is judged by its flag: clipped must go with a result of 0 or 255 and with
+    # nothing else, so the error at such a level is zero exactly when its search ended clipped there.
+    if len(read) != len(wanted) or not read:
+        raise BenchError(f"{len(read)} results for {len(wanted)} levels")
+    errors = []
+    for (code, flag), want in zip(read, wanted):
         if abs(code - round(code)) > 0.1 or not 0 <= round(code) <= 255:
             raise BenchError(f"result {code:.3f} is not a code")
-    return max(abs(round(code) - direct) for code, direct in zip(codes, directs))
+        if abs(flag - round(flag)) > 0.1 or round(flag) not in (0, 1):
+            raise BenchError(f"clipped reads {flag:.3f}")
+        if round(flag) != int(round(code) in (0, 255)):
+            raise BenchError(f"result {round(code)} with clipped {round(flag)}")
+        errors.append(abs(round(code) - want))
+    return max(errors)
 
 
 def kick(times, out, inm, clk_cmp, op, om, rise, half, vdd):
@@ -381,6 +492,7 @@ def main():
         check_logic_build()
         workdir = env["workdir"]
         workdir.mkdir(parents=True, exist_ok=True)
+        env["vvp"] = stage_logic(workdir)
 
         levels = observe_pass(env, workdir)
         peak, offset, kicks = convert_pass(env, workdir, levels)

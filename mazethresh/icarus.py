@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 
 
@@ -21,3 +22,14 @@ def simulate(binary, workdir, arguments, timeout, error):
     if done.returncode != 0:
         raise error(f"vvp exited with {done.returncode}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return done.stdout
+
+
+def cosim_copy(binary, folder, error):
+    # ngspice lower-cases the strings of a model card, so a d_cosim sim_args path under a folder
+    # with capitals names a file that is not there. The build is copied into the folder that
+    # ngspice runs in, and its lower-case name is handed over relative to that folder.
+    if not binary.is_file():
+        raise error(f"{binary} is missing")
+    name = binary.name.lower()
+    shutil.copyfile(binary, folder / name)
+    return name

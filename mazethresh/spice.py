@@ -1,6 +1,9 @@
 import os
 import pathlib
 import subprocess
+import time
+
+WATCH_PERIOD = 1.0
 
 
 def need(name, error):
@@ -18,19 +21,44 @@ def stdcells(error):
     return path
 
 
-def run(deck, timeout, error):
-    """ngspice -b on a written deck in its own folder: stdout to DECK.log, stderr to DECK.err"""
+def read(path):
+    return path.read_text(errors="replace") if path.is_file() else ""
+
+
+def wait(process, timeout, watch, log, errors):
+    # a reason to stop, or None once ngspice has exited
+    deadline = time.monotonic() + timeout
+    while True:
+        left = deadline - time.monotonic()
+        if left <= 0:
+            return f"ngspice ran past {timeout} s"
+        try:
+            process.wait(timeout=min(left, WATCH_PERIOD) if watch else left)
+        except subprocess.TimeoutExpired:
+            pass
+        reason = watch(read(log), read(errors)) if watch else None
+        if reason or process.poll() is not None:
+            return reason
+
+
+def run(deck, timeout, error, watch=None):
+    """ngspice -b on a written deck in its own folder: stdout to DECK.log, stderr to DECK.err.
+    watch(log, errors), read every WATCH_PERIOD seconds and at the end, returns a reason to stop or None."""
     log = deck.with_suffix(".log")
     errors = deck.with_suffix(".err")
     with open(log, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err)
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err,
-                                  timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise error(f"{deck.name}: ngspice ran past {timeout} s") from None
+            reason = wait(process, timeout, watch, log, errors)
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    if reason:
+        raise error(f"{deck.name}: {reason}; see {log}")
     output = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise error(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    if process.returncode != 0:
+        raise error(f"{deck.name}: ngspice exited with {process.returncode}; see {log}")
     for line in (output + errors.read_text(errors="replace")).splitlines():
         if line.startswith("Error") or "simulation(s) aborted" in line or "Timestep too small" in line:
             raise error(f"{deck.name}: ngspice reported '{line.strip()}'; see {log}")

@@ -67,8 +67,13 @@ module tb_logic;
       pulse++;
     end
 
-  // one search with start and calibrate as the tester drives them
-  task automatic search(input logic with_calibrate, output string status);
+  // code held by the DAC between searches, -1 when unknown
+  function automatic int resting();
+    return $isunknown(applied) ? -1 : int'(applied);
+  endfunction
+
+  // one search with start and calibrate as the tester drives them, then two idle cycles
+  task automatic search(input logic with_calibrate, output string status, output int rest);
     int cycles;
     int limit = with_calibrate ? CAL_DECISIONS * BIT_CYCLES + 20 : 8 * BIT_CYCLES + 20;
     calibrate = with_calibrate;
@@ -87,7 +92,8 @@ module tb_logic;
       cycles++;
       if (cycles > limit) status = "timeout";
     end
-    @(negedge clk);
+    repeat (2) @(negedge clk);
+    rest = resting();
   endtask
 
   // calibration: trial held at 128, the pad bisected on cal_ones
@@ -97,13 +103,14 @@ module tb_logic;
   task automatic run_calibration(input real span, input int steps);
     real low, high, middle;
     string status;
+    int rest;
     low = levels[128] - span;
     high = levels[128] + span;
     status = "ok";
     for (int step = 0; step < steps && status == "ok"; step++) begin
       middle = (low + high) / 2.0;
       pad = middle;
-      search(1'b1, status);
+      search(1'b1, status, rest);
       if (status == "ok" && $isunknown(cal_ones)) status = "unknown";
       if (status == "ok") begin
         if (2 * cal_ones > CAL_DECISIONS) low = middle;
@@ -120,15 +127,17 @@ module tb_logic;
 
   task automatic run_conversion(input real level, input int corrected);
     string status;
+    int rest;
     pad = corrected ? level - measured : level;
     searching = 1'b1;
     pulse = 0;
-    search(1'b0, status);
+    search(1'b0, status, rest);
     searching = 1'b0;
     if (status == "ok" && pulse != 8) status = "pulses";
     if (status == "ok" && ($isunknown(result) || $isunknown(clipped))) status = "unknown";
-    if (status == "ok") $display("conversion %0d %.9e %0d %0d ok", conversion_count, pad, result, clipped);
-    else $display("conversion %0d %.9e -1 -1 %s", conversion_count, pad, status);
+    if (status == "ok")
+      $display("conversion %0d %.9e %0d %0d %0d ok", conversion_count, pad, result, clipped, rest);
+    else $display("conversion %0d %.9e -1 -1 %0d %s", conversion_count, pad, rest, status);
     conversion_count++;
   endtask
 
@@ -158,6 +167,7 @@ module tb_logic;
     mode = 2'd2;
     repeat (6) @(negedge clk);
     if (convert !== 1'b1) $fatal(1, "test_sar did not enter convert mode");
+    $display("reset trial %0d", resting());
 
     file = $fopen(plan_path, "r");
     if (file == 0) $fatal(1, "cannot open %s", plan_path);

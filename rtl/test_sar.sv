@@ -73,6 +73,8 @@ module test_sar #(
   assign convert = (mode_q == MODE_CONVERT);
 
   // search
+  // Between searches the trial rests at 128, the first trial of every search, because a
+  // step of up to 128 codes does not settle within the one period that the first trial gets.
   logic [3:0] phase;
   logic [7:0] mask;
   logic       calibrating;
@@ -82,7 +84,7 @@ module test_sar #(
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      trial          <= 8'd0;
+      trial          <= 8'h80;
       clk_cmp        <= 1'b0;
       result         <= 8'd0;
       busy           <= 1'b0;
@@ -99,7 +101,6 @@ module test_sar #(
         busy        <= 1'b1;
         done        <= 1'b0;
         phase       <= 4'd0;
-        trial       <= 8'h80;
         mask        <= 8'h80;
         calibrating <= calibrate_sync[1];
         if (calibrate_sync[1]) begin
@@ -120,7 +121,7 @@ module test_sar #(
             done <= 1'b1;
           end
         end else if (mask == 8'h01) begin
-          trial   <= kept;
+          trial   <= 8'h80;
           result  <= kept;
           clipped <= (kept == 8'h00) || (kept == 8'hff);
           busy    <= 1'b0;

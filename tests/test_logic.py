@@ -1,5 +1,7 @@
 import importlib.util
+import os
 import pathlib
+import subprocess
 
 import pytest
 
@@ -72,9 +74,10 @@ def test_reset_parse_broken(old, new):
 
 # logic bench output
 
-LOGIC_TEXT = """calibration 0 7.352941176e-05 ok
-conversion 0 5.182352941e-01 100 0 ok
-conversion 1 3.9e-01 -1 -1 timeout
+LOGIC_TEXT = """reset trial 128
+calibration 0 7.352941176e-05 ok
+conversion 0 5.182352941e-01 100 0 128 ok
+conversion 1 3.9e-01 -1 -1 128 timeout
 decisions 7 4 1
 decisions 6 1 4
 decisions 5 1 4
@@ -90,10 +93,10 @@ finished 4
 def test_logic_parse_known():
     records = logic.parse(LOGIC_TEXT)
     assert records.calibrations == [(pytest.approx(7.352941176e-05), "ok")]
-    assert records.conversions[0] == (pytest.approx(0.5182352941), 100, 0, "ok")
-    assert records.conversions[1][3] == "timeout"
+    assert records.conversions[0] == (pytest.approx(0.5182352941), 100, 0, 128, "ok")
+    assert records.conversions[0].rest == 128 and records.conversions[1].status == "timeout"
     assert records.decisions[0] == (4, 0)
-    assert records.commands == 4
+    assert records.commands == 4 and records.reset_trial == 128
 
 
 @pytest.mark.parametrize("old, new", [
@@ -101,8 +104,13 @@ def test_logic_parse_known():
     ("decisions 3 4 1\n", ""),
     ("decisions 3 4 1", "decisions 3 4 1\ndecisions 3 4 1"),
     ("decisions 3 4 1", "decisions 9 4 1"),
-    ("conversion 0 5.182352941e-01 100 0 ok", "conversion 0 5.182352941e-01 1x0 0 ok"),
-    ("conversion 0 5.182352941e-01 100 0 ok", "conversion 0 5.182352941e-01 100 ok"),
+    ("conversion 0 5.182352941e-01 100 0 128 ok", "conversion 0 5.182352941e-01 1x0 0 128 ok"),
+    ("conversion 0 5.182352941e-01 100 0 128 ok", "conversion 0 5.182352941e-01 100 0 ok"),
+    ("conversion 0 5.182352941e-01 100 0 128 ok", "conversion 0 5.182352941e-01 100 0 12x ok"),
+    ("reset trial 128\n", ""),
+    ("reset trial 128", "reset trial 128\nreset trial 128"),
+    ("reset trial 128", "reset trial"),
+    ("reset trial 128", "reset trial x"),
     ("conversion 1 ", "conversion 2 "),
     ("calibration 0 7.352941176e-05 ok", "calibration 0 nope ok"),
     ("finished 4", "finished"),
@@ -152,7 +160,7 @@ def test_plan_known():
     judged = len(ideal) + 1 + sum(1 for item in conversions if item.comparator in logic.REALISTIC) + 4
     stressed = sum(1 for item in conversions if item.comparator in logic.STRESS) + 4
     assert stressed == 4 * (3 * 256 + 3) + 4
-    assert logic.planned_checks(steps) == judged + 16
+    assert logic.planned_checks(steps) == judged + 16 + 3
     assert logic.planned_checks(steps, stress=True) == stressed
 
     calibrations = [item for item in steps if item.command == "calibrate"]
@@ -214,15 +222,24 @@ def small_plan(repeats=1, stress=False):
         logic.Step("convert", comparator, "a", 0.5, False, 100, 0),
         logic.Step("convert", comparator, "b", 0.6, True, 150, 1),
         logic.Step("convert", comparator, "c", 0.4, False, 0, 0),
+        logic.Step("convert", comparator, "d", 0.7, False, 255, 0),
     ]
 
 
-def records(results, calibration=0.0, decisions=None, commands=5):
+def conversion(row):
+    # (pad, result, clipped, status) rests at 128; (pad, result, clipped, rest, status) as given
+    if len(row) == 4:
+        return logic.Conversion(row[0], row[1], row[2], logic.REST_CODE, row[3])
+    return logic.Conversion(*row)
+
+
+def records(results, calibration=0.0, decisions=None, commands=6, reset_trial=128):
     decisions = decisions or {bit: (3, 2) for bit in range(8)}
-    return logic.Records([(calibration, "ok")], list(results), decisions, commands)
+    return logic.Records([(calibration, "ok")], [conversion(row) for row in results], decisions, commands,
+                         reset_trial)
 
 
-GOOD = [(0.5, 100, 0, "ok"), (0.6, 151, 0, "ok"), (0.4, 0, 1, "ok")]
+GOOD = [(0.5, 100, 0, "ok"), (0.6, 151, 0, "ok"), (0.4, 0, 1, "ok"), (0.7, 255, 1, "ok")]
 
 
 def verdict(plan, rows, **options):
@@ -231,7 +248,7 @@ def verdict(plan, rows, **options):
 
 
 def test_judge_passes():
-    assert verdict(small_plan(), records(GOOD)) == (3 + 1 + 16, [], 0, [])
+    assert verdict(small_plan(), records(GOOD)) == (4 + 1 + 16 + 3, [], 0, [])
 
 
 @pytest.mark.parametrize("index, row", [
@@ -241,12 +258,44 @@ def test_judge_passes():
     (2, (0.4, 0, 0, "ok")),
     (0, (0.5, 100, 1, "ok")),
     (0, (0.5, -1, -1, "timeout")),
+    (1, (0.6, 151, 0, 151, "ok")),
+    (1, (0.6, 151, 0, -1, "ok")),
 ])
 def test_judge_fails_one(index, row):
     results = list(GOOD)
     results[index] = row
     checks, failures, _, _ = verdict(small_plan(), records(results))
-    assert checks == 20 and len(failures) == 1
+    assert checks == 24 and len(failures) == 1
+
+
+@pytest.mark.parametrize("index, end", [(2, 0), (3, 255)])
+def test_judge_rest_after_an_end(index, end):
+    # a search that ends at 0 or 255 and leaves its result on the DAC fails its level and the end check
+    results = list(GOOD)
+    results[index] = results[index][:3] + (end, "ok")
+    checks, failures, _, _ = verdict(small_plan(), records(results))
+    assert checks == 24 and len(failures) == 2
+    assert f"rests at {end}" in failures[0] and f"after a conversion that ended at {end}" in failures[1]
+
+
+@pytest.mark.parametrize("index, row, end", [
+    (2, (0.4, 1, 0, "ok"), 0),
+    (3, (0.7, 254, 0, "ok"), 255),
+    (3, (0.7, 255, 1, 128, "timeout"), 255),
+])
+def test_judge_end_never_reached(index, row, end):
+    results = list(GOOD)
+    results[index] = row
+    checks, failures, _, _ = verdict(small_plan(), records(results))
+    assert checks == 24 and len(failures) == 2
+    assert failures[1] == f"no conversion ended at {end}, so the rest after it went unchecked"
+
+
+def test_judge_rest_after_reset():
+    checks, failures, _, _ = verdict(small_plan(), records(GOOD, reset_trial=0))
+    assert checks == 24 and failures == ["trial rests at 0 after reset, not 128"]
+    checks, failures, _, _ = verdict(small_plan(), records(GOOD, reset_trial=-1))
+    assert failures == ["trial rests at -1 after reset, not 128"]
 
 
 def test_judge_stress_set_apart():
@@ -254,11 +303,17 @@ def test_judge_stress_set_apart():
     results = list(GOOD)
     results[1] = (0.6, 153, 0, "ok")
     checks, failures, stress_checks, misses = verdict(small_plan(stress=True), records(results))
-    assert (checks, failures, stress_checks) == (16, [], 4)
+    ends = ["no conversion ended at 0, so the rest after it went unchecked",
+            "no conversion ended at 255, so the rest after it went unchecked"]
+    assert (checks, failures, stress_checks) == (16 + 3, ends, 5)
     assert len(misses) == 1 and "b:" in misses[0] and "153" in misses[0]
     checks, failures, stress_checks, misses = verdict(small_plan(stress=True), records(GOOD, calibration=LSB))
-    assert (checks, failures, stress_checks) == (16, [], 4)
+    assert (checks, failures, stress_checks) == (16 + 3, ends, 5)
     assert len(misses) == 1 and "calibration" in misses[0]
+    results = list(GOOD)
+    results[2] = (0.4, 0, 1, 0, "ok")
+    checks, failures, stress_checks, misses = verdict(small_plan(stress=True), records(results))
+    assert (failures, stress_checks) == (ends, 5) and len(misses) == 1 and "rests at 0" in misses[0]
 
 
 def thrice(rows):
@@ -269,25 +324,26 @@ def test_judge_median_of_three():
     plan = small_plan(repeats=3)
     results = thrice(GOOD)
     results[3:6] = [(0.6, 153, 0, "ok"), (0.6, 150, 0, "ok"), (0.6, 151, 0, "ok")]
-    assert verdict(plan, records(results, commands=11)) == (20, [], 0, [])
+    assert verdict(plan, records(results, commands=14)) == (24, [], 0, [])
     results[3:6] = [(0.6, 151, 0, "ok"), (0.6, 153, 0, "ok"), (0.6, 152, 0, "ok")]
-    checks, failures, _, _ = verdict(plan, records(results, commands=11))
-    assert checks == 20 and len(failures) == 1 and "151 153 152" in failures[0]
+    checks, failures, _, _ = verdict(plan, records(results, commands=14))
+    assert checks == 24 and len(failures) == 1 and "151 153 152" in failures[0]
     results[3:6] = [(0.6, 152, 0, "ok"), (0.6, 153, 0, "ok"), (0.6, 151, 0, "ok")]
-    assert len(verdict(plan, records(results, commands=11))[1]) == 1
+    assert len(verdict(plan, records(results, commands=14))[1]) == 1
 
 
 @pytest.mark.parametrize("index, row", [
     (1, (0.5, 100, 1, "ok")),
     (7, (0.4, 0, 0, "ok")),
     (5, (0.6, -1, -1, "timeout")),
+    (4, (0.6, 151, 0, 151, "ok")),
 ])
 def test_judge_median_needs_every_repeat(index, row):
-    # a wrong flag or a hung search in any repeat fails the level, whatever the median
+    # a wrong flag, a wrong rest or a hung search in any repeat fails the level, whatever the median
     results = thrice(GOOD)
     results[index] = row
-    checks, failures, _, _ = verdict(small_plan(repeats=3), records(results, commands=11))
-    assert checks == 20 and len(failures) == 1
+    checks, failures, _, _ = verdict(small_plan(repeats=3), records(results, commands=14))
+    assert checks == 24 and len(failures) == 1
 
 
 def test_judge_calibration_and_decisions():
@@ -303,17 +359,17 @@ def test_judge_counts_must_match():
     with pytest.raises(logic.BenchError):
         logic.judge(small_plan(), records(GOOD[:2]), VDD)
     with pytest.raises(logic.BenchError):
-        logic.judge(small_plan(), records(GOOD, commands=4), VDD)
+        logic.judge(small_plan(), records(GOOD, commands=5), VDD)
     with pytest.raises(logic.BenchError):
-        logic.judge(small_plan(repeats=3), records(thrice(GOOD)[:8], commands=11), VDD)
+        logic.judge(small_plan(repeats=3), records(thrice(GOOD)[:11], commands=14), VDD)
     with pytest.raises(logic.BenchError):
-        logic.judge(small_plan(repeats=3), records(thrice(GOOD), commands=5), VDD)
+        logic.judge(small_plan(repeats=3), records(thrice(GOOD), commands=6), VDD)
 
 
 def test_worst_errors_both_orders():
     plan = small_plan()
-    first = [(0.5, 100, 0, "ok"), (0.6, 152, 0, "ok"), (0.4, 1, 0, "ok")]
-    second = [(0.5, 102, 0, "ok"), (0.6, 151, 0, "ok"), (0.4, 1, 0, "ok")]
+    first = [(0.5, 100, 0, "ok"), (0.6, 152, 0, "ok"), (0.4, 1, 0, "ok"), (0.7, 255, 1, "ok")]
+    second = [(0.5, 102, 0, "ok"), (0.6, 151, 0, "ok"), (0.4, 1, 0, "ok"), (0.7, 255, 1, "ok")]
     assert logic.worst_errors(plan, records(first)) == {"test": 2}
     assert logic.worst_errors(plan, records(second)) == {"test": 2}
     assert logic.worst_errors(plan, records(GOOD)) == {"test": 1}
@@ -324,7 +380,7 @@ def test_worst_errors_both_orders():
 def test_worst_errors_take_the_median():
     results = thrice(GOOD)
     results[0:3] = [(0.5, 104, 0, "ok"), (0.5, 100, 0, "ok"), (0.5, 101, 0, "ok")]
-    assert logic.worst_errors(small_plan(repeats=3), records(results, commands=11)) == {"test": 1}
+    assert logic.worst_errors(small_plan(repeats=3), records(results, commands=14)) == {"test": 1}
 
 
 # DAC levels from the compiled model
@@ -387,9 +443,33 @@ def test_bench_short_plan(tmp_path):
         steps.append(logic.Step("convert", comparator, "", levels[code] - 0.02 * LSB, False, max(code - 1, 0), 0))
     binary = logic.build(tmp_path)
     result = logic.parse(logic.simulate(binary, tmp_path, levels, steps, VDD))
-    assert [row[1] for row in result.conversions] == [0, 0, 37, 36, 128, 127, 200, 199, 255, 254]
-    assert [row[2] for row in result.conversions] == [1, 1, 0, 0, 0, 0, 0, 0, 1, 0]
-    assert verdict(steps, result) == (10 + 16, [], 0, [])
+    assert [row.result for row in result.conversions] == [0, 0, 37, 36, 128, 127, 200, 199, 255, 254]
+    assert [row.clipped for row in result.conversions] == [1, 1, 0, 0, 0, 0, 0, 0, 1, 0]
+    assert [row.rest for row in result.conversions] == [128] * 10 and result.reset_trial == 128
+    assert verdict(steps, result) == (10 + 16 + 3, [], 0, [])
+
+
+def test_bench_catches_a_trial_left_at_the_result(tmp_path, monkeypatch):
+    # a copy of test_sar with a deliberate bug: the trial rests where the search ended
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    (copy / "rtl" / "test_sar.sv").write_text((ROOT / "rtl" / "test_sar.sv").read_text())
+    environment = dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path))
+    subprocess.run(["git", "apply", str(CASES / "test_sar_rests_at_result.patch")], cwd=copy, check=True,
+                   env=environment, capture_output=True)
+    monkeypatch.setattr(logic, "SOURCES", [copy / "rtl" / "test_sar.sv", ROOT / "rtl" / "tb_logic.sv"])
+
+    levels = uneven_levels()
+    comparator = logic.Comparator("ideal", 0.0, 0.0, 0.0, 1)
+    steps = [logic.Step("comparator", comparator)]
+    for code in (0, 37, 255, 127):
+        middle = (levels[code] + levels[code + 1]) / 2 if code < 255 else levels[code] + 0.5 * LSB
+        steps.append(logic.Step("convert", comparator, "", middle, False, code, 0))
+    result = logic.parse(logic.simulate(logic.build(tmp_path), tmp_path, levels, steps, VDD))
+    assert [row.result for row in result.conversions] == [0, 37, 255, 127]
+    assert [row.rest for row in result.conversions] == [0, 37, 255, 127] and result.reset_trial == 0
+    checks, failures, _, _ = verdict(steps, result)
+    assert checks == 4 + 16 + 3 and len(failures) == 4 + 1 + 2
 
 
 @pytest.mark.parametrize("text", ["comparator 0 0.55 0 0\n", "convert 0.5\n", "bogus 0.5 1\n"])
