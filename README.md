@@ -79,15 +79,17 @@ doc/datasheet.md gives these figures as a reference manual, with the curves, the
 
 ## Layout
 
-dac_ladder is drawn by layout/dac_ladder.py, which `make layout` runs in KLayout. It places the kit's PCells one at a time from the sizes in circuits/dac_ladder.spice and does its own wiring in Metal1 to Metal3. The resistor array is a common-centroid array of 303 rppd segments of 12 um. The seven unary legs form a Latin square for each arm type, with the super-columns in zigzag order, and the binary section is split into two halves that are point images of each other at the outer edges. A ring of 120 dummy segments, tied to the substrate, closes the array. The switches sit in rows above their arms with their bottom-node capacitors over the NMOS.
+dac_ladder is drawn by layout/dac_ladder.py, which `make layout` runs in KLayout. It places the kit's PCells one at a time from circuits/dac_ladder.spice and wires them in one fixed pattern that repeats with the column. Every resistor is a string of one rppd unit segment (1.2 um by 9.05 um, R = 2 kOhm) with at most one shorter trim segment of the same width, and every section is drawn as two equal dividers in parallel, each a column of 18 slots with its PMOS switch above and its NMOS switch below. The two dividers of a section sit in the two rows of the array at point images of each other, so every arm, leg and section has its centroid at the centre of the array. The series resistors share one column in each row. Each column has a dummy segment at both ends and each row a dummy column at both ends, all tied to the substrate.
+
+Each row's vdd rail (Metal1 to Metal4 and TopMetal2) runs above its PMOS switches, its vss rail (Metal1, Metal3, Metal4) below its NMOS switches, and both span the block with their metals joined at every column gap. The two vdd rails are strapped on TopMetal2 and the two vss rails on TopMetal1 at every column gap, and the pins span the rails. The node taps reach buses for out and n0 to n4 in the middle of the block, between the two vss rails, and the switch gates come from tracks beside the switches and vertical lines on the left edge, where the gate pins are.
 
 | figure | value | run |
 |---|---|---|
-| resistor array with its dummy ring | 216.2 um by 189.7 um (41,007 um2) | `make layout` |
-| whole block | 281.1 um by 233.4 um (65,620 um2) | signoff/ladder.toml (dac_ladder.area_um2) |
-| centroid offset of every leg and of the binary section, x and y | within 0.003 um | `make layout-check` |
-| LU.b, farthest N+ point from a substrate tie | 6.23 um (rule 20 um) | `make kit-rules` |
-| closest space beside a wide line, Metal2 and Metal3 | 0.600 and 0.625 um (rule 0.24 um) | `make kit-rules` |
+| resistor array with its dummies | 337.0 um by 149.8 um (50,487 um2) | `make layout` |
+| whole block | 376.5 um by 211.6 um (79,674 um2) | signoff/ladder.toml (dac_ladder.area_um2) |
+| centroid offset of every leg and of the binary section, x and y | within 0.001 um | `make layout-check` |
+| LU.b, farthest N+ point from a substrate tie | 11.24 um (rule 20 um) | `make kit-rules` |
+| closest space beside a wide line, Metal1, Metal2 and Metal3 | 0.370, 0.510 and 0.800 um (rules 0.22, 0.24 and 0.24 um) | `make kit-rules` |
 | DRC errors, LVS | none, match | signoff/ladder.toml |
 
 ![dac_ladder layout](doc/dac_ladder_layout.png)
@@ -117,7 +119,7 @@ The sign-off tool `signoff` is required: it runs every bench at the typical, slo
 
 | block | file | contents |
 |---|---|---|
-| dac_ladder | circuits/dac_ladder.spice (typed out by scripts/gen_dac_ladder.py), drawn by layout/dac_ladder.py | 7 unary legs, 5 binary legs, the terminating v- leg, R = 2 kOhm, rppd arms of 12 um segments, rail switches absorbed into the arms, binary switches at 35 sqrt(32/weight) Ohm, NMOS switches at l = 0.18 um |
+| dac_ladder | circuits/dac_ladder.spice (typed out by scripts/gen_dac_ladder.py), drawn by layout/dac_ladder.py | 7 unary legs, 5 binary legs, the terminating v- leg, each section as two equal halves in parallel, every resistor built from one 2 kOhm rppd unit with at most one trim segment an arm, rail switches absorbed into the arms, binary switches at 35 sqrt(32/weight) Ohm a section, NMOS switches at l = 0.18 um |
 | dac_driver | circuits/dac_driver.spice | 24 two-inverter chains, b and bb of each leg sized for its switches |
 | dac_retimer | circuits/dac_retimer.spice | code or trial select, 3-to-7 thermometer decoder, 12 master-slave flip-flops with q and qb at equal depth |
 | test_mux | circuits/test_mux.spice | break-before-make select, pad-to-dac gate, a wide pad-to-inm gate (13 to 70 Ohm) and an rppd and cap_cmim network that follows the impedance of dac_out |
@@ -154,7 +156,7 @@ The sign-off tool `signoff` is required: it runs every bench at the typical, slo
 | cal_ones[5:0] | out | decisions that read 1 in the last calibration |
 | clipped | out | the search ended at code 0 or 255 |
 
-A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conversion takes 48 cycles from the first trial. The comparator offset is removed as a voltage, not as a code. With the DAC held at 128 by a calibration, the tester searches the pad level at which the decisions flip, takes the offset as DAC(128), read at the pad in observe mode, minus that level, and forces every later level less the offset. Subtracting a whole-code offset from the result would compare the pad with DAC(k + offset) instead of DAC(k), so the ladder's DNL over that span would enter the result. CAL_DECISIONS (32) averages the comparator noise, which a .noise estimate puts at 0.09 to 0.24 LSB per decision, and the tester converts each level three times and takes the median code.
+A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conversion takes 48 cycles from the first trial. After reset and between searches the trial rests at 128, the first trial of every search, because a step of up to 128 codes does not settle in the one period that the first trial gets. The comparator offset is removed as a voltage, not as a code. With the DAC held at 128 by a calibration, the tester searches the pad level at which the decisions flip, takes the offset as DAC(128), read at the pad in observe mode, minus that level, and forces every later level less the offset. Subtracting a whole-code offset from the result would compare the pad with DAC(k + offset) instead of DAC(k), so the ladder's DNL over that span would enter the result. CAL_DECISIONS (32) averages the comparator noise, which a .noise estimate puts at 0.09 to 0.24 LSB per decision, and the tester converts each level three times and takes the median code.
 
 ## Benches
 
