@@ -32,7 +32,6 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 OFFSETS = ["offset_low_lsb", "offset_mid_lsb", "offset_high_lsb"]
 # cmp_offset's three levels: VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB
 OFFSET_CODES = [2, 128, 253]
-CARRIES = [(127, 128), (128, 127)]
 
 SIZE = (8, 5)
 DPI = 100
@@ -138,28 +137,54 @@ def worst_inl_corner(transfers):
     return worst({corner: float(np.max(np.abs(inl))) for corner, (_, _, inl) in transfers.items()})
 
 
-# major carry
+# slowest carry
 
 def carry_record(runs, corner, steps, vdd):
+    """the record and the settling bench's figures"""
     path = run_folder(runs, "settling", "settling", corner) / "settle.dat"
     time, output, clock = settling.record(path)
-    figure = settling.measure(time, output, clock, steps, vdd)["settle_peak_ns"]
-    return time, output, clock, figure
+    return time, output, clock, settling.measure(time, output, clock, steps, vdd)
 
 
-def carry_steps(time, output, clock, steps, vdd):
-    """for 127 to 128 and back, the instance that settles last: edge, stop, final level and delay"""
+def worst_carry_corner(figures):
+    """figures: corner to its settling figures"""
+    return worst({corner: found["settle_carry_peak_ns"] for corner, found in figures.items()})
+
+
+def slowest_carry(figures):
+    """the carry, low code first, whose slower direction settles last"""
+    delays = {}
+    for before, after in settling.DIRECTIONS:
+        name = f"settle_{before}_{after}_ns"
+        if name not in figures:
+            raise MeasurementError(f"the settling figures have no {name}")
+        delays[(before, after)] = figures[name]
+    direction = worst(delays)
+    return min(direction), max(direction)
+
+
+def carry_steps(time, output, clock, steps, vdd, carry):
+    """for the carry up and back down, the instance that settles last: edge, stop, final level and delay"""
+    directions = [carry, carry[::-1]]
     chosen = {}
     for (before, after, _), (edge, stop) in zip(steps, settling.windows(time, clock, steps, vdd)):
-        if (before, after) not in CARRIES:
+        if (before, after) not in directions:
             continue
         final, delay, _ = settling.settle(time, output, edge, stop, lsb(vdd) / 2)
         if (before, after) not in chosen or delay > chosen[(before, after)][3]:
             chosen[(before, after)] = (edge, stop, final, delay)
-    for carry in CARRIES:
-        if carry not in chosen:
-            raise MeasurementError(f"the step list has no {carry[0]}:{carry[1]} step")
+    for before, after in directions:
+        if (before, after) not in chosen:
+            raise MeasurementError(f"the step list has no {before}:{after} step")
     return chosen
+
+
+def carry_titles(chosen, carry, corner, vdd, figure_ns):
+    low, high = carry
+    panels = [f"{before} to {after}: settled {chosen[(before, after)][3] * 1e9:.2f} ns after the clock edge"
+              for before, after in (carry, carry[::-1])]
+    title = f"Carry {low}/{high} at {corner} ({vdd:g} V), the slowest carry step at any corner ({figure_ns:.2f} ns)"
+    return panels, title
 
 
 # comparator offset
@@ -235,14 +260,15 @@ def draw_transfer(transfers, corner, supplies, path):
     plt.close(figure)
 
 
-def draw_carry(time, output, chosen, corner, vdd, figure_ns, path):
+def draw_carry(time, output, chosen, carry, corner, vdd, figure_ns, path):
     import matplotlib.pyplot as plt
 
     step = lsb(vdd)
+    panels, title = carry_titles(chosen, carry, corner, vdd, figure_ns)
     figure, axes = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
     figure.subplots_adjust(left=0.09, right=0.98, top=0.86, bottom=0.17, wspace=0.08)
-    for axis, carry in zip(axes, CARRIES):
-        edge, stop, final, delay = chosen[carry]
+    for axis, direction, panel in zip(axes, (carry, carry[::-1]), panels):
+        edge, stop, final, delay = chosen[direction]
         inside = (time >= edge - 2e-9) & (time <= stop)
         after = (time[inside] - edge) * 1e9
         error = (output[inside] - final) / step
@@ -251,14 +277,13 @@ def draw_carry(time, output, chosen, corner, vdd, figure_ns, path):
         axis.axvline(0, color="0.3", linestyle="--", linewidth=0.8, label="clk rising edge")
         axis.axvline(5, color="tab:red", linestyle=":", linewidth=1.2, label="5 ns limit")
         axis.axvline(delay * 1e9, color="tab:blue", linestyle=":", linewidth=0.8, label="settled")
-        axis.set_title(f"{carry[0]} to {carry[1]}: settled {delay * 1e9:.2f} ns after the clock edge", fontsize=9)
+        axis.set_title(panel, fontsize=9)
         axis.set_xlabel("time after the rising clock edge (ns)")
         axis.set_xlim(-2, min(12, (stop - edge) * 1e9))
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("dac_out less its final level (LSB)")
     axes[0].legend(loc="upper right", fontsize=7)
-    figure.suptitle(f"Major carry at {corner} ({vdd:g} V), the worst corner for settling "
-                    f"({figure_ns:.2f} ns)", fontsize=10)
+    figure.suptitle(title, fontsize=10)
     footnote(figure, f"extracted ladder, other blocks schematic. Run: {RUNS['settling']}")
     save(figure, path)
     plt.close(figure)
@@ -327,9 +352,11 @@ def main():
 
     steps = settling_steps(config)
     records = {name: carry_record(arguments.runs, name, steps, supplies[name]) for name in CORNERS}
-    carry_corner = worst({name: record[3] for name, record in records.items()})
-    time, output, clock, settle_ns = records[carry_corner]
-    chosen = carry_steps(time, output, clock, steps, supplies[carry_corner])
+    carry_corner = worst_carry_corner({name: record[3] for name, record in records.items()})
+    time, output, clock, figures = records[carry_corner]
+    settle_ns = figures["settle_carry_peak_ns"]
+    carry = slowest_carry(figures)
+    chosen = carry_steps(time, output, clock, steps, supplies[carry_corner], carry)
 
     corner_offsets = {name: offsets(arguments.runs, "cmp_offset", name) for name in CORNERS}
     sample_offsets = {sample: offsets(arguments.runs, "cmp_offset_mismatch", "tt", sample)
@@ -342,12 +369,12 @@ def main():
     out = pathlib.Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     draw_transfer(transfers, inl_corner, supplies, out / "datasheet_transfer.png")
-    draw_carry(time, output, chosen, carry_corner, supplies[carry_corner], settle_ns,
+    draw_carry(time, output, chosen, carry, carry_corner, supplies[carry_corner], settle_ns,
                out / "datasheet_carry.png")
     draw_offset(corner_offsets, sample_offsets, drift_sample, out / "datasheet_offset.png")
 
     print(f"transfer: worst INL at {inl_corner}, {np.max(np.abs(transfers[inl_corner][2])):.3f} LSB")
-    print(f"carry: worst settling at {carry_corner}, {settle_ns:.3f} ns")
+    print(f"carry: slowest carry {carry[0]}/{carry[1]} at {carry_corner}, {settle_ns:.3f} ns")
     print(f"offset: largest drift in tt sample {drift_sample}, {drift(sample_offsets[drift_sample]):.3f} LSB")
 
 

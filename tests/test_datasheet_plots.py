@@ -71,9 +71,9 @@ def test_project_config_corners():
     assert {corner: supplies[corner] for corner in plots.CORNERS} == datasheet_runs.SUPPLIES
 
 
-def test_project_config_steps_hold_both_carries():
+def test_project_config_steps_hold_every_carry():
     steps = plots.settling_steps(plots.load_config(ROOT / plots.CONFIG))
-    assert {(before, after) for before, after, _ in steps} >= set(plots.CARRIES)
+    assert {(before, after) for before, after, _ in steps} >= set(plots.settling.DIRECTIONS)
 
 
 def test_bad_configs_fail(tmp_path):
@@ -145,7 +145,11 @@ def test_missing_and_garbled_transfer_fail(tmp_path):
         plots.corner_transfers(tmp_path, ["fast"])
 
 
-# major carry
+# slowest carry
+
+def record_figures(runs, corner, steps):
+    return plots.carry_record(runs, corner, steps, datasheet_runs.SUPPLIES[corner])[3]
+
 
 @pytest.mark.parametrize("scales, expected", [
     ({"tt": 1.0, "slow": 1.5, "fast": 0.8, "slow_cold": 1.2}, "slow"),
@@ -154,52 +158,115 @@ def test_missing_and_garbled_transfer_fail(tmp_path):
 def test_worst_settling_corner(tmp_path, scales, expected):
     datasheet_runs.write_settling(tmp_path, scales)
     steps = plots.settling_steps(config())
-    figures = {corner: plots.carry_record(tmp_path, corner, steps, datasheet_runs.SUPPLIES[corner])[3]
-               for corner in plots.CORNERS}
-    assert plots.worst(figures) == expected
-    assert figures[expected] == pytest.approx(answer(0.55 * scales[expected]), abs=1e-3)
+    figures = {corner: record_figures(tmp_path, corner, steps) for corner in plots.CORNERS}
+    assert plots.worst_carry_corner(figures) == expected
+    assert figures[expected]["settle_carry_peak_ns"] == pytest.approx(answer(0.9 * scales[expected]), abs=1e-3)
 
 
 def test_worst_settling_either_direction(tmp_path):
-    # tt is slowest falling (0.715 ns time constant), slow slowest rising (0.66 ns)
+    # tt is slowest falling, 224 to 223 (1.17 ns time constant), slow slowest rising, 31 to 32 (1.08 ns)
     last_slow = synthetic.carry_steps(synthetic.LAST_SLOW)
     datasheet_runs.write_settling(tmp_path, {"tt": 1.3}, steps=last_slow)
     datasheet_runs.write_settling(tmp_path, {"slow": 1.2, "fast": 1.0, "slow_cold": 0.5})
     steps = plots.settling_steps(config())
-    figures = {corner: plots.carry_record(tmp_path, corner, steps, datasheet_runs.SUPPLIES[corner])[3]
+    figures = {corner: record_figures(tmp_path, corner, steps) for corner in plots.CORNERS}
+    assert plots.worst_carry_corner(figures) == "tt"
+    assert figures["tt"]["settle_carry_peak_ns"] == pytest.approx(answer(1.17), abs=1e-3)
+    assert figures["slow"]["settle_carry_peak_ns"] == pytest.approx(answer(1.08), abs=1e-3)
+    assert plots.slowest_carry(figures["tt"]) == (223, 224)
+    assert plots.slowest_carry(figures["slow"]) == (31, 32)
+
+
+def test_slowest_carry_known_answer(tmp_path):
+    # slow holds the slowest carry step, 224 to 223 (1.08 ns), slow_cold the slowest major carry (1.035 ns)
+    datasheet_runs.write_settling(tmp_path, {"tt": 1.0, "fast": 0.8})
+    datasheet_runs.write_settling(tmp_path, {"slow": 1.2}, steps=synthetic.carry_steps(synthetic.LAST_SLOW))
+    datasheet_runs.write_settling(tmp_path, {"slow_cold": 1.15}, steps=synthetic.carry_steps(synthetic.MAJOR_SLOW))
+    steps = plots.settling_steps(config())
+    records = {corner: plots.carry_record(tmp_path, corner, steps, datasheet_runs.SUPPLIES[corner])
                for corner in plots.CORNERS}
-    assert plots.worst(figures) == "tt"
-    assert figures["tt"] == pytest.approx(answer(0.715), abs=1e-3)
-    assert figures["slow"] == pytest.approx(answer(0.66), abs=1e-3)
+    assert plots.worst({corner: record[3]["settle_peak_ns"] for corner, record in records.items()}) == "slow_cold"
+
+    corner = plots.worst_carry_corner({corner: record[3] for corner, record in records.items()})
+    assert corner == "slow"
+    time, output, clock, figures = records[corner]
+    assert figures["settle_carry_peak_ns"] == pytest.approx(answer(1.08), abs=1e-3)
+    carry = plots.slowest_carry(figures)
+    assert carry == (223, 224)
+
+    chosen = plots.carry_steps(time, output, clock, steps, 1.08, carry)
+    assert set(chosen) == {(223, 224), (224, 223)}
+    taus = {(223, 224): synthetic.LAST_SLOW[(223, 224)] * 1.2, (224, 223): 1.08}
+    # the last step runs to the end of the record at 400 ns
+    for (before, after), nominal, end in [((223, 224), 360, 380.15), ((224, 223), 380, 400)]:
+        edge, stop, final, delay = chosen[(before, after)]
+        assert edge == pytest.approx(nominal * 1e-9 + synthetic.CLOCK_LAG, abs=1e-12)
+        assert stop == pytest.approx(end * 1e-9, abs=1e-12)
+        assert final == pytest.approx(synthetic.level(after, 1.08), abs=1e-6)
+        assert delay * 1e9 == pytest.approx(answer(taus[(before, after)]), abs=1e-3)
+
+    panels, title = plots.carry_titles(chosen, carry, corner, 1.08, figures["settle_carry_peak_ns"])
+    assert panels == [f"223 to 224: settled {answer(taus[(223, 224)]):.2f} ns after the clock edge",
+                      f"224 to 223: settled {answer(1.08):.2f} ns after the clock edge"]
+    assert "223/224 at slow (1.08 V)" in title and f"({answer(1.08):.2f} ns)" in title
 
 
-# 127 to 128 and back twice, each step held 20 ns
-REPEATED_UP_SLOW = [(127, 128, 20, 0.6), (128, 127, 40, 0.3), (127, 128, 60, 0.4), (128, 127, 80, 0.2)]
-REPEATED_DOWN_SLOW = [(127, 128, 20, 0.2), (128, 127, 40, 0.4), (127, 128, 60, 0.3), (128, 127, 80, 0.6)]
+@pytest.mark.parametrize("slower, faster", [((64, 63), (191, 192)), ((191, 192), (64, 63))])
+def test_slowest_carry_either_order(tmp_path, slower, faster):
+    taus = synthetic.spread_taus(slowest=slower, glitch=(224, 223))
+    taus[faster] = 0.85
+    datasheet_runs.write_settling(tmp_path, {"tt": 1.0}, steps=synthetic.carry_steps(taus))
+    figures = record_figures(tmp_path, "tt", plots.settling_steps(config()))
+    assert figures[f"settle_{faster[0]}_{faster[1]}_ns"] == pytest.approx(answer(0.85), abs=1e-3)
+    assert plots.slowest_carry(figures) == (min(slower), max(slower))
 
 
-@pytest.mark.parametrize("order, up, down", [
-    (REPEATED_UP_SLOW, (20, 0.6), (40, 0.3)),
-    (REPEATED_DOWN_SLOW, (60, 0.3), (80, 0.6)),
+def test_slowest_carry_refuses_missing_and_nan():
+    figures = {f"settle_{before}_{after}_ns": 1.0 for before, after in plots.settling.DIRECTIONS}
+    figures["settle_160_159_ns"] = 2.0
+    assert plots.slowest_carry(figures) == (159, 160)
+    del figures["settle_96_95_ns"]
+    with pytest.raises(MeasurementError):
+        plots.slowest_carry(figures)
+    figures["settle_96_95_ns"] = math.nan
+    with pytest.raises(MeasurementError):
+        plots.slowest_carry(figures)
+
+
+def repeated(carry, taus):
+    """up and back twice from 20 ns, each step held 20 ns"""
+    low, high = carry
+    return [(low, high, 20, taus[0]), (high, low, 40, taus[1]), (low, high, 60, taus[2]), (high, low, 80, taus[3])]
+
+
+@pytest.mark.parametrize("carry", [(127, 128), (223, 224)])
+@pytest.mark.parametrize("taus, up, down", [
+    ((0.6, 0.3, 0.4, 0.2), (20, 0.6), (40, 0.3)),
+    ((0.2, 0.4, 0.3, 0.6), (60, 0.3), (80, 0.6)),
 ])
-def test_carry_steps_pick_the_slower_instance(order, up, down):
+def test_carry_steps_pick_the_slower_instance(carry, taus, up, down):
+    order = repeated(carry, taus)
     steps = plots.settling.parse_steps(synthetic.step_list(order))
     time, output, clock = synthetic.exponential_steps(order, end=100e-9 + synthetic.CLOCK_LAG)
-    chosen = plots.carry_steps(time, output, clock, steps, synthetic.VDD)
-    for carry, (nominal, tau) in zip(plots.CARRIES, (up, down)):
-        edge, stop, final, delay = chosen[carry]
+    chosen = plots.carry_steps(time, output, clock, steps, synthetic.VDD, carry)
+    for direction, (nominal, tau) in zip((carry, carry[::-1]), (up, down)):
+        edge, stop, final, delay = chosen[direction]
         assert edge == pytest.approx(nominal * 1e-9 + synthetic.CLOCK_LAG, abs=1e-12)
         assert stop == pytest.approx(edge + 20e-9, abs=1e-12)
-        assert final == pytest.approx(synthetic.level(carry[1]), abs=1e-6)
+        assert final == pytest.approx(synthetic.level(direction[1]), abs=1e-6)
         assert delay * 1e9 == pytest.approx(answer(tau), abs=1e-3)
 
 
-def test_carry_steps_need_both_carries():
-    order = [(127, 128, 20, 0.6), (128, 129, 40, 0.3)]
+@pytest.mark.parametrize("order, carry", [
+    ([(127, 128, 20, 0.6), (128, 129, 40, 0.3)], (127, 128)),
+    ([(222, 223, 20, 0.6), (223, 224, 40, 0.3), (224, 225, 60, 0.3)], (223, 224)),
+    ([(224, 223, 20, 0.6), (223, 222, 40, 0.3)], (223, 224)),
+])
+def test_carry_steps_need_both_directions(order, carry):
     steps = plots.settling.parse_steps(synthetic.step_list(order))
     time, output, clock = synthetic.exponential_steps(order)
     with pytest.raises(MeasurementError):
-        plots.carry_steps(time, output, clock, steps, synthetic.VDD)
+        plots.carry_steps(time, output, clock, steps, synthetic.VDD, carry)
 
 
 def test_missing_and_garbled_settling_fail(tmp_path):
@@ -211,6 +278,13 @@ def test_missing_and_garbled_settling_fail(tmp_path):
     lines = path.read_text().splitlines()
     lines[300] = " ".join(lines[300].split()[:3])
     path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        plots.carry_record(tmp_path, "tt", steps, 1.2)
+
+
+def test_step_list_without_a_carry_fails(tmp_path):
+    datasheet_runs.write_settling(tmp_path, {"tt": 1.0})
+    steps = [step for step in plots.settling_steps(config()) if step[:2] != (160, 159)]
     with pytest.raises(MeasurementError):
         plots.carry_record(tmp_path, "tt", steps, 1.2)
 

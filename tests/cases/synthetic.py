@@ -160,6 +160,7 @@ def spread_taus(slowest, glitch, major=(0.55, 0.35)):
 FIRST_SLOW = spread_taus(slowest=(31, 32), glitch=(224, 223))
 LAST_SLOW = spread_taus(slowest=(224, 223), glitch=(31, 32), major=(0.35, 0.55))
 MAJOR_GLITCH = spread_taus(slowest=(191, 192), glitch=(127, 128))
+MAJOR_SLOW = spread_taus(slowest=(128, 127), glitch=(31, 32))
 
 
 def step_list(steps):
