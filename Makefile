@@ -15,9 +15,18 @@ test: build pytest rtl-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, which is printed whole when all have ended
 signoff:
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-		signoff run $$config || status=$$?; \
+	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( TMPDIR=$$(mktemp -d) signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+		  echo $$? > build/signoff-logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); cat build/signoff-logs/$$name.log; \
+		code=$$(cat build/signoff-logs/$$name.status 2>/dev/null || echo 2); \
+		[ "$$code" = 0 ] || status=$$code; \
 	done; exit $$status
 
 # each block's shortest bench once at the crossings, outside CI; doc/crossings.md records the figures

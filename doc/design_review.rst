@@ -360,3 +360,18 @@ shown with a run on the landed array, and the array was redrawn at the cause.
        did not load.
      - a pytest case that loads test_sar through d_cosim from a folder with
        capitals; testmode at every corner.
+   * - D5
+     - Every binary-to-unary carry flips the five binary legs and one unary
+       leg, but the rows held 127/128 alone. On the first drawn ladder 223
+       to 224 settled in 5.92 ns at slow and 5.70 ns at slow_cold, 191 to
+       192 in 5.19 ns and 31 to 32 in 5.00 ns, with glitch impulses up to
+       16.9 pV s. A released section returns C_top (VDD - V) - C_bottom V,
+       and the bottom-node caps balanced it at mid-window only.
+     - critical
+     - The unit array's switch nodes carry 0.64 of the first drawn ladder's
+       capacitance, and the binary v- sections take no bottom cap, whose
+       balance for the top's time constant had left 128 to 127 at 5.2 ns
+       on the unit array.
+     - the own rows settle_every_carry (every corner, gates) and
+       glitch_every_carry (stretch, as the specification's glitch row),
+       from the settling bench's fourteen carry steps.

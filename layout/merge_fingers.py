@@ -64,6 +64,7 @@ def floating(lines):
 def merge(text):
     prelude, header, devices, body, ends = [], [], collections.OrderedDict(), [], []
     inside = False
+    shorted = 0
     lines = unfolded(text)
     loose = floating(lines)
     for line in lines:
@@ -83,6 +84,10 @@ def merge(text):
             continue
         if not inside:
             prelude.append(line)
+            continue
+        if keyword.startswith("x") and len(fields) >= 5 and fields[4] == "rppd" and len(set(fields[1:4])) == 1:
+            # a dummy segment with both ends and its body on one net carries nothing and couples that net to itself
+            shorted += 1
             continue
         if not keyword.startswith("x") or len(fields) < 6 or not fields[5].startswith("sg13_lv_"):
             body.append(line)
@@ -120,7 +125,7 @@ def merge(text):
                       f"pd={entry['pd'] * 1e6:.6g}u ps={entry['ps'] * 1e6:.6g}u {settings}")
     text = "\n".join(["* merged from the extracted netlist by layout/merge_fingers.py"] + prelude
                      + header + merged + body + ends) + "\n"
-    return text, sum(entry["ng"] for entry in devices.values()), len(devices), len(loose)
+    return text, sum(entry["ng"] for entry in devices.values()), len(devices), len(loose), shorted
 
 
 def main():
@@ -130,11 +135,12 @@ def main():
     options = parser.parse_args()
     try:
         text = pathlib.Path(options.extracted).read_text()
-        result, fingers, count, loose = merge(text)
+        result, fingers, count, loose, shorted = merge(text)
     except (OSError, NetlistError) as error:
         sys.exit(f"merge_fingers: {error}")
     pathlib.Path(options.merged).write_text(result)
-    print(f"{fingers} extracted fingers merged into {count} devices, {loose} nets of loose metal left out")
+    print(f"{fingers} extracted fingers merged into {count} devices, {loose} nets of loose metal and "
+          f"{shorted} shorted dummy segments left out")
 
 
 if __name__ == "__main__":

@@ -34,7 +34,7 @@ def value(line, name):
 
 
 def test_fingers_merge_into_one_device():
-    text, fingers, count, _ = merge_fingers.merge(EXTRACTED)
+    text, fingers, count, _, _ = merge_fingers.merge(EXTRACTED)
     assert (fingers, count) == (3, 2)
     pmos = devices(text)["tp0"]
     assert value(pmos, "w") == "6u"
@@ -79,7 +79,7 @@ def test_missing_file_fails(tmp_path):
 def test_loose_metal_is_left_out():
     text = EXTRACTED.replace("Cw0 out vss 1.5e-15", "Cw0 out vss 1.5e-15\nCw1 out stub 2e-16\nCw2 stub vss 3e-15\n"
                              "Rfloat0 stub 0 1e15\nRfloat1 n1 0 1e15")
-    merged, _, _, loose = merge_fingers.merge(text)
+    merged, _, _, loose, _ = merge_fingers.merge(text)
     assert loose == 1
     assert "stub" not in merged
     # n1 ends a resistor, so it stays with its tie
@@ -89,3 +89,15 @@ def test_loose_metal_is_left_out():
 def test_lines_before_the_subcircuit_stay_outside_it():
     lines = merge_fingers.merge(EXTRACTED)[0].splitlines()
     assert lines.index("* dac_ladder, extracted") < lines.index(".subckt dac_ladder b0 bb0 out vdd vss")
+
+
+def test_only_fully_shorted_dummies_are_left_out():
+    text = EXTRACTED.replace("X3 tp0 n1 vss rppd l=12u w=2u b=0",
+                             "X3 tp0 n1 vss rppd l=12u w=2u b=0\nX4 vss vss vss rppd l=12u w=2u b=0\n"
+                             "X5 ring ring vss rppd l=12u w=2u b=0\nX6 n1 n1 vss rppd l=12u w=2u b=0")
+    merged, _, _, _, shorted = merge_fingers.merge(text)
+    assert shorted == 1
+    assert "X4 " not in merged
+    # ends on one net but the body over the substrate: its capacitance to vss stays
+    assert "X5 ring ring vss rppd" in merged and "X6 n1 n1 vss rppd" in merged
+    assert "X3 tp0 n1 vss rppd" in merged

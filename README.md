@@ -24,41 +24,45 @@ mazethresh is the slicer-threshold DAC of an optical-link receive lane in IHP SG
 
 ## Results
 
-The ladder is drawn (layout/dac_ladder.py) and extracted with capacitance only. Every bench that contains dac_ladder simulates that extracted netlist, with each switch's fingers merged into one device, and every other block as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column unless that column names a single `signoff sim` run, and the whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1505 s with the redrawn ladder.
+The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the CI run of the unit array (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took CI_WALL s.
 
 | row | limit | tt | slow | fast | slow_cold | view | run |
 |---|---|---|---|---|---|---|---|
-| code-0 error, ladder alone | within +-2 LSB | +0.009 LSB | +0.280 | -0.004 | -0.149 | extracted | signoff/ladder.toml |
-| full-scale error, ladder alone | within +-2 LSB | +0.019 LSB | -0.062 | +0.234 | -0.217 | extracted | signoff/ladder.toml |
-| code-0 error | within +-2 LSB | +0.009 LSB | +0.280 | -0.004 | -0.149 | extracted ladder | signoff/mazethresh.toml |
-| full-scale error | within +-2 LSB | +0.019 LSB | -0.062 | +0.234 | -0.217 | extracted ladder | signoff/mazethresh.toml |
-| DNL, peak | at most 0.5 LSB | 0.038 LSB | 0.061 | 0.025 | 0.049 | extracted ladder | signoff/mazethresh.toml |
-| DNL, 16 mismatch samples | at most 0.5 LSB | worst 0.261 LSB (sample 15) | | | | extracted ladder | signoff/mazethresh.toml |
-| INL, peak | at most 1 LSB | 0.064 LSB | 0.064 | 0.048 | 0.089 | extracted ladder | signoff/mazethresh.toml |
-| INL, 16 mismatch samples | at most 1 LSB | worst 0.315 LSB (sample 3) | | | | extracted ladder | signoff/mazethresh.toml |
+| code-0 error, ladder alone | within +-2 LSB | +0.053 LSB | +0.297 | +0.070 | -0.122 | extracted with wire resistance | signoff/ladder.toml |
+| full-scale error, ladder alone | within +-2 LSB | -0.192 LSB | -0.272 | +0.021 | -0.418 | extracted with wire resistance | signoff/ladder.toml |
+| DNL, INL, peak, ladder alone (own rows) | at most 0.5, 1 LSB | 0.116, 0.122 LSB | 0.125, 0.113 | 0.140, 0.128 | 0.110, 0.123 | extracted with wire resistance | signoff/ladder.toml |
+| monotonic, ladder alone (own row) | every corner | yes | yes | yes | yes | extracted with wire resistance | signoff/ladder.toml |
+| code 0, full scale and carry DNL moved by a 20 nm width bias (own rows) | at most 0.2, 0.2, 0.03 LSB | 0.013, 0.010, 0.0031 LSB | 0.017, 0.011, 0.0033 | 0.013, 0.007, 0.0031 | 0.010, 0.014, 0.0032 | extracted with wire resistance | signoff/ladder.toml |
+| code-0 error | within +-2 LSB | -0.152 LSB | +0.113 | -0.159 | -0.311 | extracted ladder | signoff/mazethresh.toml |
+| full-scale error | within +-2 LSB | -0.028 LSB | -0.126 | +0.206 | -0.267 | extracted ladder | signoff/mazethresh.toml |
+| DNL, peak | at most 0.5 LSB | 0.008 LSB | 0.019 | 0.026 | 0.004 | extracted ladder | signoff/mazethresh.toml |
+| DNL, 16 mismatch samples | at most 0.5 LSB | worst 0.303 LSB (sample 4) | | | | extracted ladder | signoff/mazethresh.toml |
+| INL, peak | at most 1 LSB | 0.013 LSB | 0.020 | 0.025 | 0.035 | extracted ladder | signoff/mazethresh.toml |
+| INL, 16 mismatch samples | at most 1 LSB | worst 0.341 LSB (sample 1) | | | | extracted ladder | signoff/mazethresh.toml |
 | monotonic | every corner and sample | yes | yes | yes | yes | extracted ladder | signoff/mazethresh.toml |
-| settling 127 to 128, 0.5 LSB | at most 5 ns | 1.34 ns | 1.90 | 0.80 | 0.75 | extracted ladder | signoff/mazethresh.toml |
-| settling 128 to 127, 0.5 LSB | at most 5 ns | 1.47 ns | 1.82 | 1.28 | 1.93 | extracted ladder | signoff/mazethresh.toml |
-| settling, worse direction (stretch) | at most 3 ns | 1.47 ns | 1.90 | 1.28 | 1.93 | extracted ladder | signoff/mazethresh.toml |
-| settling 31 to 32 and back | none | 4.38, 2.36 ns | 4.99, 2.61 | 3.93, 2.18 | 4.95, 2.62 | extracted ladder | signoff/mazethresh.toml (settling bench, no row) |
-| glitch impulse (stretch) | at most 5 pV s | 3.67 pV s | 4.24 | 3.39 | 4.55 | extracted ladder | signoff/mazethresh.toml |
-| supply current, codes ramping | at most 1.5 mA | 1.007 mA | | | | extracted ladder | signoff/mazethresh.toml |
-| function, clocked level error | at most 3 LSB | 0.048 LSB | 0.280 | 0.234 | 0.269 | extracted ladder | signoff/mazethresh.toml |
-| test mode, transition code error | at most 1 LSB | 1 LSB | 1 | 0 | 1 | extracted ladder | signoff/mazethresh.toml |
-| test mode, two mismatch samples (own row) | at most 1 LSB | 1 and 1 LSB | | | | extracted ladder | signoff/mazethresh.toml |
-| comparator decision, 0.25 LSB, bottom and top of the window (own rows) | at most 30 ns | 3.52, 5.95 ns | 5.49, 8.85 | 2.36, 3.89 | 5.13, 15.69 | schematic | signoff/mazethresh.toml |
+| settling 127 to 128, 0.5 LSB | at most 5 ns | 0.83 ns | 1.35 | 2.80 | 1.11 | extracted ladder | signoff/mazethresh.toml |
+| settling 128 to 127, 0.5 LSB | at most 5 ns | 0.69 ns | 1.53 | 0.53 | 1.56 | extracted ladder | signoff/mazethresh.toml |
+| settling, worse direction (stretch) | at most 3 ns | 0.83 ns | 1.53 | 2.80 | 1.56 | extracted ladder | signoff/mazethresh.toml |
+| glitch impulse (stretch) | at most 5 pV s | 3.19 pV s | 3.14 | 3.92 | 3.27 | extracted ladder | signoff/mazethresh.toml |
+| settling, worst of the 14 carry steps (own row) | at most 5 ns | 4.09 ns | 4.92 | 3.67 | 4.51 | extracted ladder | signoff/mazethresh.toml |
+| glitch impulse, worst of the 14 carry steps (own row, stretch) | at most 5 pV s | 11.84 pV s | 14.76 | 10.74 | 12.33 | extracted ladder | signoff/mazethresh.toml |
+| supply current, codes ramping | at most 1.5 mA | 1.036 mA | | | | extracted ladder | signoff/mazethresh.toml |
+| function, clocked level error | at most 3 LSB | 0.152 LSB | 0.126 | 0.207 | 0.323 | extracted ladder | signoff/mazethresh.toml |
+| test mode, transition code error | at most 1 LSB | 0 LSB | 1 | 1 | 1 | extracted ladder | signoff/mazethresh.toml |
+| test mode, two mismatch samples (own row) | at most 1 LSB | 1 and 0 LSB | | | | extracted ladder | signoff/mazethresh.toml |
+| comparator decision, 0.25 LSB, bottom and top of the window (own rows) | at most 30 ns | 3.53, 5.95 ns | 5.49, 8.85 | 2.36, 3.89 | 5.13, 15.69 | schematic | signoff/mazethresh.toml |
 | comparator decision held through reset (own row) | held | yes | yes | yes | yes | schematic | signoff/mazethresh.toml |
 | comparator offset drift across the window, 16 mismatch samples (own row) | at most 0.5 LSB | worst 0.234 LSB (sample 7) | | | | schematic | signoff/mazethresh.toml |
-| model INL against transistor INL, every code | at most 0.25 LSB | 0.047 LSB | 0.035 | 0.035 | 0.072 | model and extracted ladder | signoff/mazethresh.toml |
+| model INL against transistor INL, every code | at most 0.25 LSB | 0.012 LSB | 0.014 | 0.009 | 0.036 | model and extracted ladder | signoff/mazethresh.toml |
 | observe-mode wait to 0.5 LSB on a 50 pF tester pin (own row) | at most 3 us | 0.78 us | 1.47 | 0.46 | 2.86 | extracted ladder | signoff/mazethresh.toml |
-| logic bench, failed checks | none, at least 256 checks | 0 of 3875 | | | | model at tt, logic in Icarus | signoff/mazethresh.toml |
+| logic bench, failed checks | none, at least 256 checks | 0 of 3878 | | | | model at tt, logic in Icarus | signoff/mazethresh.toml |
 | reset test, unknown output bits | none, at least 16 bits | 0 of 28 | | | | logic in Icarus | signoff/mazethresh.toml |
 | test_sar routed by the stock flow, router violations | none | 0 | | | | routed layout | signoff/mazethresh.toml (flow) |
-| test_sar setup slack, 5 % derate | at least 0 ns | | 3.004 ns | 4.085 | | routed layout, OpenRCX | signoff/mazethresh.toml (flow) |
-| test_sar hold slack, 5 % derate | at least 0 ns | | 0.377 ns | 0.128 | | routed layout, OpenRCX | signoff/mazethresh.toml (flow) |
+| test_sar setup slack, 5 % derate | at least 0 ns | | 2.990 ns | 4.067 | | routed layout, OpenRCX | signoff/mazethresh.toml (flow) |
+| test_sar hold slack, 5 % derate | at least 0 ns | | 0.376 ns | 0.128 | | routed layout, OpenRCX | signoff/mazethresh.toml (flow) |
 | retimer hold at its clk pin, against the test_sar constraints (own row) | at most -0.05 ns | | | -0.054 ns | | schematic | signoff/mazethresh.toml |
 
-Settling is taken from the rising clock edge at the retimer's clock pin to the last time the output leaves a band of 0.5 LSB around its final value. The glitch impulse is the area of the absolute difference between the output and its final value over the 20 ns after that edge. The rows marked own are the project's, added for findings of the design review. The two stretch rows gate nothing, and both are met on the extracted ladder. The first drawn array missed them, and the layout's wiring note records the three attempts that closed them.
+Settling is taken from the rising clock edge at the retimer's clock pin to the last time the output leaves a band of 0.5 LSB around its final value. The glitch impulse is the area of the absolute difference between the output and its final value over the 20 ns after that edge. Each of the seven binary-to-unary carries (31/32 to 223/224) flips the five binary legs and one unary leg, so the settling bench steps through all of them in both directions, and the datasheet gives each step. The rows marked own are the project's, added for findings of the design review. The stretch rows gate nothing. The two of the specification are met, and the every-carry glitch row misses and stands in signoff/pending with its three recorded attempts (the ladder's unit-array note).
 
 ### Crossings
 
@@ -66,10 +70,10 @@ signoff/crossings.toml holds the project's own rows at the crossings of the spec
 
 | row | limit | worst | where | view | run |
 |---|---|---|---|---|---|
-| code-0 error, hot at low supply | within +-2 LSB | +1.091 LSB | ff, 1.08 V, 105 C, best-case rppd | extracted ladder | signoff/crossings.toml |
-| full-scale error, hot at low supply | within +-2 LSB | +0.593 LSB | sf, 1.08 V, 105 C | extracted ladder | signoff/crossings.toml |
-| DNL, 16 mismatch samples | at most 0.5 LSB | 0.302 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 15 | extracted ladder | signoff/crossings.toml |
-| INL, 16 mismatch samples | at most 1 LSB | 0.305 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 3 | extracted ladder | signoff/crossings.toml |
+| code-0 error, hot at low supply | within +-2 LSB | +0.931 LSB | ff, 1.08 V, 105 C, best-case rppd | extracted ladder | signoff/crossings.toml |
+| full-scale error, hot at low supply | within +-2 LSB | +0.537 LSB | sf, 1.08 V, 105 C | extracted ladder | signoff/crossings.toml |
+| DNL, 16 mismatch samples | at most 0.5 LSB | 0.346 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 4 | extracted ladder | signoff/crossings.toml |
+| INL, 16 mismatch samples | at most 1 LSB | 0.319 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 1 | extracted ladder | signoff/crossings.toml |
 | monotonic, 16 mismatch samples | every sample | yes | ss, 1.08 V, 105 C, best-case rppd | extracted ladder | signoff/crossings.toml |
 | comparator decision, bottom of the window | at most 30 ns | 5.53 ns | ss, 1.08 V, 105 C, best-case rppd | schematic | signoff/crossings.toml |
 | comparator decision, top of the window | at most 30 ns | 11.09 ns | fs, 1.08 V, -40 C | schematic | signoff/crossings.toml |
@@ -99,14 +103,14 @@ Each row's vdd rail (Metal1 to Metal4 and TopMetal2) runs above its PMOS switche
 | command | what it does |
 |---|---|
 | `make` | builds the logic, the sizing tables and the ladder's layout, then runs the function bench at the typical corner and prints its table |
-| `make test` | runs the pytest cases, the logic test and `signoff run` on every configuration in signoff/ |
+| `make test` | runs the pytest cases, the logic test and `signoff run` on every configuration in signoff/, the configurations side by side, each logged into build/signoff-logs/ |
 | `make sizing` | sweeps sg13_lv devices at the four corners into build/sizing/ (see doc/sizing.md) |
 | `make rtl`, `make rtl-test` | builds test_sar for ngspice's d_cosim, and runs the offset-removal test in Icarus |
 | `make layout` | draws the ladder into build/layout/dac_ladder.gds, checks its centroids and the two kit rules, and extracts it into build/extracted/ |
 | `make layout-check`, `make kit-rules` | the centroid check of every leg, and the LU.b and wide-line spacing measurements, on the drawn GDS |
 | `make layout-png` | draws doc/dac_ladder_layout.png from the GDS with layout/snapshot.py |
 | `make crossings` | runs each block's shortest bench at the seven crossings of signoff/crossings.toml, outside CI |
-| `make decks` | types out the function and power decks from scripts/gen_benches.py |
+| `make decks` | types out the function, power and settling decks from scripts/gen_benches.py |
 | `make model` | compiles the Verilog-A model model/mazethresh_dac.va with OpenVAF into build/model/ |
 | `make records` | runs the model and cmp_offset benches at the four corners into build/records/, then test mode over every transition code on the model into doc/records/testmode.md |
 | `make datasheet-plots` | runs linearity, settling and cmp_offset at the four corners into build/datasheet/, then draws the datasheet's PNGs with scripts/datasheet_plots.py (needs matplotlib) |
@@ -162,22 +166,24 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 
 | bench | circuit | wall time at tt |
 |---|---|---|
-| linearity | dac_driver and dac_ladder with the load, 256 operating points | 33 s |
-| settling | mazethresh_top, 127, 128, 31 and 32 alternating every 20 ns | 73 s |
-| function | mazethresh_top, 20 codes held two cycles each | 89 s |
-| power | mazethresh_top, 0 to 255 at 100 MHz, comparator idle | 518 s |
-| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and four conversions | 755 s |
-| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 6 s |
-| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 27 s a sample |
-| ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 3 s |
-| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 8 s |
-| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3875 checks | 5 s |
-| reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | under 1 s |
-| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes | 24 s |
-| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 571 s, at fast only |
-| flow | command: the stock flow of test_sar on 2 cores, then OpenSTA at slow and fast on its routed result | 71 s |
+| linearity | dac_driver and dac_ladder with the load, 256 operating points | 104 s |
+| settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 393 s |
+| function | mazethresh_top, 20 codes held two cycles each | 201 s |
+| power | mazethresh_top, 0 to 255 at 100 MHz, comparator idle | 1005 s |
+| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 1590 s |
+| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 8 s |
+| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 35 s a sample |
+| ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 10 s |
+| ladder_linearity | dac_ladder alone, gates from kit cells, 256 operating points | 132 s |
+| width_bias | command: dac_ladder alone with every rppd as drawn, 20 nm wider and 20 nm narrower, codes 0, 255 and both sides of every carry | 52 s |
+| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 23 s |
+| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3878 checks | 8 s |
+| reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | 2 s |
+| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes | 53 s |
+| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 725 s, at fast only |
+| flow | command: the stock flow of test_sar on 2 cores, then OpenSTA at slow and fast on its routed result | 131 s |
 
-Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are those of each bench's run in the CI run of the redrawn ladder (`.ci/run`, 8 cores, several runs at a time), taken from its run folders. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise.
+Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are those of each bench's run in the first CI run of the unit array (`.ci/run`, 8 cores, the three configurations one after another, several runs at a time), taken from its run folders. The ladder benches of signoff/ladder.toml simulate the extraction with wire resistance, the others the capacitance-only one. The unit array's 896 segments make every transient bench two to three times slower than on the first drawn ladder's 303. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise.
 
 ## Documents
 

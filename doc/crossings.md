@@ -20,16 +20,17 @@ slow and cold (ss, 1.08 V, -40 C, worst-case passives) is the signed-off corner
 slow_cold, so its figures are in the README.
 
 Every figure in the tables below is from the schematic of every block, run before the
-ladder was drawn. The commands are `signoff sim signoff/crossings.toml BENCH --corner
-CORNERS`, and each section names the bench. `make crossings` repeats them, now with the
-extracted ladder. Where a block missed a limit at a crossing, the case was mended and is
-kept as a row of signoff/crossings.toml, which CI runs with `signoff run`.
+first ladder was drawn, and none of them has been run again on the unit array. The commands
+are `signoff sim signoff/crossings.toml BENCH --corner CORNERS`, and each section names the
+bench. `make crossings` repeats them with the extracted ladder. Where a block missed a limit
+at a crossing, the case was mended and is kept as a row of signoff/crossings.toml, which CI
+runs with `signoff run`.
 
-`signoff run signoff/crossings.toml` with the extracted ladder (other blocks schematic)
-gave a code-0 error of +1.091 LSB at ff_hot_low, a full-scale error of +0.593 LSB at
-sf_hot_low, and at ss_hot_bcs with 16 fixed seeds a worst DNL of 0.302 LSB (sample 15) and a
-worst INL of 0.305 LSB (sample 3), every sample monotonic. The comparator rows gave the
-same figures as the table below.
+On the unit array, `signoff run signoff/crossings.toml` in CI (extracted ladder, other
+blocks schematic) gave a code-0 error of +0.931 LSB at ff_hot_low, a full-scale error of
++0.537 LSB at sf_hot_low, and at ss_hot_bcs with 16 fixed seeds a worst DNL of 0.346 LSB
+(sample 4) and a worst INL of 0.319 LSB (sample 1), every sample monotonic. The comparator
+rows gave the same figures as the table below.
 
 ## dac_ladder: linearity
 

@@ -60,3 +60,21 @@ Two trial layouts drawn at the same moment failed with "No such file or director
 /tmp/via_stack_code_pre.py". The kit's PCell library writes preprocessed modules into the temporary
 folder under fixed names and removes them after loading. layout/layout.mk now gives every KLayout
 run a temporary folder of its own.
+
+## Glitch impulse of every carry
+
+With the binary v- caps removed, every carry step settles within 4.92 ns at the four corners, but
+the worst glitch impulse of the fourteen steps stays at 10.7 to 14.8 pV s, against the
+specification's 5 pV s for a major carry (stretch). It is largest at 223 to 224 and 31 to 32,
+where the released sections' charge has its two signs. Three settings were recorded on the
+settling bench at slow (scratch copies, extracted ladder), each against the kept design's 14.76 pV s.
+
+| attempt | worst glitch of the 14 steps | what else moved |
+|---|---|---|
+| binary v- bottom caps at 0.3 of the top's time constant | 14.64 pV s | 128 to 127 from 1.53 to 2.49 ns |
+| unary v- bottom caps at 0.8 of the top's time constant | 12.97 pV s | 31 to 32 at 5.26 ns and 127 to 128 at 4.75 ns |
+| v+ bottom caps at 0.4 of the top drain's charge | 12.04 pV s | 127 to 128 at 3.55 ns, its glitch 5.92 pV s |
+
+None reaches 5 pV s, and each costs the margin of a row that is met, so the row stays unmet and
+listed with its figure. The charge left is that of the arms and drains themselves, which a cap at
+one node can balance at one output level only.
