@@ -79,7 +79,7 @@ signoff/crossings.toml holds the project's own rows at the crossings of the spec
 | comparator decision, top of the window | at most 30 ns | 11.09 ns | fs, 1.08 V, -40 C | schematic | signoff/crossings.toml |
 | comparator decision held through reset | held | yes | every crossing | schematic | signoff/crossings.toml |
 
-doc/datasheet.md gives these figures as a reference manual, with the curves, the test procedure and the model's parameters. The logic bench also prints a stress set that no row judges: with one conversion a level and 0.32 LSB of comparator noise, the noise of the comparator before its offset-drift redesign, 4 of 3088 levels come out 2 codes off (see the conversion-noise note of test_sar). doc/records/testmode.md holds the test mode over every transition code at the four corners on the model (`make records`), with no result more than 1 LSB off.
+doc/datasheet.md gives these figures as a reference manual, with the curves, the test procedure and the model's parameters. The logic bench also prints a stress set that no row judges: with one conversion a level and 0.32 LSB of comparator noise, the noise of the comparator before its offset-drift redesign, 4 of 3088 levels come out 2 codes off (see the conversion-noise note of test_sar). doc/records/testmode.md holds the test mode over every transition code at the four corners on the model of the first drawn ladder (`make records`, not run again on the unit array), with no result more than 1 LSB off.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # mazethresh datasheet
 
-mazethresh is an 8-bit voltage DAC that sets the slicer threshold of an optical-link receive lane in IHP SG13G2. Its 256 levels span a window from VDD/3 to 7/12 VDD (0.400 V to 0.700 V at 1.2 V) in steps of VDD/1020, and every level is a ratio of the supply. The output drives the slicer preamp's input directly, with no buffer. A code applied at the rising clock edge settles within 5 ns after a major carry.
+mazethresh is an 8-bit voltage DAC that sets the slicer threshold of an optical-link receive lane in IHP SG13G2. Its 256 levels span a window from VDD/3 to 7/12 VDD (0.400 V to 0.700 V at 1.2 V) in steps of VDD/1020, and every level is a ratio of the supply. The output drives the slicer preamp's input directly, with no buffer. Bits 7:5 are thermometer coded, so each of the seven binary-to-unary boundaries (31/32 to 223/224) is a major carry that flips the five binary legs and one unary leg, and a code applied at the rising clock edge settles within 5 ns after any of them, in either direction, at every corner.
 
 The core is an asymmetric subranging R-2R ladder (Cox, Noren and Bhattacharya, Asymmetrical Subranging R2R DAC in ULP, sections 4 and 5). Each leg switches one of two mutually exclusive dividers onto its node, one at v+ and one at v-, each with a parallel resistance of 2R = 4 kOhm. Bits 7:5 drive seven unary legs on the output, and bits 4:0 a five-leg binary ladder behind it. A retiming latch with a thermometer decoder and matched inverter drivers applies all twelve legs on one clock edge. For production test, a transmission-gate mux connects the pad to the output or to a PMOS-input StrongARM comparator, and the test logic test_sar runs a successive-approximation search against a level forced on the pad.
 
@@ -72,8 +72,8 @@ The analog macro is mazethresh_top (circuits/mazethresh_top.spice). test_sar (rt
 | code 255 | 7/12 VDD |
 | LSB | VDD/1020 (1.1765 mV at 1.2 V) |
 | level of code k | VDD/3 + k VDD/1020 |
-| source resistance at out | R/4, 447 to 557 Ohm over the corners (model bench) |
-| supply current | 1.007 mA at tt with codes ramping at 100 MHz |
+| source resistance at out | R/4, 448 to 556 Ohm over the corners (model bench) |
+| supply current | 1.036 mA at tt with codes ramping at 100 MHz |
 
 Errors are untrimmed, and INL and DNL are taken against the endpoint line.
 
@@ -83,33 +83,62 @@ The corners are tt (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 105 C, worst-case passiv
 
 | characteristic | limit | tt | slow | fast | slow_cold | view | run |
 |---|---|---|---|---|---|---|---|
-| code-0 error | within +-2 LSB | +0.009 LSB | +0.280 | -0.004 | -0.149 | extracted ladder | mazethresh.toml |
-| full-scale error | within +-2 LSB | +0.019 LSB | -0.062 | +0.234 | -0.217 | extracted ladder | mazethresh.toml |
-| DNL | within +-0.5 LSB | 0.038 LSB | 0.061 | 0.025 | 0.049 | extracted ladder | mazethresh.toml |
-| DNL, mismatch | within +-0.5 LSB | 0.261 LSB | | | | extracted ladder | mazethresh.toml |
-| INL | within +-1 LSB | 0.064 LSB | 0.064 | 0.048 | 0.089 | extracted ladder | mazethresh.toml |
-| INL, mismatch | within +-1 LSB | 0.315 LSB | | | | extracted ladder | mazethresh.toml |
+| code-0 error, ladder alone | within +-2 LSB | +0.053 LSB | +0.297 | +0.070 | -0.122 | extracted with wire resistance | ladder.toml |
+| full-scale error, ladder alone | within +-2 LSB | -0.192 LSB | -0.272 | +0.021 | -0.418 | extracted with wire resistance | ladder.toml |
+| DNL, ladder alone | within +-0.5 LSB | 0.116 LSB | 0.125 | 0.140 | 0.110 | extracted with wire resistance | ladder.toml |
+| INL, ladder alone | within +-1 LSB | 0.122 LSB | 0.113 | 0.128 | 0.123 | extracted with wire resistance | ladder.toml |
+| code-0 error | within +-2 LSB | -0.152 LSB | +0.113 | -0.159 | -0.311 | extracted ladder | mazethresh.toml |
+| full-scale error | within +-2 LSB | -0.028 LSB | -0.126 | +0.206 | -0.267 | extracted ladder | mazethresh.toml |
+| DNL | within +-0.5 LSB | 0.008 LSB | 0.019 | 0.026 | 0.004 | extracted ladder | mazethresh.toml |
+| DNL, mismatch | within +-0.5 LSB | 0.303 LSB | | | | extracted ladder | mazethresh.toml |
+| INL | within +-1 LSB | 0.013 LSB | 0.020 | 0.025 | 0.035 | extracted ladder | mazethresh.toml |
+| INL, mismatch | within +-1 LSB | 0.341 LSB | | | | extracted ladder | mazethresh.toml |
 | monotonic, with mismatch | every code | yes | yes | yes | yes | extracted ladder | mazethresh.toml |
-| settling 127 to 128, to 0.5 LSB from the clock edge | at most 5 ns | 1.34 ns | 1.90 | 0.80 | 0.75 | extracted ladder | mazethresh.toml |
-| settling 128 to 127 | at most 5 ns | 1.47 ns | 1.82 | 1.28 | 1.93 | extracted ladder | mazethresh.toml |
-| settling, worse direction (stretch) | at most 3 ns | 1.47 ns | 1.90 | 1.28 | 1.93 | extracted ladder | mazethresh.toml |
-| major-carry glitch impulse (stretch) | at most 5 pV s | 3.67 pV s | 4.24 | 3.39 | 4.55 | extracted ladder | mazethresh.toml |
-| supply current, codes ramping at 100 MHz, comparator idle | at most 1.5 mA | 1.007 mA | | | | extracted ladder | mazethresh.toml |
-| clocked level error, 20 codes | at most 3 LSB | 0.048 LSB | 0.280 | 0.234 | 0.269 | extracted ladder | mazethresh.toml |
-| test-mode transition code error, offset removed | within +-1 LSB | 1 LSB | 1 | 0 | 1 | extracted ladder | mazethresh.toml |
-| test mode, two mismatch samples | within +-1 LSB | 1 and 1 LSB | | | | extracted ladder | mazethresh.toml |
-| model INL against transistor INL, every code | at most 0.25 LSB | 0.047 LSB | 0.035 | 0.035 | 0.072 | model and extracted ladder | mazethresh.toml |
-| comparator decision, 0.25 LSB at the bottom of the window | at most 30 ns | 3.52 ns | 5.49 | 2.36 | 5.13 | schematic | mazethresh.toml |
+| settling 127 to 128, to 0.5 LSB from the clock edge | at most 5 ns | 0.83 ns | 1.35 | 2.80 | 1.11 | extracted ladder | mazethresh.toml |
+| settling 128 to 127 | at most 5 ns | 0.69 ns | 1.53 | 0.53 | 1.56 | extracted ladder | mazethresh.toml |
+| settling, worse direction (stretch) | at most 3 ns | 0.83 ns | 1.53 | 2.80 | 1.56 | extracted ladder | mazethresh.toml |
+| major-carry glitch impulse, 127/128 (stretch) | at most 5 pV s | 3.19 pV s | 3.14 | 3.92 | 3.27 | extracted ladder | mazethresh.toml |
+| settling, worst of every carry both ways | at most 5 ns | 4.09 ns | 4.92 | 3.67 | 4.51 | extracted ladder | mazethresh.toml |
+| glitch impulse, worst of every carry (stretch) | at most 5 pV s | 11.84 pV s | 14.76 | 10.74 | 12.33 | extracted ladder | mazethresh.toml |
+| supply current, codes ramping at 100 MHz, comparator idle | at most 1.5 mA | 1.036 mA | | | | extracted ladder | mazethresh.toml |
+| clocked level error, 20 codes | at most 3 LSB | 0.152 LSB | 0.126 | 0.207 | 0.323 | extracted ladder | mazethresh.toml |
+| test-mode transition code error, offset removed | within +-1 LSB | 0 LSB | 1 | 1 | 1 | extracted ladder | mazethresh.toml |
+| test mode, two mismatch samples | within +-1 LSB | 1 and 0 LSB | | | | extracted ladder | mazethresh.toml |
+| model INL against transistor INL, every code | at most 0.25 LSB | 0.012 LSB | 0.014 | 0.009 | 0.036 | model and extracted ladder | mazethresh.toml |
+| comparator decision, 0.25 LSB at the bottom of the window | at most 30 ns | 3.53 ns | 5.49 | 2.36 | 5.13 | schematic | mazethresh.toml |
 | comparator decision, 0.25 LSB at the top of the window | at most 30 ns | 5.95 ns | 8.85 | 3.89 | 15.69 | schematic | mazethresh.toml |
 | comparator decision held through reset | held | yes | yes | yes | yes | schematic | mazethresh.toml |
 | comparator offset drift across the window, mismatch | at most 0.5 LSB | 0.234 LSB | | | | schematic | mazethresh.toml |
 | observe-mode wait, 50 pF pin | at most 3 us | 0.78 us | 1.47 | 0.46 | 2.86 | extracted ladder | mazethresh.toml |
 
-The two stretch rows gate nothing, and both are met. Their glitch margin rests partly on the order in which the switch gate lines are drawn. The minor carry 31 to 32, which no row holds, takes 4.99 ns at slow and 4.95 ns at slow_cold on the extracted ladder (settling bench in the same run).
+The specification's two stretch rows are met. The glitch impulse of the other carries is not: their worst is 10.7 to 14.8 pV s over the corners, at 223 to 224 or 31 to 32, where the charge that the released sections return has its largest values of either sign. The extracted ladder alone also holds code 0 and full scale within 0.017 LSB, and the DNL at every carry within 0.0034 LSB, when every rppd is drawn 20 nm wider or narrower (ladder.toml).
+
+### Settling of every carry
+
+Each step starts from the code held 20 ns before it, and its glitch impulse is taken over the 20 ns after the clock edge (extracted ladder, other blocks schematic, settling bench of the CI run of mazethresh.toml).
+
+| step | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| 31 to 32 | 4.09 ns, 9.80 pV s | 4.51 ns, 8.52 pV s | 3.67 ns, 10.74 pV s | 4.48 ns, 8.86 pV s |
+| 32 to 31 | 3.06 ns, 6.39 pV s | 3.51 ns, 6.45 pV s | 2.67 ns, 6.14 pV s | 3.19 ns, 5.72 pV s |
+| 63 to 64 | 3.92 ns, 8.23 pV s | 4.33 ns, 7.37 pV s | 3.56 ns, 9.09 pV s | 4.35 ns, 7.90 pV s |
+| 64 to 63 | 2.76 ns, 4.98 pV s | 3.21 ns, 5.27 pV s | 2.43 ns, 4.81 pV s | 2.94 ns, 4.81 pV s |
+| 95 to 96 | 3.49 ns, 5.48 pV s | 3.56 ns, 4.70 pV s | 3.29 ns, 6.38 pV s | 3.78 ns, 5.45 pV s |
+| 96 to 95 | 1.93 ns, 3.11 pV s | 2.36 ns, 3.39 pV s | 1.69 ns, 2.94 pV s | 2.19 ns, 3.18 pV s |
+| 127 to 128 | 0.83 ns, 3.19 pV s | 1.35 ns, 3.14 pV s | 2.80 ns, 3.92 pV s | 1.11 ns, 3.27 pV s |
+| 128 to 127 | 0.69 ns, 1.48 pV s | 1.53 ns, 1.74 pV s | 0.53 ns, 1.36 pV s | 1.56 ns, 1.72 pV s |
+| 159 to 160 | 1.77 ns, 3.82 pV s | 2.81 ns, 5.62 pV s | 1.09 ns, 3.18 pV s | 2.26 ns, 4.14 pV s |
+| 160 to 159 | 1.67 ns, 2.44 pV s | 1.16 ns, 2.29 pV s | 1.41 ns, 2.33 pV s | 1.07 ns, 2.05 pV s |
+| 191 to 192 | 2.70 ns, 7.02 pV s | 3.85 ns, 9.24 pV s | 1.79 ns, 4.93 pV s | 3.36 ns, 7.34 pV s |
+| 192 to 191 | 2.46 ns, 4.33 pV s | 2.91 ns, 4.04 pV s | 2.07 ns, 4.28 pV s | 2.78 ns, 3.55 pV s |
+| 223 to 224 | 3.73 ns, 11.84 pV s | 4.92 ns, 14.76 pV s | 2.69 ns, 9.09 pV s | 4.51 ns, 12.33 pV s |
+| 224 to 223 | 2.45 ns, 4.25 pV s | 2.43 ns, 2.85 pV s | 2.21 ns, 4.84 pV s | 2.12 ns, 2.21 pV s |
+
+Carries inside the binary section and short steps near the ends of the window settle alike. A scratch run of the same bench at slow, which the project does not keep, gave 15 to 16 in 4.42 ns, 47 to 48 in 4.33 ns, 79 to 80 in 4.24 ns, 207 to 208 in 3.67 ns, 239 to 240 in 3.40 ns, 0 to 3 and back in 3.47 and 3.56 ns, and 255 to 252 and back in 3.85 and 3.88 ns.
 
 The comparator's input-referred noise is 0.09 to 0.17 LSB a decision with its full integration window, and 0.13 to 0.24 LSB with half of it. These are estimates from .noise runs in the evaluation bias, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
-The corners pair slow devices with high rppd and fast devices with low rppd. signoff/crossings.toml holds the crossings where they pull apart, and its worst figures are a code-0 error of +1.091 LSB (ff, 1.08 V, 105 C, best-case rppd), a full-scale error of +0.593 LSB (sf, 1.08 V, 105 C), and with 16 seeds at ss, 1.08 V, 105 C with best-case rppd a DNL of 0.302 LSB and an INL of 0.305 LSB, every sample monotonic (`signoff run signoff/crossings.toml`, extracted ladder).
+The corners pair slow devices with high rppd and fast devices with low rppd. signoff/crossings.toml holds the crossings where they pull apart, and its worst figures are a code-0 error of +0.931 LSB (ff, 1.08 V, 105 C, best-case rppd), a full-scale error of +0.537 LSB (sf, 1.08 V, 105 C), and with 16 seeds at ss, 1.08 V, 105 C with best-case rppd a DNL of 0.346 LSB and an INL of 0.319 LSB, every sample monotonic (`signoff run signoff/crossings.toml`, extracted ladder).
 
 ## Curves
 
@@ -117,9 +146,9 @@ The corners pair slow devices with high rppd and fast devices with low rppd. sig
 
 The transfer with its INL and DNL at tt and at slow_cold, the corner with the largest INL (extracted ladder, `make datasheet-plots`).
 
-![major carry](datasheet_carry.png)
+![slowest carry](datasheet_carry.png)
 
-The major carry at slow_cold, the corner that settles last (1.93 ns) (extracted ladder, `make datasheet-plots`).
+The slowest carry of every corner, 223 to 224 and back at slow (4.92 and 2.43 ns) (extracted ladder, `make datasheet-plots`).
 
 ![comparator offset](datasheet_offset.png)
 
@@ -132,7 +161,7 @@ A tester measures the transfer without a precision source on the output. It read
 1. Hold rst_n low, release it, and set mode to 0. The code path is then the mission path, and test_sar draws only leakage.
 2. Observe. Set mode to 1, so that observe connects the pad to out. Apply code 127, wait, read the pad with a high-impedance voltmeter, then do the same with code 128. The pad settles through the mux gate and the ladder's source resistance, so the wait after a full-window step to 0.5 LSB is ln(510) time constants. The table below is for a 50 pF pin, and the wait grows by 57 ns for every further pF at slow_cold.
 3. Calibrate. Set mode to 2 and force the pad through the tester's source (50 Ohm or less). Raise start with calibrate high. test_sar holds the trial at 128 and takes CAL_DECISIONS (32) comparator decisions, each over four clock cycles, and cal_ones counts those that read 1, which means out was above the pad. Bisect the pad level on cal_ones against 16. Start 16 LSB either side of DAC(128) and halve the span eight times to 0.125 LSB. The flip level, where half of the decisions read 1, less DAC(128) from step 2 is the comparator's offset as seen at the pad.
-4. Convert. To find the transition of a level V, force the pad at V plus that offset and raise start with calibrate low. When done rises, result holds the k with DAC(k) <= V < DAC(k + 1). Convert each level three times and take the median code, so that one noisy decision cannot move the result by 2 LSB. clipped means that the search ended at code 0 or 255, and then result is not a transition.
+4. Convert. Between searches the trial rests at code 128, the first trial of every search, so the first trial is always settled. To find the transition of a level V, force the pad at V plus that offset and raise start with calibrate low. When done rises, result holds the k with DAC(k) <= V < DAC(k + 1). Convert each level three times and take the median code, so that one noisy decision cannot move the result by 2 LSB. clipped means that the search ended at code 0 or 255, and then result is not a transition.
 
 Start is synchronised over two clock cycles. A calibration takes 32 decisions of six cycles (1.92 us at 100 MHz), and a conversion takes 48 cycles (0.48 us).
 
@@ -145,7 +174,7 @@ Start is synchronised over two clock cycles. A calibration takes 32 decisions of
 
 These figures are from `signoff sim signoff/mazethresh.toml observe_gate --corner tt,slow,fast,slow_cold` (extracted ladder, other blocks schematic), which drives ±1 uA into the pad at 17 codes across the window. The kit's bond-pad model is empty, so no bond-pad or ESD capacitance is included. A scratch transient of a full-window step on 50 pF, which the project does not keep, settled to 0.5 LSB in 2.46 us at slow_cold, so the single-pole wait is about 15 % pessimistic. A wait of 3 us serves every corner.
 
-With the offset removed as a voltage, every result lies within 1 LSB of the direct transition while the comparator's drift across the window, its kickback and the settling residue stay under 0.5 LSB together. On the model, test mode over every transition code at the four corners, with the comparator's measured offset and drift without mismatch and in each of the 16 samples, and with its .noise estimate, gave no result more than 1 LSB from the direct transition (doc/records/testmode.md, `make records`).
+With the offset removed as a voltage, every result lies within 1 LSB of the direct transition while the comparator's drift across the window, its kickback and the settling residue stay under 0.5 LSB together. On the model, test mode over every transition code at the four corners, with the comparator's measured offset and drift without mismatch and in each of the 16 samples, and with its .noise estimate, gave no result more than 1 LSB from the direct transition (doc/records/testmode.md, `make records` on the model of the first drawn ladder, not run again on the unit array).
 
 ## Behavioural model
 
@@ -157,24 +186,24 @@ behind rout, where share is the sum of the weights of the legs that the code tur
 
 | parameter | meaning | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
-| vminus | code 0, share of the supply | 0.333342 | 0.333608 | 0.333329 | 0.333187 |
-| vplus | code 0 plus 256/255 of the span, share of the supply | 0.584333 | 0.584252 | 0.584545 | 0.584101 |
-| wb0 to wb4 | binary legs, share of vplus - vminus (ideal 1/256 to 16/256) | 0.003914 to 0.062435 | 0.003905 to 0.062432 | 0.003926 to 0.062456 | 0.003902 to 0.062407 |
-| wu1 to wu7 | unary legs (ideal 32/256) | 0.124939 to 0.124940 | 0.124971 | 0.124950 | 0.124906 |
-| rout | source resistance at out | 499.8 Ohm | 557.2 | 447.2 | 544.5 |
+| vminus | code 0, share of the supply | 0.333184 | 0.333445 | 0.333178 | 0.333029 |
+| vplus | code 0 plus 256/255 of the span, share of the supply | 0.584287 | 0.584189 | 0.584518 | 0.584052 |
+| wb0 to wb4 | binary legs, share of vplus - vminus (ideal 1/256 to 16/256) | 0.003906 to 0.062493 | 0.003898 to 0.062498 | 0.003918 to 0.062507 | 0.003895 to 0.062466 |
+| wu1 to wu7 | unary legs (ideal 32/256) | 0.124980 | 0.125027 | 0.124973 | 0.124948 |
+| rout | source resistance at out | 499.5 Ohm | 556.1 | 447.6 | 544.1 |
 
-The parameters are from the model runs of `make records` (`signoff sim signoff/mazethresh.toml model --corner tt,slow,fast,slow_cold`, extracted ladder and driver schematic, no mismatch). The model bench takes them from a DC sweep of the extracted ladder with the driver schematic at each corner: code 0, code 255, each leg alone and a 10 uA probe into out at code 128. It then runs the compiled model over all 256 codes and compares its INL with the transistors' INL at every code (the model row above). Each corner's parameter file is written to the bench's run folder as model_parameters.txt. The model follows a ladder whose legs each keep their resistance in both states. It does not follow a slip in which one leg's two sections switch together, and the planted fault driver_leg4_same_phase moves the model row to 3.7 LSB.
+The parameters are from the model bench's runs in the CI run of mazethresh.toml (extracted ladder and driver schematic, no mismatch), which `signoff sim signoff/mazethresh.toml model --corner tt,slow,fast,slow_cold` repeats. The model bench takes them from a DC sweep of the extracted ladder with the driver schematic at each corner: code 0, code 255, each leg alone and a 10 uA probe into out at code 128. It then runs the compiled model over all 256 codes and compares its INL with the transistors' INL at every code (the model row above). Each corner's parameter file is written to the bench's run folder as model_parameters.txt. The model follows a ladder whose legs each keep their resistance in both states. It does not follow a slip in which one leg's two sections switch together, and the planted fault driver_leg4_same_phase moves the model row to 3.7 LSB.
 
 ## Test logic
 
 | figure | value | run |
 |---|---|---|
-| logic bench, failed checks | 0 of 3875 | signoff sim signoff/mazethresh.toml logic |
-| logic bench, one-conversion stress set at 0.32 LSB of noise (no row) | 4 of 3088 levels 2 codes off | signoff sim signoff/mazethresh.toml logic |
-| reset test, output bits unknown | 0 of 28 | signoff sim signoff/mazethresh.toml reset |
-| stock flow, router violations | 0 | signoff sim signoff/mazethresh.toml flow |
-| setup slack at slow and fast, 5 % derate | 3.004 ns, 4.085 ns | signoff sim signoff/mazethresh.toml flow |
-| hold slack at slow and fast, 5 % derate | 0.377 ns, 0.128 ns | signoff sim signoff/mazethresh.toml flow |
+| logic bench, failed checks | 0 of 3878 | signoff run signoff/mazethresh.toml |
+| logic bench, one-conversion stress set at 0.32 LSB of noise (no row) | 4 of 3088 levels 2 codes off | signoff run signoff/mazethresh.toml |
+| reset test, output bits unknown | 0 of 28 | signoff run signoff/mazethresh.toml |
+| stock flow, router violations | 0 | signoff run signoff/mazethresh.toml |
+| setup slack at slow and fast, 5 % derate | 2.990 ns, 4.067 ns | signoff run signoff/mazethresh.toml |
+| hold slack at slow and fast, 5 % derate | 0.376 ns, 0.128 ns | signoff run signoff/mazethresh.toml |
 | hold that dac_retimer asks of trial and convert at its clk pin | -0.054 ns at fast, -0.087 at tt, -0.149 at slow, -0.172 at slow_cold | signoff sim signoff/mazethresh.toml retimer_hold |
 | setup that dac_retimer asks of trial and convert | 0.353 ns at fast, 0.543 at tt, 0.887 at slow, 0.915 at slow_cold | signoff sim signoff/mazethresh.toml retimer_hold |
 
@@ -188,9 +217,10 @@ test_sar goes through the kit's stock OpenROAD flow (flow/run.py), and its route
 
 | figure | value | run |
 |---|---|---|
-| dac_ladder | 281.1 um by 233.4 um (65,620 um2) | signoff run signoff/ladder.toml |
+| dac_ladder | 376.5 um by 211.6 um (79,674 um2) | signoff run signoff/ladder.toml |
 | DRC, LVS | no error, match | signoff run signoff/ladder.toml |
+| centroid offset of every leg and of the binary section | within 0.001 um | `make layout-check` |
 
 ![dac_ladder layout](dac_ladder_layout.png)
 
-Only the ladder and its switches are drawn, as a common-centroid array of rppd segments with dummies and substrate ties. The other blocks are schematics.
+Only the ladder and its switches are drawn. Every resistor is a string of one rppd unit (1.2 um by 9.05 um, 2 kOhm) with at most one trim segment of the same width, so an etch bias moves every arm alike. Every section is drawn as two equal halves in parallel at point images of each other in the array's two rows, with dummies at the ends of every column and row and substrate ties. The vdd and vss rails of each row are strapped on several metals and joined across the block on the top metals at every column gap. The other blocks are schematics.

@@ -106,6 +106,27 @@ On the resistive extraction at tt the effective resistance from the vdd pin to a
 
 The vdd wiring thus moves code 0 by -0.12 LSB and full scale by -0.24 LSB, the vss wiring by +0.19 and +0.13 LSB, and the rest by +0.14 and -0.04 LSB, inside the 0.3 LSB wiring budget each. These runs used the netlist of `signoff run signoff/ladder.toml`, ladder bench at tt, run again in plain ngspice with the resistors of one net set to 1 mOhm.
 
+## Carry settling
+
+Each of the seven binary-to-unary carries flips the five binary legs and one unary leg, and a released section returns C_top (VDD - V) - C_bottom V to its node, where V follows the output across the window. The switch-node capacitance that the carries release is therefore kept as low as the Ron budget allows, and the bottom-node caps set the balance.
+
+| quantity | value |
+|---|---|
+| switch-node capacitance, all sections (table above) | 947 fF, 0.64 of the first drawn ladder's 1481 fF, against the 0.81 that 5 ns at every carry needed by the design review's estimate |
+| balance of a v+ section | bottom node made up to 0.65 of the top drain's charge at 0.46 VDD |
+| balance of a unary v- section | bottom node at 1.075 times the top node's time constant |
+| balance of a binary v- section | no bottom cap |
+| clock to switch gates | 0.48 to 0.59 ns at slow on the first cut's schematic (retimer note), not measured again with the drawn gate lines, which now carry 140 to 216 fF each |
+
+The design review planned 2.8 ns for the ladder on the schematic and 1.7 ns for the drawn wiring. On the unit array the schematic is not the faster view, because the bottom caps are sized for the drawn switch nodes, whose wiring the schematic leaves out. The fourteen steps at slow, from the clock edge to 0.5 LSB:
+
+| view | 31/32 up, down | 63/64 | 95/96 | 127/128 | 159/160 | 191/192 | 223/224 |
+|---|---|---|---|---|---|---|---|
+| schematic | 4.21, 4.07 ns | 4.08, 4.07 | 3.86, 4.04 | 3.49, 3.97 | 2.69, 3.87 | 0.89, 3.72 | 2.43, 3.49 |
+| extracted | 4.51, 3.51 ns | 4.33, 3.21 | 3.56, 2.36 | 1.35, 1.53 | 2.81, 1.16 | 3.85, 2.91 | 4.92, 2.43 |
+
+The schematic row is from `signoff sim signoff/mazethresh.toml settling --corner slow --schematic`, the extracted row from the CI run of signoff/mazethresh.toml. The slowest step on the extracted ladder, 223 to 224 at slow, leaves 0.08 ns of the 5 ns.
+
 ## Comparator input pair
 
 The PMOS pair of cmp_strongarm sees at most 0.45 V of source-gate voltage at slow_cold. The table gives the PMOS at |Vgs| = 0.45 V with source and bulk tied.
