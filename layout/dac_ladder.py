@@ -405,7 +405,7 @@ def tap(frame, geometry, side, upper_slot, lane):
     return y
 
 
-def draw_lane(frame, geometry, x, y_from, net, wiring, target):
+def draw_lane(frame, x, y_from, net, wiring):
     """lane from a tap down to the middle channel; the bus end is drawn with the buses"""
     start = frame.point(x, y_from)
     wiring.add(wiring.buses, net, (start.x, start.y))
@@ -422,7 +422,7 @@ def draw_tile(frame, geometry, canvas, column, wiring, placed):
     side = sides[rx - 1]
     lane = LANE_LEFT if side == "left" else length - LANE_RIGHT
     y = tap(frame, geometry, side, first + rx - 1, lane)
-    draw_lane(frame, geometry, lane, y, node, wiring, "bus")
+    draw_lane(frame, lane, y, node, wiring)
 
     # pmos: drain to the first segment's left pad through Metal2, over the fillers and the ring dummy
     pmos = Mos(canvas, column.pmos)
@@ -535,7 +535,7 @@ def draw_series(frame, geometry, canvas, column, wiring, placed):
             frame.via("Metal1", "Metal2", lane, y)
         else:
             y = tap(frame, geometry, sides[index - 1], first + index - 1, lane)
-        draw_lane(frame, geometry, lane, y, net, wiring, "bus")
+        draw_lane(frame, lane, y, net, wiring)
 
 
 def draw_dummy_column(frame, geometry, canvas, cell, outer):
@@ -584,6 +584,16 @@ def draw_row(frame, geometry, canvas, columns, order, half, wiring, placed, span
         frame.place(ntap, x - 0.5, geometry.vdd_bottom + RAIL / 2 - 0.5)
         for offset in (-3.5, 3.5):
             frame.place(ptap, x + offset - 0.39, geometry.row_bottom - geometry.rail_band + 0.25)
+
+
+def draw_track(shapes, y, stubs, collector):
+    """a Metal3 gate track from its collector past its last stub, each stub a Metal2 line from its gate bar"""
+    xs = [x for x, _ in stubs] + [collector]
+    shapes.box("Metal3", min(xs) - 0.15, y - TRACK / 2, max(xs) + 0.15, y + TRACK / 2)
+    for x, start in stubs:
+        shapes.box("Metal2", x - STUB / 2, min(start, y), x + STUB / 2, max(start, y))
+        shapes.via("Metal2", "Metal3", x, y)
+    shapes.via("Metal2", "Metal3", collector, y)
 
 
 def rails(canvas, geometry, left, right, gaps):
@@ -674,12 +684,7 @@ def main():
             if not stubs:
                 continue
             key = net if net != "vss" else ("vss_top" if sign > 0 else "vss_bottom")
-            xs = [x for x, _ in stubs] + [collector_x[key]]
-            shapes.box("Metal3", min(xs) - 0.15, y - TRACK / 2, max(xs) + 0.15, y + TRACK / 2)
-            for x, start in stubs:
-                shapes.box("Metal2", x - STUB / 2, min(start, y), x + STUB / 2, max(start, y))
-                shapes.via("Metal2", "Metal3", x, y)
-            shapes.via("Metal2", "Metal3", collector_x[key], y)
+            draw_track(shapes, y, stubs, collector_x[key])
 
     # nmos gate tracks in the middle, shared by both rows
     for index, net in enumerate(NMOS_NETS):
@@ -687,12 +692,7 @@ def main():
         stubs = top_wiring.ntracks.get(net, []) + bottom_wiring.ntracks.get(net, [])
         if not stubs:
             continue
-        xs = [x for x, _ in stubs] + [collector_x[net]]
-        shapes.box("Metal3", min(xs) - 0.15, y - TRACK / 2, max(xs) + 0.15, y + TRACK / 2)
-        for x, start in stubs:
-            shapes.box("Metal2", x - STUB / 2, min(start, y), x + STUB / 2, max(start, y))
-            shapes.via("Metal2", "Metal3", x, y)
-        shapes.via("Metal2", "Metal3", collector_x[net], y)
+        draw_track(shapes, y, stubs, collector_x[net])
 
     # collectors on the left, each gate net's pin on its own
     for net in GATE_NETS:

@@ -101,17 +101,23 @@ def pattern_table(levels):
     return "pwl(v(pattern),\n" + "\n".join(lines) + ")"
 
 
+def leg_buffers(masks, vdd, on, off):
+    """each leg's pair of nets (on{leg}, off{leg}) from a kit buffer, stepped through the masks by v(pattern)"""
+    lines = []
+    for leg in range(LEGS):
+        high = [vdd if mask >> leg & 1 else 0.0 for mask in masks]
+        low = [vdd - level for level in high]
+        lines += [f"bq{leg} iq{leg} 0 v = {pattern_table(high)}",
+                  f"bqb{leg} iqb{leg} 0 v = {pattern_table(low)}",
+                  f"x{on}{leg} {on}{leg} iq{leg} vdd vss sg13g2_buf_1",
+                  f"x{off}{leg} {off}{leg} iqb{leg} vdd vss sg13g2_buf_1"]
+    return lines
+
+
 def transistor_deck(header, netlist, vdd, masks):
     """masks, then the probe: the probe code's mask with the probe current into dac_out"""
     patterns = masks + [leg_mask(PROBE_CODE)]
-    sources = []
-    for leg in range(LEGS):
-        on = [vdd if mask >> leg & 1 else 0.0 for mask in patterns]
-        off = [vdd - level for level in on]
-        sources += [f"bq{leg} iq{leg} 0 v = {pattern_table(on)}",
-                    f"bqb{leg} iqb{leg} 0 v = {pattern_table(off)}",
-                    f"xcq{leg} q{leg} iq{leg} vdd vss sg13g2_buf_1",
-                    f"xcqb{leg} qb{leg} iqb{leg} vdd vss sg13g2_buf_1"]
+    sources = leg_buffers(patterns, vdd, "q", "qb")
     probe = [0.0] * len(masks) + [PROBE_AMPS]
     q = " ".join(f"q{leg}" for leg in range(LEGS))
     qb = " ".join(f"qb{leg}" for leg in range(LEGS))

@@ -3,7 +3,7 @@ import re
 
 from mazethresh.levels import lsb
 from mazethresh.linearity import CODES
-from mazethresh.model import LEGS, leg_mask, pattern_table, read_sweep
+from mazethresh.model import LEGS, leg_buffers, leg_mask, read_sweep
 from mazethresh.netlist import number, unfolded
 from mazethresh.records import MeasurementError, input_path, print_figures, run, supply_voltage
 
@@ -61,15 +61,7 @@ def bias_rppd(text, bias):
 
 def ladder_deck(header, netlist, stdcells, vdd, name):
     """dac_ladder alone over the codes of SWEEP, each gate from a kit buffer, dac_out written to NAME.dat"""
-    masks = [leg_mask(code) for code in SWEEP]
-    sources = []
-    for leg in range(LEGS):
-        on = [vdd if mask >> leg & 1 else 0.0 for mask in masks]
-        off = [vdd - level for level in on]
-        sources += [f"bq{leg} iq{leg} 0 v = {pattern_table(on)}",
-                    f"bqb{leg} iqb{leg} 0 v = {pattern_table(off)}",
-                    f"xdrive_b{leg} b{leg} iq{leg} vdd vss sg13g2_buf_1",
-                    f"xdrive_bb{leg} bb{leg} iqb{leg} vdd vss sg13g2_buf_1"]
+    sources = leg_buffers([leg_mask(code) for code in SWEEP], vdd, "b", "bb")
     b = " ".join(f"b{leg}" for leg in range(LEGS))
     bb = " ".join(f"bb{leg}" for leg in range(LEGS))
     return "\n".join([
