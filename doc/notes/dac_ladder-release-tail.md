@@ -30,3 +30,11 @@ once the switches were narrowed (see the minor-carry note).
 The ratio was scanned on the reduced bench at the slow corner. Between 1.6 and 1.95 times
 the charge-balance value the major carry settled in 0.8 to 2.8 ns from q, and at 2.2 times
 the bottom's tail took over and the steps needed 3.9 ns up and 3.1 ns down.
+
+## On the unit array
+
+The unit array's binary arms have the unary arms' area and its drawn switch nodes carry a
+fraction of the first drawn ladder's wiring, so the binary v- bottom caps sized for the top's
+time constant left the opposite tail: dac_out undershot after every step that releases those
+sections, and 128 to 127 took 5.22 ns at slow. The binary v- sections now take no bottom cap
+(1.53 ns), and the unary v- sections keep theirs. The runs are in the unit-array note.
