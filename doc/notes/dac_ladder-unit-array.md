@@ -78,3 +78,10 @@ settling bench at slow (scratch copies, extracted ladder), each against the kept
 None reaches 5 pV s, and each costs the margin of a row that is met, so the row stays unmet and
 listed with its figure. The charge left is that of the arms and drains themselves, which a cap at
 one node can balance at one output level only.
+
+## Settling bench holds
+
+The settling bench first held 32 to 31 and 64 to 63 for one 10 ns period. On the unit array at
+tt the output was still 0.0113 LSB from its final level in the last 2 ns of the 64 to 63 hold,
+over the bench's 0.01 LSB steadiness check, so the run gave no figure. Every step is now held
+20 ns, which adds 20 ns to the run.
