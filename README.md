@@ -24,7 +24,7 @@ mazethresh is the slicer-threshold DAC of an optical-link receive lane in IHP SG
 
 ## Results
 
-The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the CI run of the unit array (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took CI_WALL s.
+The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the CI run of the unit array (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took 2263 s. That is over the 30 minutes that CI aims at, because the unit array's 896 segments make every transient bench two to three times slower than on the first drawn ladder, and the six test-mode runs alone take about 25 minutes each.
 
 | row | limit | tt | slow | fast | slow_cold | view | run |
 |---|---|---|---|---|---|---|---|
@@ -36,9 +36,9 @@ The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.t
 | code-0 error | within +-2 LSB | -0.152 LSB | +0.113 | -0.159 | -0.311 | extracted ladder | signoff/mazethresh.toml |
 | full-scale error | within +-2 LSB | -0.028 LSB | -0.126 | +0.206 | -0.267 | extracted ladder | signoff/mazethresh.toml |
 | DNL, peak | at most 0.5 LSB | 0.008 LSB | 0.019 | 0.026 | 0.004 | extracted ladder | signoff/mazethresh.toml |
-| DNL, 16 mismatch samples | at most 0.5 LSB | worst 0.303 LSB (sample 4) | | | | extracted ladder | signoff/mazethresh.toml |
+| DNL, 16 mismatch samples | at most 0.5 LSB | worst 0.313 LSB (sample 15) | | | | extracted ladder | signoff/mazethresh.toml |
 | INL, peak | at most 1 LSB | 0.013 LSB | 0.020 | 0.025 | 0.035 | extracted ladder | signoff/mazethresh.toml |
-| INL, 16 mismatch samples | at most 1 LSB | worst 0.341 LSB (sample 1) | | | | extracted ladder | signoff/mazethresh.toml |
+| INL, 16 mismatch samples | at most 1 LSB | worst 0.294 LSB (sample 10) | | | | extracted ladder | signoff/mazethresh.toml |
 | monotonic | every corner and sample | yes | yes | yes | yes | extracted ladder | signoff/mazethresh.toml |
 | settling 127 to 128, 0.5 LSB | at most 5 ns | 0.83 ns | 1.35 | 2.80 | 1.11 | extracted ladder | signoff/mazethresh.toml |
 | settling 128 to 127, 0.5 LSB | at most 5 ns | 0.69 ns | 1.53 | 0.53 | 1.56 | extracted ladder | signoff/mazethresh.toml |
@@ -49,7 +49,7 @@ The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.t
 | supply current, codes ramping | at most 1.5 mA | 1.036 mA | | | | extracted ladder | signoff/mazethresh.toml |
 | function, clocked level error | at most 3 LSB | 0.152 LSB | 0.126 | 0.207 | 0.323 | extracted ladder | signoff/mazethresh.toml |
 | test mode, transition code error | at most 1 LSB | 0 LSB | 1 | 1 | 1 | extracted ladder | signoff/mazethresh.toml |
-| test mode, two mismatch samples (own row) | at most 1 LSB | 1 and 0 LSB | | | | extracted ladder | signoff/mazethresh.toml |
+| test mode, two mismatch samples (own row) | at most 1 LSB | 0 and 1 LSB | | | | extracted ladder | signoff/mazethresh.toml |
 | comparator decision, 0.25 LSB, bottom and top of the window (own rows) | at most 30 ns | 3.53, 5.95 ns | 5.49, 8.85 | 2.36, 3.89 | 5.13, 15.69 | schematic | signoff/mazethresh.toml |
 | comparator decision held through reset (own row) | held | yes | yes | yes | yes | schematic | signoff/mazethresh.toml |
 | comparator offset drift across the window, 16 mismatch samples (own row) | at most 0.5 LSB | worst 0.234 LSB (sample 7) | | | | schematic | signoff/mazethresh.toml |
@@ -72,8 +72,8 @@ signoff/crossings.toml holds the project's own rows at the crossings of the spec
 |---|---|---|---|---|---|
 | code-0 error, hot at low supply | within +-2 LSB | +0.931 LSB | ff, 1.08 V, 105 C, best-case rppd | extracted ladder | signoff/crossings.toml |
 | full-scale error, hot at low supply | within +-2 LSB | +0.537 LSB | sf, 1.08 V, 105 C | extracted ladder | signoff/crossings.toml |
-| DNL, 16 mismatch samples | at most 0.5 LSB | 0.346 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 4 | extracted ladder | signoff/crossings.toml |
-| INL, 16 mismatch samples | at most 1 LSB | 0.319 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 1 | extracted ladder | signoff/crossings.toml |
+| DNL, 16 mismatch samples | at most 0.5 LSB | 0.338 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 16 | extracted ladder | signoff/crossings.toml |
+| INL, 16 mismatch samples | at most 1 LSB | 0.291 LSB | ss, 1.08 V, 105 C, best-case rppd, sample 10 | extracted ladder | signoff/crossings.toml |
 | monotonic, 16 mismatch samples | every sample | yes | ss, 1.08 V, 105 C, best-case rppd | extracted ladder | signoff/crossings.toml |
 | comparator decision, bottom of the window | at most 30 ns | 5.53 ns | ss, 1.08 V, 105 C, best-case rppd | schematic | signoff/crossings.toml |
 | comparator decision, top of the window | at most 30 ns | 11.09 ns | fs, 1.08 V, -40 C | schematic | signoff/crossings.toml |

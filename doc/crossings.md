@@ -28,8 +28,8 @@ runs with `signoff run`.
 
 On the unit array, `signoff run signoff/crossings.toml` in CI (extracted ladder, other
 blocks schematic) gave a code-0 error of +0.931 LSB at ff_hot_low, a full-scale error of
-+0.537 LSB at sf_hot_low, and at ss_hot_bcs with 16 fixed seeds a worst DNL of 0.346 LSB
-(sample 4) and a worst INL of 0.319 LSB (sample 1), every sample monotonic. The comparator
++0.537 LSB at sf_hot_low, and at ss_hot_bcs with 16 fixed seeds a worst DNL of 0.338 LSB
+(sample 16) and a worst INL of 0.291 LSB (sample 10), every sample monotonic. The comparator
 rows gave the same figures as the table below.
 
 ## dac_ladder: linearity

@@ -90,9 +90,9 @@ The corners are tt (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 105 C, worst-case passiv
 | code-0 error | within +-2 LSB | -0.152 LSB | +0.113 | -0.159 | -0.311 | extracted ladder | mazethresh.toml |
 | full-scale error | within +-2 LSB | -0.028 LSB | -0.126 | +0.206 | -0.267 | extracted ladder | mazethresh.toml |
 | DNL | within +-0.5 LSB | 0.008 LSB | 0.019 | 0.026 | 0.004 | extracted ladder | mazethresh.toml |
-| DNL, mismatch | within +-0.5 LSB | 0.303 LSB | | | | extracted ladder | mazethresh.toml |
+| DNL, mismatch | within +-0.5 LSB | 0.313 LSB | | | | extracted ladder | mazethresh.toml |
 | INL | within +-1 LSB | 0.013 LSB | 0.020 | 0.025 | 0.035 | extracted ladder | mazethresh.toml |
-| INL, mismatch | within +-1 LSB | 0.341 LSB | | | | extracted ladder | mazethresh.toml |
+| INL, mismatch | within +-1 LSB | 0.294 LSB | | | | extracted ladder | mazethresh.toml |
 | monotonic, with mismatch | every code | yes | yes | yes | yes | extracted ladder | mazethresh.toml |
 | settling 127 to 128, to 0.5 LSB from the clock edge | at most 5 ns | 0.83 ns | 1.35 | 2.80 | 1.11 | extracted ladder | mazethresh.toml |
 | settling 128 to 127 | at most 5 ns | 0.69 ns | 1.53 | 0.53 | 1.56 | extracted ladder | mazethresh.toml |
@@ -103,7 +103,7 @@ The corners are tt (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 105 C, worst-case passiv
 | supply current, codes ramping at 100 MHz, comparator idle | at most 1.5 mA | 1.036 mA | | | | extracted ladder | mazethresh.toml |
 | clocked level error, 20 codes | at most 3 LSB | 0.152 LSB | 0.126 | 0.207 | 0.323 | extracted ladder | mazethresh.toml |
 | test-mode transition code error, offset removed | within +-1 LSB | 0 LSB | 1 | 1 | 1 | extracted ladder | mazethresh.toml |
-| test mode, two mismatch samples | within +-1 LSB | 1 and 0 LSB | | | | extracted ladder | mazethresh.toml |
+| test mode, two mismatch samples | within +-1 LSB | 0 and 1 LSB | | | | extracted ladder | mazethresh.toml |
 | model INL against transistor INL, every code | at most 0.25 LSB | 0.012 LSB | 0.014 | 0.009 | 0.036 | model and extracted ladder | mazethresh.toml |
 | comparator decision, 0.25 LSB at the bottom of the window | at most 30 ns | 3.53 ns | 5.49 | 2.36 | 5.13 | schematic | mazethresh.toml |
 | comparator decision, 0.25 LSB at the top of the window | at most 30 ns | 5.95 ns | 8.85 | 3.89 | 15.69 | schematic | mazethresh.toml |
@@ -138,7 +138,7 @@ Carries inside the binary section and short steps near the ends of the window se
 
 The comparator's input-referred noise is 0.09 to 0.17 LSB a decision with its full integration window, and 0.13 to 0.24 LSB with half of it. These are estimates from .noise runs in the evaluation bias, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
-The corners pair slow devices with high rppd and fast devices with low rppd. signoff/crossings.toml holds the crossings where they pull apart, and its worst figures are a code-0 error of +0.931 LSB (ff, 1.08 V, 105 C, best-case rppd), a full-scale error of +0.537 LSB (sf, 1.08 V, 105 C), and with 16 seeds at ss, 1.08 V, 105 C with best-case rppd a DNL of 0.346 LSB and an INL of 0.319 LSB, every sample monotonic (`signoff run signoff/crossings.toml`, extracted ladder).
+The corners pair slow devices with high rppd and fast devices with low rppd. signoff/crossings.toml holds the crossings where they pull apart, and its worst figures are a code-0 error of +0.931 LSB (ff, 1.08 V, 105 C, best-case rppd), a full-scale error of +0.537 LSB (sf, 1.08 V, 105 C), and with 16 seeds at ss, 1.08 V, 105 C with best-case rppd a DNL of 0.338 LSB and an INL of 0.291 LSB, every sample monotonic (`signoff run signoff/crossings.toml`, extracted ladder).
 
 ## Curves
 

@@ -85,3 +85,12 @@ The settling bench first held 32 to 31 and 64 to 63 for one 10 ns period. On the
 tt the output was still 0.0113 LSB from its final level in the last 2 ns of the 64 to 63 hold,
 over the bench's 0.01 LSB steadiness check, so the run gave no figure. Every step is now held
 20 ns, which adds 20 ns to the run.
+
+## Shorted dummies in the merged netlist
+
+The merged netlist that the transient benches simulate first kept the 264 dummy segments whose
+two ends and body all sit on vss. They carry nothing and couple vss to itself, so
+layout/merge_fingers.py now leaves them out, which cut a settling run at tt from 240 s to 220 s
+with the same figures to the last printed digit. The fixed seeds then fall on other devices, so
+the mismatch samples changed: the worst DNL of 16 seeds at tt went from 0.303 to 0.313 LSB and
+the worst INL from 0.341 to 0.294 LSB (CI runs before and after).
