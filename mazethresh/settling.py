@@ -16,6 +16,10 @@ STEADY = 2 * NS
 STEADY_LSB = 0.01
 # the major carry's glitch impulse is taken over 20 ns
 MAJOR_SPAN = 20 * NS
+# the tail is what is left once the switching transient is over; its largest excursion shows how near
+# a carry's figure sits to the band
+TAIL_START = 1.5 * NS
+FINE_BAND = 0.5
 SPAN_SLACK = 0.05 * NS
 STEP = re.compile(r"^(\d+):(\d+)@([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)$")
 
@@ -82,22 +86,35 @@ def steady_level(time, wave, stop, band):
     return level
 
 
-def settle(time, output, edge, stop, band):
+def last_exit(times, error, band):
+    """the time at which the error last leaves the band, interpolated, or the window's start"""
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if len(outside) == 0:
+        return times[0]
+    index = outside[-1]
+    limit = band if error[index] > 0 else -band
+    return times[index] + (limit - error[index]) * (times[index + 1] - times[index]) / (
+        error[index + 1] - error[index])
+
+
+def settle(time, output, edge, stop, band, direction):
+    """settling to the band and to the fine band, tail excursion in LSB (positive beyond the final level in
+    the step's direction) and glitch area, from the clock edge"""
     if stop - edge <= STEADY:
         raise MeasurementError(f"window after the edge at {edge / NS:.4g} ns is shorter than the steady span")
     times, wave = window(time, output, edge, stop)
     final = steady_level(times, wave, stop, band)
     error = wave - final
 
-    outside = np.nonzero(np.abs(error) > band)[0]
-    if len(outside) == 0:
-        settled = edge
-    else:
-        index = outside[-1]
-        limit = band if error[index] > 0 else -band
-        settled = times[index] + (limit - error[index]) * (times[index + 1] - times[index]) / (
-            error[index + 1] - error[index])
-    return final, settled - edge, absolute_integral(times, error)
+    _, excursion = window(times, error * direction, edge + TAIL_START, stop)
+    tail = float(excursion[np.argmax(np.abs(excursion))]) / (2 * band)
+    return {
+        "final": final,
+        "settle": last_exit(times, error, band) - edge,
+        "fine": last_exit(times, error, band * FINE_BAND) - edge,
+        "tail": tail,
+        "area": absolute_integral(times, error),
+    }
 
 
 def measure(time, output, clock, steps, vdd):
@@ -123,17 +140,21 @@ def measure(time, output, clock, steps, vdd):
             raise MeasurementError(f"{name} is held {(stop - edge) / NS:.3f} ns, where the major carry's "
                                    f"glitch is taken over {MAJOR_SPAN / NS:g} ns")
         start = float(np.interp(edge, time, output))
+        sign = 1 if after > before else -1
         try:
-            final, delay, area = settle(time, output, edge, stop, band)
+            found = settle(time, output, edge, stop, band, sign)
         except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
-        moved = (final - start) * np.sign(after - before)
+        moved = (found["final"] - start) * sign
         if moved <= band:
-            raise MeasurementError(f"{name} moves the output {(final - start) / lsb(vdd):+.3f} LSB")
-        results.setdefault((before, after), []).append((delay, area))
+            raise MeasurementError(f"{name} moves the output {(found['final'] - start) / lsb(vdd):+.3f} LSB")
+        results.setdefault((before, after), []).append(found)
 
-    delays = {direction: max(delay for delay, _ in found) / NS for direction, found in results.items()}
-    areas = {direction: max(area for _, area in found) * 1e12 for direction, found in results.items()}
+    # a step taken more than once keeps its worst
+    def worst(key, scale):
+        return {direction: max((found[key] for found in runs), key=abs) * scale for direction, runs in results.items()}
+
+    delays, fine, tails, areas = worst("settle", 1 / NS), worst("fine", 1 / NS), worst("tail", 1), worst("area", 1e12)
     up, down = MAJOR, MAJOR[::-1]
     figures = {
         "settle_up_ns": delays[up],
@@ -141,12 +162,14 @@ def measure(time, output, clock, steps, vdd):
         "settle_peak_ns": max(delays[up], delays[down]),
         "glitch_peak_pvs": max(areas[up], areas[down]),
     }
-    for before, after in DIRECTIONS:
-        figures[f"settle_{before}_{after}_ns"] = delays[(before, after)]
-    for before, after in DIRECTIONS:
-        figures[f"glitch_{before}_{after}_pvs"] = areas[(before, after)]
+    for prefix, values, unit in [("settle", delays, "ns"), ("settle_fine", fine, "ns"), ("tail", tails, "lsb"),
+                                 ("glitch", areas, "pvs")]:
+        for before, after in DIRECTIONS:
+            figures[f"{prefix}_{before}_{after}_{unit}"] = values[(before, after)]
     figures["settle_carry_peak_ns"] = max(delays[direction] for direction in DIRECTIONS)
     figures["glitch_carry_peak_pvs"] = max(areas[direction] for direction in DIRECTIONS)
+    figures["settle_fine_carry_peak_ns"] = max(fine[direction] for direction in DIRECTIONS)
+    figures["tail_carry_peak_lsb"] = max(abs(tails[direction]) for direction in DIRECTIONS)
     return figures
 
 

@@ -13,11 +13,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DIRECTIONS = synthetic.DIRECTIONS
 
 LOCKED = ["settle_up_ns", "settle_down_ns", "settle_peak_ns", "glitch_peak_pvs"]
-FIGURES = (LOCKED + [f"settle_{before}_{after}_ns" for before, after in DIRECTIONS]
-           + [f"glitch_{before}_{after}_pvs" for before, after in DIRECTIONS]
-           + ["settle_carry_peak_ns", "glitch_carry_peak_pvs"])
+PER_STEP = [("settle", "ns"), ("settle_fine", "ns"), ("tail", "lsb"), ("glitch", "pvs")]
+PEAKS = ["settle_carry_peak_ns", "glitch_carry_peak_pvs", "settle_fine_carry_peak_ns", "tail_carry_peak_lsb"]
+FIGURES = (LOCKED + [f"{prefix}_{before}_{after}_{unit}" for prefix, unit in PER_STEP for before, after in DIRECTIONS]
+           + PEAKS)
 STEPS = synthetic.step_list(synthetic.carry_steps(synthetic.FIRST_SLOW))
 GLITCH_SETTLE, GLITCH_AREA = synthetic.glitch_answer()
+GLITCH_FINE, _ = synthetic.glitch_answer(synthetic.LSB / 4)
 
 
 def answer(tau):
@@ -28,31 +30,51 @@ def area(tau):
     return synthetic.exponential_area(tau)
 
 
+def step_answers(tau):
+    """settle, settle_fine, tail and glitch of one 1 LSB step made by synthetic.carry_steps"""
+    if tau is synthetic.GLITCH:
+        return {"settle": GLITCH_SETTLE, "settle_fine": GLITCH_FINE, "tail": 0.0, "glitch": GLITCH_AREA}
+    if isinstance(tau, tuple):
+        settle, tail, glitch = synthetic.overshoot_answer(tau)
+        return {"settle": settle, "settle_fine": synthetic.overshoot_answer(tau, 0.25)[0], "tail": tail,
+                "glitch": glitch}
+    return {"settle": answer(tau), "settle_fine": synthetic.SWITCH_DELAY / synthetic.NS + tau * np.log(4),
+            "tail": synthetic.exponential_tail(tau), "glitch": area(tau)}
+
+
 def expected(taus):
     """every figure of a record made from taus by synthetic.carry_steps"""
-    settles = {direction: GLITCH_SETTLE if tau is synthetic.GLITCH else answer(tau) for direction, tau in taus.items()}
-    areas = {direction: GLITCH_AREA if tau is synthetic.GLITCH else area(tau) for direction, tau in taus.items()}
-    up, down = (127, 128), (128, 127)
-    figures = {"settle_up_ns": settles[up], "settle_down_ns": settles[down],
-               "settle_peak_ns": max(settles[up], settles[down]), "glitch_peak_pvs": max(areas[up], areas[down])}
-    for before, after in DIRECTIONS:
-        figures[f"settle_{before}_{after}_ns"] = settles[(before, after)]
-    for before, after in DIRECTIONS:
-        figures[f"glitch_{before}_{after}_pvs"] = areas[(before, after)]
-    figures["settle_carry_peak_ns"] = max(settles[direction] for direction in DIRECTIONS)
-    figures["glitch_carry_peak_pvs"] = max(areas[direction] for direction in DIRECTIONS)
+    answers = {direction: step_answers(tau) for direction, tau in taus.items()}
+    figures = {}
+    for (before, after), found in answers.items():
+        for prefix, unit in PER_STEP:
+            figures[f"{prefix}_{before}_{after}_{unit}"] = found[prefix]
+    up, down = answers[(127, 128)], answers[(128, 127)]
+    figures.update(settle_up_ns=up["settle"], settle_down_ns=down["settle"],
+                   settle_peak_ns=max(up["settle"], down["settle"]), glitch_peak_pvs=max(up["glitch"], down["glitch"]),
+                   settle_carry_peak_ns=max(found["settle"] for found in answers.values()),
+                   glitch_carry_peak_pvs=max(found["glitch"] for found in answers.values()),
+                   settle_fine_carry_peak_ns=max(found["settle_fine"] for found in answers.values()),
+                   tail_carry_peak_lsb=max(abs(found["tail"]) for found in answers.values()))
     return figures
 
 
 def check(result, figures):
     assert result.status == 0, result.stderr
-    assert len(FIGURES) == 34
+    assert len(FIGURES) == 64
     assert list(result.figures) == FIGURES
     for name, value in figures.items():
-        if name.endswith("_ns"):
+        if name.endswith("_ns") or name.endswith("_lsb"):
             assert result.figures[name] == pytest.approx(value, abs=1e-3), name
         else:
             assert result.figures[name] == pytest.approx(value, rel=1e-3), name
+
+
+def measure_taus(tmp_path, measure, taus, name="record.dat"):
+    steps = synthetic.carry_steps(taus)
+    path = tmp_path / name
+    synthetic.write_record(path, *synthetic.exponential_steps(steps))
+    return measure("settling", path, "--steps", synthetic.step_list(steps), "--vdd", 1.2)
 
 
 # known answers
@@ -64,32 +86,38 @@ def test_known_exponential_answers():
     assert GLITCH_AREA == pytest.approx(5.238, abs=1e-3)
     # the triangle falls through 0.5 LSB (0.59 mV) of its 50 mV height 0.504 ns after the edge
     assert GLITCH_SETTLE == pytest.approx(0.5038, abs=1e-4)
+    # 1.3 ns after the switch a 0.9 ns exponential is 0.236 LSB short of its level
+    assert synthetic.exponential_tail(0.9) == pytest.approx(-0.2359, abs=1e-4)
+    # 2 LSB of overshoot decaying with 1.3 ns: 2/e left at 1.5 ns, 0.5 LSB at 0.2 + 1.3 ln 4 ns
+    settle, tail, glitch = synthetic.overshoot_answer(synthetic.overshoot(2.0, 1.3))
+    assert tail == pytest.approx(0.7358, abs=1e-4)
+    assert settle == pytest.approx(2.0022, abs=1e-4)
+    assert glitch == pytest.approx(1.2 / 1020 * (0.2e-9 + 2.6e-9) * 1e12, rel=5e-3)
 
 
-def test_every_carry_slowest_first(cases, measure):
-    result = measure("settling", cases / "first_slow.dat", "--steps", STEPS, "--vdd", 1.2)
-    check(result, expected(synthetic.FIRST_SLOW))
-    assert result.figures["settle_up_ns"] == pytest.approx(answer(0.55), abs=1e-3)
-    assert result.figures["settle_down_ns"] == pytest.approx(answer(0.35), abs=1e-3)
+@pytest.mark.parametrize("name, taus, slowest, glitch", [
+    ("first_slow.dat", synthetic.FIRST_SLOW, (31, 32), (224, 223)),
+    ("last_slow.dat", synthetic.LAST_SLOW, (224, 223), (31, 32)),
+])
+def test_every_carry(cases, measure, name, taus, slowest, glitch):
+    steps = synthetic.step_list(synthetic.carry_steps(taus))
+    result = measure("settling", cases / name, "--steps", steps, "--vdd", 1.2)
+    check(result, expected(taus))
+    before, after = slowest
     assert result.figures["settle_carry_peak_ns"] == pytest.approx(answer(0.9), abs=1e-3)
-    assert result.figures["settle_31_32_ns"] == pytest.approx(answer(0.9), abs=1e-3)
+    assert result.figures[f"settle_{before}_{after}_ns"] == pytest.approx(answer(0.9), abs=1e-3)
+    assert result.figures["settle_fine_carry_peak_ns"] == pytest.approx(0.2 + 0.9 * np.log(4), abs=1e-3)
+    assert result.figures[f"tail_{before}_{after}_lsb"] == pytest.approx(-0.2359, abs=1e-3)
+    assert result.figures["tail_carry_peak_lsb"] == pytest.approx(0.2359, abs=1e-3)
+    before, after = glitch
     assert result.figures["glitch_carry_peak_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
-    assert result.figures["glitch_224_223_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
-    # the locked glitch figure keeps to 127/128
-    assert result.figures["glitch_peak_pvs"] == pytest.approx(area(0.55), rel=1e-3)
-
-
-def test_every_carry_slowest_last(cases, measure):
-    steps = synthetic.step_list(synthetic.carry_steps(synthetic.LAST_SLOW))
-    result = measure("settling", cases / "last_slow.dat", "--steps", steps, "--vdd", 1.2)
-    check(result, expected(synthetic.LAST_SLOW))
-    assert result.figures["settle_up_ns"] == pytest.approx(answer(0.35), abs=1e-3)
-    assert result.figures["settle_down_ns"] == pytest.approx(answer(0.55), abs=1e-3)
-    assert result.figures["settle_peak_ns"] == pytest.approx(answer(0.55), abs=1e-3)
-    assert result.figures["settle_carry_peak_ns"] == pytest.approx(answer(0.9), abs=1e-3)
-    assert result.figures["settle_224_223_ns"] == pytest.approx(answer(0.9), abs=1e-3)
-    assert result.figures["glitch_carry_peak_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
-    assert result.figures["glitch_31_32_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
+    assert result.figures[f"glitch_{before}_{after}_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
+    assert result.figures[f"tail_{before}_{after}_lsb"] == pytest.approx(0, abs=1e-6)
+    # the locked figures keep to 127/128
+    major = {(127, 128): taus[(127, 128)], (128, 127): taus[(128, 127)]}
+    assert result.figures["settle_up_ns"] == pytest.approx(answer(major[(127, 128)]), abs=1e-3)
+    assert result.figures["settle_down_ns"] == pytest.approx(answer(major[(128, 127)]), abs=1e-3)
+    assert result.figures["glitch_peak_pvs"] == pytest.approx(area(max(major.values())), rel=1e-3)
 
 
 def test_major_carry_glitch(cases, measure):
@@ -99,6 +127,25 @@ def test_major_carry_glitch(cases, measure):
     assert result.figures["glitch_peak_pvs"] == pytest.approx(GLITCH_AREA, rel=1e-3)
     assert result.figures["settle_up_ns"] == pytest.approx(GLITCH_SETTLE, abs=1e-3)
     assert result.figures["settle_carry_peak_ns"] == pytest.approx(answer(0.9), abs=1e-3)
+
+
+# the major carry rises with 2 LSB of overshoot and falls short by 0.236 LSB at 1.5 ns, so its two tails
+# have opposite signs, and the other tail is taken either below or above it
+@pytest.mark.parametrize("other, peak", [((1.0, 1.3), 0.7358), ((4.0, 1.3), 1.4715)])
+def test_overshoot_tails_both_signs(tmp_path, measure, other, peak):
+    taus = dict(synthetic.FIRST_SLOW)
+    taus[(127, 128)] = synthetic.overshoot(2.0, 1.3)
+    taus[(128, 127)] = 0.9
+    taus[(191, 192)] = synthetic.overshoot(*other)
+    result = measure_taus(tmp_path, measure, taus)
+    check(result, expected(taus))
+    assert result.figures["tail_127_128_lsb"] == pytest.approx(0.7358, abs=1e-3)
+    assert result.figures["tail_128_127_lsb"] == pytest.approx(-0.2359, abs=1e-3)
+    assert result.figures["tail_191_192_lsb"] == pytest.approx(other[0] * np.exp(-1.0), abs=1e-3)
+    assert result.figures["tail_carry_peak_lsb"] == pytest.approx(peak, abs=1e-3)
+    # 2 LSB decaying with 1.3 ns leaves 0.5 LSB at 0.2 + 1.3 ln 4 and 0.25 LSB at 0.2 + 1.3 ln 8
+    assert result.figures["settle_127_128_ns"] == pytest.approx(2.0022, abs=1e-3)
+    assert result.figures["settle_fine_127_128_ns"] == pytest.approx(2.9033, abs=1e-3)
 
 
 @pytest.mark.parametrize("first, second", [(0.7, 0.25), (0.25, 0.7)])

@@ -76,6 +76,12 @@ GLITCH_BASE = 0.2 * NS
 GLITCH_START = 0.1 * NS
 RAMP = 5e-12
 GLITCH = None
+TAIL_START = 1.5 * NS
+
+
+def overshoot(height_lsb, tau_ns):
+    """a step with a 5 ps ramp that lands height_lsb beyond its final level and decays back with tau_ns"""
+    return ("overshoot", height_lsb, tau_ns)
 
 
 def glitch_corners(nominal):
@@ -85,12 +91,18 @@ def glitch_corners(nominal):
 
 
 def step_output(time, steps, vdd=VDD):
-    """each step an exponential of time constant tau, or with tau GLITCH a 5 ps ramp and a triangular glitch"""
+    """each step an exponential of time constant tau, or with tau GLITCH a 5 ps ramp and a triangular glitch,
+    or an overshoot()"""
     output = np.zeros_like(time)
     for before, after, nominal, tau in steps:
         change = level(after, vdd) - level(before, vdd)
         begin, apex, _ = glitch_corners(nominal)
-        if tau is GLITCH:
+        if isinstance(tau, tuple):
+            _, height, decay = tau
+            ramp = np.clip((time - begin) / RAMP, 0, 1)
+            late = np.exp(-np.clip(time - begin, 0, None) / (decay * NS))
+            output += ramp * (change + np.sign(change) * height * LSB * late)
+        elif tau is GLITCH:
             output += change * np.clip((time - begin) / RAMP, 0, 1)
             output += GLITCH_HEIGHT * np.clip(1 - np.abs(time - apex) / (GLITCH_BASE / 2), 0, None)
         else:
@@ -116,12 +128,29 @@ def exponential_area(tau_ns, steps_lsb=1.0):
     return abs(steps_lsb) * LSB * (SWITCH_DELAY + tau_ns * NS) * 1e12
 
 
-def glitch_answer():
-    """settling and area of a 1 LSB step, either way, with the triangular glitch"""
-    band = LSB / 2
+def exponential_tail(tau_ns, steps_lsb=1.0):
+    """what is left of the step at TAIL_START, short of the final level, so negative"""
+    return -abs(steps_lsb) * math.exp(-(TAIL_START - SWITCH_DELAY) / (tau_ns * NS))
+
+
+def glitch_answer(band=LSB / 2):
+    """settling to the band and area of a 1 LSB step, either way, with the triangular glitch"""
     settle = SWITCH_DELAY + RAMP + GLITCH_START + GLITCH_BASE * (1 - band / (2 * GLITCH_HEIGHT))
     area = LSB * (SWITCH_DELAY + RAMP / 2) + GLITCH_HEIGHT * GLITCH_BASE / 2
     return settle / NS, area * 1e12
+
+
+def overshoot_answer(step, band_lsb=0.5):
+    """settling to band_lsb, tail in LSB and area in pV s of a 1 LSB overshoot() step"""
+    _, height, decay = step
+    settle = SWITCH_DELAY / NS + decay * math.log(height / band_lsb)
+    tail = height * math.exp(-(TAIL_START - SWITCH_DELAY) / (decay * NS))
+    # the ramp's few ps are summed on a fine grid, the rest is closed form
+    ramp = np.linspace(0, RAMP, 20001)
+    error = np.abs(ramp / RAMP * (1 + height * np.exp(-ramp / (decay * NS))) - 1) * LSB
+    area = (LSB * SWITCH_DELAY + np.sum(0.5 * (error[1:] + error[:-1]) * np.diff(ramp))
+            + height * LSB * decay * NS * math.exp(-RAMP / (decay * NS)))
+    return settle, tail, area * 1e12
 
 
 def write_record(path, time, output, clocks):
