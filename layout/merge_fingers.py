@@ -5,6 +5,10 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from mazethresh.netlist import unfolded  # noqa: E402
+
 RAILS = ("vdd", "vss")
 JUNCTIONS = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -31,18 +35,6 @@ def parameters(fields):
     return values
 
 
-def unfolded(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("a continuation line comes first")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def oriented(drain, source):
     # the switch's own node is the drain, as in the schematic
     if source in RAILS or (drain not in RAILS and drain > source):
@@ -65,7 +57,7 @@ def merge(text):
     prelude, header, devices, body, ends = [], [], collections.OrderedDict(), [], []
     inside = False
     shorted = 0
-    lines = unfolded(text)
+    lines = unfolded(text, NetlistError)
     loose = floating(lines)
     for line in lines:
         fields = line.split()

@@ -20,12 +20,13 @@ def number(text):
     return float(match.group(1)) * SCALE[suffix]
 
 
-def unfolded(text):
+def unfolded(text, error=MeasurementError):
+    """the netlist's lines with every continuation joined to the line it continues"""
     lines = []
     for line in text.splitlines():
         if line.startswith("+"):
             if not lines:
-                raise MeasurementError("the netlist begins with a continuation line")
+                raise error("the netlist begins with a continuation line")
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
