@@ -1,7 +1,7 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all build function test pytest signoff decks check-decks crossings clean
+.PHONY: all build function test pytest signoff decks check-decks crossings settling-rc settling-feed clean
 
 all: function
 
@@ -34,6 +34,27 @@ CROSSINGS := ff_hot_low,sf_hot_low,fs_hot_low,ss_hot_bcs,ff_cold_wcs,sf_cold_low
 crossings: build
 	signoff sim signoff/crossings.toml linearity settling function comparator --corner $(CROSSINGS) \
 		--samples 0 --out build/crossings
+
+# the settling steps once at slow on the resistive extraction, and on the lane's 2 Ohm supply feed, outside CI;
+# doc/records keeps what each printed
+SETTLING_RECORDS := build/settling-records
+
+settling-rc: build
+	@mkdir -p $(SETTLING_RECORDS)
+	$(PYTHON) scripts/record_configs.py resistive > $(SETTLING_RECORDS)/mazethresh_rc.toml
+	signoff sim $(SETTLING_RECORDS)/mazethresh_rc.toml settling --corner slow --samples 0 \
+		--out $(SETTLING_RECORDS)/rc > $(SETTLING_RECORDS)/rc.log
+	cp $(SETTLING_RECORDS)/rc/spec/settling/slow/post.log doc/records/settling_slow_rc.txt
+
+settling-feed: build
+	@mkdir -p $(SETTLING_RECORDS)
+	steps=$$($(PYTHON) scripts/gen_benches.py --feed --out $(SETTLING_RECORDS)) && \
+	$(PYTHON) scripts/record_configs.py feed --deck $(SETTLING_RECORDS)/settling_feed.sp --steps $$steps \
+		> $(SETTLING_RECORDS)/mazethresh_feed.toml
+	signoff sim $(SETTLING_RECORDS)/mazethresh_feed.toml settling --corner slow --samples 0 \
+		--out $(SETTLING_RECORDS)/feed > $(SETTLING_RECORDS)/feed.log
+	cat $(SETTLING_RECORDS)/feed/spec/settling/slow/post.log > doc/records/settling_slow_feed.txt
+	grep -E '^(charge|vdd|vss)_' $(SETTLING_RECORDS)/feed/spec/settling/slow/run.log >> doc/records/settling_slow_feed.txt
 
 decks:
 	$(PYTHON) scripts/gen_benches.py

@@ -364,3 +364,37 @@ def test_empty_and_missing_records_fail(tmp_path, measure):
 
 def test_missing_supply_fails(cases, measure):
     assert measure("settling", cases / "first_slow.dat", "--steps", STEPS).failed()
+
+
+# the supply-feed record
+
+def test_feed_deck_adds_a_full_window_step_on_the_feed():
+    steps = gen_benches.feed_steps(gen_benches.settling_steps())
+    assert [step[:2] for step in steps[-3:]] == [(223, 0), (0, 255), (255, 0)]
+    assert [step[3] for step in steps[-3:]] == [20.0, 40.0, 40.0]
+    deck = gen_benches.settling_deck(steps, 2.0)
+    assert "rfeed_vdd vdd vdd_ip 2\n" in deck and "rfeed_vss vss_ip vss 2\n" in deck
+    assert "+ pad out decision vdd_ip vss_ip mazethresh_top" in deck
+    assert "xcode0 code0 icode0 vdd vss sg13g2_buf_1" in deck
+    # the charge of each full-window step is taken over its first two periods against the next two
+    assert "q_rise_step integ v(vdd,vdd_ip) from=445n to=465n" in deck
+    assert "q_rise_quiet integ v(vdd,vdd_ip) from=465n to=485n" in deck
+    assert "q_fall_step integ v(vdd,vdd_ip) from=485n to=505n" in deck
+    assert "tran 10p 525n 0 100p" in deck
+    # the signed-off deck keeps the ideal rails
+    assert "rfeed" not in gen_benches.settling_deck(gen_benches.settling_steps())
+
+
+def test_record_configurations():
+    from scripts import record_configs
+    text = (ROOT / "signoff" / "mazethresh.toml").read_text()
+    resistive = record_configs.resistive(text)
+    assert 'name = "mazethresh_rc"' in resistive and 'parasitics = "rc"\n' in resistive
+    assert "dac_ladder_merged" not in resistive
+    fed = record_configs.feed(text, "build/feed.sp", "31:32@25")
+    assert 'deck = "build/feed.sp"' in fed and "--steps 31:32@25\"" in fed
+    assert fed.count("settle.dat --steps") == 1 and "benches/settling.sp" not in fed
+    with pytest.raises(record_configs.ConfigError):
+        record_configs.resistive(text.replace('parasitics = "c"', 'parasitics = "rc"'))
+    with pytest.raises(record_configs.ConfigError):
+        record_configs.feed(text + '\nname = "mazethresh"\n', "build/feed.sp", "31:32@25")
