@@ -26,12 +26,23 @@ def cpu_seconds(stat):
     return (int(fields[11]) + int(fields[12])) / TICKS, int(fields[19])
 
 
+def run_folder(pid):
+    # a command bench starts in the project's root and is told its run folder
+    with open(f"/proc/{pid}/environ", "rb") as handle:
+        for item in handle.read().split(b"\0"):
+            if item.startswith(b"SIGNOFF_DIR="):
+                return os.path.realpath(item[len(b"SIGNOFF_DIR="):].decode(errors="replace"))
+    return None
+
+
 def sample(root, seen):
     for entry in os.scandir("/proc"):
         if not entry.name.isdigit():
             continue
         try:
             folder = os.readlink(f"/proc/{entry.name}/cwd")
+            if folder == root:
+                folder = run_folder(entry.name) or folder
             with open(f"/proc/{entry.name}/stat") as handle:
                 stat = handle.read()
         except OSError:

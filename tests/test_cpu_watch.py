@@ -79,3 +79,18 @@ def test_watch_records_a_process_in_a_run_folder(tmp_path):
     assert watcher.wait(timeout=20) == 0
     count, average, _, _ = rows_by_bench(out)[("demo", "busy")]
     assert count == 1 and 0.6 < average < 1.3
+
+
+def test_watch_finds_a_command_bench_by_its_run_folder(tmp_path):
+    folder = tmp_path / "build" / "signoff" / "demo" / "spec" / "command" / "slow"
+    folder.mkdir(parents=True)
+    out = tmp_path / "samples.csv"
+    watcher = subprocess.Popen([sys.executable, str(ROOT / "scripts" / "cpu_watch.py"), "watch", str(out),
+                                "--period", "0.1"], cwd=tmp_path)
+    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    busy = subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 1.0\n"
+                           "while time.process_time() < end: pass\n"], cwd=tmp_path, env=environment)
+    assert busy.returncode == 0
+    watcher.terminate()
+    assert watcher.wait(timeout=20) == 0
+    assert rows_by_bench(out)[("demo", "command")][0] == 1
