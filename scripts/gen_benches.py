@@ -154,17 +154,18 @@ def feed_measures(steps, feed):
     # charge from vdd over the two periods after the full-window edge, less that of the two quiet periods after
     rise, fall = steps[-2][2], steps[-1][2]
     span = HOLD_NS
-    lines = []
+    lines = [f"let feed_current = (v(vdd) - v(vdd_ip)) / {feed:g}"]
     for name, edge in (("rise", rise), ("fall", fall)):
-        lines += [f"meas tran q_{name}_step integ v(vdd,vdd_ip) from={edge:g}n to={edge + span:g}n",
-                  f"meas tran q_{name}_quiet integ v(vdd,vdd_ip) from={edge + span:g}n to={edge + 2 * span:g}n",
-                  f"let charge_{name}_pc = (q_{name}_step - q_{name}_quiet) / {feed:g} * 1e12",
+        lines += [f"meas tran q_{name}_step integ feed_current from={edge:g}n to={edge + span:g}n",
+                  f"meas tran q_{name}_quiet integ feed_current from={edge + span:g}n to={edge + 2 * span:g}n",
+                  f"let charge_{name}_pc = (q_{name}_step - q_{name}_quiet) * 1e12",
                   f"print charge_{name}_pc"]
     first = steps[0][2]
+    # the static drop is read between the clock edges before the first step
     lines += [f"meas tran vdd_low min v(vdd_ip) from={first - 5:g}n to={steps[-1][2] + steps[-1][3]:g}n",
               f"meas tran vss_high max v(vss_ip) from={first - 5:g}n to={steps[-1][2] + steps[-1][3]:g}n",
-              f"meas tran vdd_mean avg v(vdd_ip) from={first - 5:g}n to={first:g}n",
-              f"meas tran vss_mean avg v(vss_ip) from={first - 5:g}n to={first:g}n",
+              f"meas tran vdd_mean avg v(vdd_ip) from={first - 4:g}n to={first - 1:g}n",
+              f"meas tran vss_mean avg v(vss_ip) from={first - 4:g}n to={first - 1:g}n",
               "let vdd_droop_peak_mv = (v(vdd)[0] - vdd_low) * 1e3",
               "let vss_rise_peak_mv = vss_high * 1e3",
               "let vdd_drop_static_mv = (v(vdd)[0] - vdd_mean) * 1e3",

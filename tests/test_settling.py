@@ -377,9 +377,10 @@ def test_feed_deck_adds_a_full_window_step_on_the_feed():
     assert "+ pad out decision vdd_ip vss_ip mazethresh_top" in deck
     assert "xcode0 code0 icode0 vdd vss sg13g2_buf_1" in deck
     # the charge of each full-window step is taken over its first two periods against the next two
-    assert "q_rise_step integ v(vdd,vdd_ip) from=445n to=465n" in deck
-    assert "q_rise_quiet integ v(vdd,vdd_ip) from=465n to=485n" in deck
-    assert "q_fall_step integ v(vdd,vdd_ip) from=485n to=505n" in deck
+    assert "let feed_current = (v(vdd) - v(vdd_ip)) / 2" in deck
+    assert "q_rise_step integ feed_current from=445n to=465n" in deck
+    assert "q_rise_quiet integ feed_current from=465n to=485n" in deck
+    assert "q_fall_step integ feed_current from=485n to=505n" in deck
     assert "tran 10p 525n 0 100p" in deck
     # the signed-off deck keeps the ideal rails
     assert "rfeed" not in gen_benches.settling_deck(gen_benches.settling_steps())
