@@ -69,20 +69,20 @@ def clock_edges(time, clock, steps, vdd):
     return edges
 
 
-def windows(time, clock, steps, vdd):
-    """each step from its clock edge to the next step's edge, the last to the end of the record"""
+def windows(time, clock, steps, vdd, lead=0.0):
+    """each step from its clock edge to lead before the next step's edge, the last to lead before the record's end"""
     edges = clock_edges(time, clock, steps, vdd)
-    return list(zip(edges, edges[1:] + [time[-1]]))
+    return [(edge, stop - lead) for edge, stop in zip(edges, edges[1:] + [time[-1]])]
 
 
-def steady_level(time, wave, stop, band):
+def steady_level(time, wave, stop, band, steady=STEADY_LSB):
     """the mean over the averaging span before stop, once the steady span before stop is seen to keep to it"""
     level = mean(*window(time, wave, stop - AVERAGE, stop))
     _, tail = window(time, wave, stop - STEADY, stop)
     stray = float(np.max(np.abs(tail - level))) / (2 * band)
-    if stray > STEADY_LSB:
+    if stray > steady:
         raise MeasurementError(f"output {stray:.4f} LSB from its final level within {STEADY / NS:g} ns before "
-                               f"{stop / NS:.4g} ns, more than {STEADY_LSB:g} LSB")
+                               f"{stop / NS:.4g} ns, more than {steady:g} LSB")
     return level
 
 
@@ -97,13 +97,13 @@ def last_exit(times, error, band):
         error[index + 1] - error[index])
 
 
-def settle(time, output, edge, stop, band, direction):
+def settle(time, output, edge, stop, band, direction, steady=STEADY_LSB):
     """settling to the band and to the fine band, tail excursion in LSB (positive beyond the final level in
     the step's direction) and glitch area, from the clock edge"""
     if stop - edge <= STEADY:
         raise MeasurementError(f"window after the edge at {edge / NS:.4g} ns is shorter than the steady span")
     times, wave = window(time, output, edge, stop)
-    final = steady_level(times, wave, stop, band)
+    final = steady_level(times, wave, stop, band, steady)
     error = wave - final
 
     _, excursion = window(times, error * direction, edge + TAIL_START, stop)
@@ -117,32 +117,34 @@ def settle(time, output, edge, stop, band, direction):
     }
 
 
-def measure(time, output, clock, steps, vdd):
+def measure(time, output, clock, steps, vdd, lead=0.0, steady=STEADY_LSB):
+    """lead and steady are for records on a supply feed, whose clock edges kick the output: each window then
+    ends lead before the next capturing edge, and its last 2 ns may stray by steady LSB"""
     present = {(before, after) for before, after, _ in steps}
     missing = [f"{before}:{after}" for before, after in DIRECTIONS if (before, after) not in present]
     if missing:
         raise MeasurementError(f"the step list has no {', '.join(missing)} step")
 
     band = lsb(vdd) / 2
-    spans = windows(time, clock, steps, vdd)
+    spans = windows(time, clock, steps, vdd, lead)
     first = spans[0][0]
-    if first - time[0] <= STEADY:
+    if first - lead - time[0] <= STEADY:
         raise MeasurementError(f"the record starts less than {STEADY / NS:g} ns before the first step")
     try:
-        steady_level(time, output, first, band)
+        steady_level(time, output, first - lead, band, steady)
     except MeasurementError as error:
         raise MeasurementError(f"before the first step: {error}") from None
 
     results = {}
     for (before, after, nominal), (edge, stop) in zip(steps, spans):
         name = f"step {before}:{after} at {nominal / NS:g} ns"
-        if {before, after} == set(MAJOR) and abs(stop - edge - MAJOR_SPAN) > SPAN_SLACK:
-            raise MeasurementError(f"{name} is held {(stop - edge) / NS:.3f} ns, where the major carry's "
+        if {before, after} == set(MAJOR) and abs(stop + lead - edge - MAJOR_SPAN) > SPAN_SLACK:
+            raise MeasurementError(f"{name} is held {(stop + lead - edge) / NS:.3f} ns, where the major carry's "
                                    f"glitch is taken over {MAJOR_SPAN / NS:g} ns")
-        start = float(np.interp(edge, time, output))
+        start = float(np.interp(edge - lead, time, output))
         sign = 1 if after > before else -1
         try:
-            found = settle(time, output, edge, stop, band, sign)
+            found = settle(time, output, edge, stop, band, sign, steady)
         except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
         moved = (found["final"] - start) * sign
@@ -179,12 +181,18 @@ def main():
     parser.add_argument("file", nargs="?", default="settling.dat", help="wrdata of v(out) v(clk)")
     parser.add_argument("--steps", required=True, help="FROM:TO@T,... with T the nominal clock edge in ns")
     parser.add_argument("--vdd", type=float, help="supply voltage, default $SIGNOFF_VDD")
+    parser.add_argument("--lead", type=float, default=0.0,
+                        help="ns before each next capturing edge at which a step's window ends, default 0")
+    parser.add_argument("--steady-lsb", type=float, default=STEADY_LSB,
+                        help=f"largest stray over a window's last 2 ns, default {STEADY_LSB:g} LSB")
     arguments = parser.parse_args()
+    if not 0 <= arguments.lead < 5 or not 0 < arguments.steady_lsb <= 1:
+        raise MeasurementError("--lead must lie in 0 to 5 ns and --steady-lsb in 0 to 1 LSB")
 
     vdd = supply_voltage(arguments.vdd)
     steps = parse_steps(arguments.steps)
     time, output, clock = record(input_path(arguments.file))
-    print_figures(measure(time, output, clock, steps, vdd))
+    print_figures(measure(time, output, clock, steps, vdd, arguments.lead * NS, arguments.steady_lsb))
 
 
 if __name__ == "__main__":

@@ -34,7 +34,10 @@ def feed(text, deck, steps):
     text = replace_once(text, SETTLING_DECK, f'deck = "{deck}"\n')
     start = text.index("post = \"python3 -m mazethresh.settling settle.dat --steps ")
     end = text.index("\n", start)
-    return text[:start] + f'post = "python3 -m mazethresh.settling settle.dat --steps {steps}"' + text[end:]
+    # every clock edge kicks the output on the feed, so each window ends before the next edge's kick and its
+    # last 2 ns may stray by 0.1 LSB
+    post = f"python3 -m mazethresh.settling settle.dat --steps {steps} --lead 0.5 --steady-lsb 0.1"
+    return text[:start] + f'post = "{post}"' + text[end:]
 
 
 def main():

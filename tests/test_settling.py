@@ -393,9 +393,47 @@ def test_record_configurations():
     assert 'name = "mazethresh_rc"' in resistive and 'parasitics = "rc"\n' in resistive
     assert "dac_ladder_merged" not in resistive
     fed = record_configs.feed(text, "build/feed.sp", "31:32@25")
-    assert 'deck = "build/feed.sp"' in fed and "--steps 31:32@25\"" in fed
+    assert 'deck = "build/feed.sp"' in fed and "--steps 31:32@25 --lead 0.5 --steady-lsb 0.1\"" in fed
     assert fed.count("settle.dat --steps") == 1 and "benches/settling.sp" not in fed
     with pytest.raises(record_configs.ConfigError):
         record_configs.resistive(text.replace('parasitics = "c"', 'parasitics = "rc"'))
     with pytest.raises(record_configs.ConfigError):
         record_configs.feed(text + '\nname = "mazethresh"\n', "build/feed.sp", "31:32@25")
+
+
+# a supply feed's clock kicks, 2 LSB at every edge
+
+def kicked_record(tmp_path):
+    steps = synthetic.carry_steps(synthetic.FIRST_SLOW)
+    end = (steps[-1][2] + 20) * synthetic.NS
+    time, output, clocks = synthetic.exponential_steps(steps, extra=synthetic.kick_corners(end))
+    path = tmp_path / "kicked.dat"
+    synthetic.write_record(path, time, synthetic.kicked(time, output, 2.0), clocks)
+    return path, synthetic.step_list(steps)
+
+
+def test_kicks_fail_the_steady_check(tmp_path, measure):
+    path, steps = kicked_record(tmp_path)
+    result = measure("settling", path, "--steps", steps, "--vdd", 1.2)
+    assert result.failed()
+    assert "before the first step" in result.stderr
+
+
+def test_kicks_with_a_lead_and_a_looser_steady_check(tmp_path, measure):
+    path, steps = kicked_record(tmp_path)
+    result = measure("settling", path, "--steps", steps, "--vdd", 1.2, "--lead", 0.5, "--steady-lsb", 0.05)
+    assert result.status == 0, result.stderr
+    # the last kick of a 20 ns hold falls through 0.5 LSB 0.3 ns after its peak, 15.4 ns after the edge,
+    # and that of a 10 ns hold 5.4 ns after it
+    assert result.figures["settle_31_32_ns"] == pytest.approx(15.4, abs=1e-3)
+    assert result.figures["settle_32_31_ns"] == pytest.approx(5.4, abs=1e-3)
+    assert result.figures["settle_carry_peak_ns"] == pytest.approx(15.4, abs=1e-3)
+    # the kicks lift the output, beyond the level of a rising step and short of a falling one
+    assert result.figures["tail_127_128_lsb"] == pytest.approx(2.0, abs=1e-3)
+    assert result.figures["tail_128_127_lsb"] == pytest.approx(-2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("option", [["--lead", "-1"], ["--lead", "6"], ["--steady-lsb", "0"], ["--steady-lsb", "2"],
+                                    ["--lead", "x"]])
+def test_bad_record_options_fail(cases, measure, option):
+    assert measure("settling", cases / "first_slow.dat", "--steps", STEPS, "--vdd", 1.2, *option).failed()

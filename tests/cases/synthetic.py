@@ -111,13 +111,35 @@ def step_output(time, steps, vdd=VDD):
     return output
 
 
-def exponential_steps(steps, end=None, vdd=VDD):
+def exponential_steps(steps, end=None, vdd=VDD, extra=()):
     """steps: (before, after, nominal_ns, tau_ns), the output starting at level(before) of the first"""
     end = (steps[-1][2] + 20) * NS if end is None else end
-    extra = [corner for _, _, nominal, tau in steps if tau is GLITCH for corner in glitch_corners(nominal)[2]]
+    extra = list(extra) + [corner for _, _, nominal, tau in steps if tau is GLITCH
+                           for corner in glitch_corners(nominal)[2]]
     time = step_grid([nominal * NS for _, _, nominal, _ in steps], end, extra)
     output = level(steps[0][0], vdd) + step_output(time, steps, vdd)
     return time, output, clock(time, vdd)
+
+
+def kicked(time, output, height_lsb, vdd=VDD):
+    """a supply feed's kick at every clock edge: a triangle of height_lsb from 0.1 ns before the edge's
+    mid-crossing, peaking 0.1 ns after it and gone 0.4 ns later; time must hold KICK_CORNERS"""
+    edges = np.concatenate([crossings_of_clock(time[-1], 0.15 * NS), crossings_of_clock(time[-1], 5.15 * NS)])
+    kick = np.zeros_like(time)
+    for edge in edges:
+        rise = np.clip((time - edge + 0.1 * NS) / (0.2 * NS), 0, 1)
+        fall = np.clip((edge + 0.5 * NS - time) / (0.4 * NS), 0, 1)
+        kick += np.minimum(rise, fall) * (time > edge - 0.1 * NS) * (time < edge + 0.5 * NS)
+    return output + height_lsb * LSB * kick
+
+
+def crossings_of_clock(end, offset):
+    return np.arange(offset, end, 10 * NS)
+
+
+def kick_corners(end):
+    return [edge + shift for offset in (0.15 * NS, 5.15 * NS) for edge in crossings_of_clock(end, offset)
+            for shift in (-0.1 * NS, 0.1 * NS, 0.5 * NS)]
 
 
 def exponential_answer(tau_ns, steps_lsb=1.0):
