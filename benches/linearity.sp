@@ -1,37 +1,42 @@
 linearity: static transfer of dac_driver and dac_ladder over all 256 codes
 
-* each op starts from zero: without a shunt the rppd internal nodes leave the first newton matrix
-* singular, and skipping the plain newton try saves its failed iterations before gmin stepping
+* without a shunt the rppd internal nodes leave the first newton matrix singular, and skipping the
+* plain newton try at the first point saves its failed iterations before gmin stepping. Each later
+* code starts from the one before.
 .option rshunt=1e12 noopiter
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* retimer outputs from kit cells
-vq0 iq0 0 0
-vq1 iq1 0 0
-vq2 iq2 0 0
-vq3 iq3 0 0
-vq4 iq4 0 0
-vq5 iq5 0 0
-vq6 iq6 0 0
-vq7 iq7 0 0
-vq8 iq8 0 0
-vq9 iq9 0 0
-vq10 iq10 0 0
-vq11 iq11 0 0
-vqb0 iqb0 0 0
-vqb1 iqb1 0 0
-vqb2 iqb2 0 0
-vqb3 iqb3 0 0
-vqb4 iqb4 0 0
-vqb5 iqb5 0 0
-vqb6 iqb6 0 0
-vqb7 iqb7 0 0
-vqb8 iqb8 0 0
-vqb9 iqb9 0 0
-vqb10 iqb10 0 0
-vqb11 iqb11 0 0
+* code swept as a voltage, decoded into retimer outputs from kit cells
+vcode code 0 0
+bq0 iq0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bq1 iq1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bq2 iq2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bq3 iq3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bq4 iq4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+
+* unary leg k is on from code 32 k
+bq5 iq5 0 v = {vdd} * u(v(code) - 31.5)
+bq6 iq6 0 v = {vdd} * u(v(code) - 63.5)
+bq7 iq7 0 v = {vdd} * u(v(code) - 95.5)
+bq8 iq8 0 v = {vdd} * u(v(code) - 127.5)
+bq9 iq9 0 v = {vdd} * u(v(code) - 159.5)
+bq10 iq10 0 v = {vdd} * u(v(code) - 191.5)
+bq11 iq11 0 v = {vdd} * u(v(code) - 223.5)
+bqb0 iqb0 0 v = {vdd} - v(iq0)
+bqb1 iqb1 0 v = {vdd} - v(iq1)
+bqb2 iqb2 0 v = {vdd} - v(iq2)
+bqb3 iqb3 0 v = {vdd} - v(iq3)
+bqb4 iqb4 0 v = {vdd} - v(iq4)
+bqb5 iqb5 0 v = {vdd} - v(iq5)
+bqb6 iqb6 0 v = {vdd} - v(iq6)
+bqb7 iqb7 0 v = {vdd} - v(iq7)
+bqb8 iqb8 0 v = {vdd} - v(iq8)
+bqb9 iqb9 0 v = {vdd} - v(iq9)
+bqb10 iqb10 0 v = {vdd} - v(iq10)
+bqb11 iqb11 0 v = {vdd} - v(iq11)
+
 xcq0 q0 iq0 vdd vss sg13g2_buf_1
 xcq1 q1 iq1 vdd vss sg13g2_buf_1
 xcq2 q2 iq2 vdd vss sg13g2_buf_1
@@ -71,81 +76,9 @@ cwire out vss 10f
 
 .control
 set num_threads=1
-let level = vector(256)
-let supply = 0
-op
-let supply = v(vdd)
-destroy
-let code = 0
-while code < 256
-  let x0 = code - 2 * floor(code / 2)
-  let x1 = floor(code / 2) - 2 * floor(code / 4)
-  let x2 = floor(code / 4) - 2 * floor(code / 8)
-  let x3 = floor(code / 8) - 2 * floor(code / 16)
-  let x4 = floor(code / 16) - 2 * floor(code / 32)
-  let high = floor(code / 32)
-  let s = supply * x0
-  alter vq0 dc = $&s
-  let s = supply * (1 - x0)
-  alter vqb0 dc = $&s
-  let s = supply * x1
-  alter vq1 dc = $&s
-  let s = supply * (1 - x1)
-  alter vqb1 dc = $&s
-  let s = supply * x2
-  alter vq2 dc = $&s
-  let s = supply * (1 - x2)
-  alter vqb2 dc = $&s
-  let s = supply * x3
-  alter vq3 dc = $&s
-  let s = supply * (1 - x3)
-  alter vqb3 dc = $&s
-  let s = supply * x4
-  alter vq4 dc = $&s
-  let s = supply * (1 - x4)
-  alter vqb4 dc = $&s
-
-  * unary leg k is on from code 32 k
-  let s = supply * (high gt 0)
-  alter vq5 dc = $&s
-  let s = supply * (high lt 1)
-  alter vqb5 dc = $&s
-  let s = supply * (high gt 1)
-  alter vq6 dc = $&s
-  let s = supply * (high lt 2)
-  alter vqb6 dc = $&s
-  let s = supply * (high gt 2)
-  alter vq7 dc = $&s
-  let s = supply * (high lt 3)
-  alter vqb7 dc = $&s
-  let s = supply * (high gt 3)
-  alter vq8 dc = $&s
-  let s = supply * (high lt 4)
-  alter vqb8 dc = $&s
-  let s = supply * (high gt 4)
-  alter vq9 dc = $&s
-  let s = supply * (high lt 5)
-  alter vqb9 dc = $&s
-  let s = supply * (high gt 5)
-  alter vq10 dc = $&s
-  let s = supply * (high lt 6)
-  alter vqb10 dc = $&s
-  let s = supply * (high gt 6)
-  alter vq11 dc = $&s
-  let s = supply * (high lt 7)
-  alter vqb11 dc = $&s
-
-  op
-  let level[code] = v(out)
-  destroy
-  let code = code + 1
-end
-
-setplot new
-let code = vector(256)
-let vout = const.level
-setscale code
-wrdata linearity.dat vout
+set wr_singlescale
+dc vcode 0 255 1
+wrdata linearity.dat v(out)
 .endc
 
 .end
