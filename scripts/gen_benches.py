@@ -105,7 +105,7 @@ def power_deck():
     last = first + 256 * PERIOD_NS
     return (header("mazethresh power bench: supply current with codes ramping at 100 MHz")
             + "\n" + top_instance() + "\n" + code_drivers(bit_pulse)
-            + f"\n.save i(vdd_ip)\n.tran 100p {last:.0f}n\n\n"
+            + f"\n.save i(vdd_ip)\n.tran 100p {last:.0f}n 0 1n\n\n"
             + f".meas tran supply_avg avg i(vdd_ip) from={first:.0f}n to={last:.0f}n\n"
             + ".meas tran supply_current_ma param='-supply_avg*1000'\n"
             + "\n.end\n")
