@@ -87,7 +87,7 @@ def function_deck():
     stop = PERIOD_NS * (2 * len(FUNCTION_CODES) + 3)
     return (header("mazethresh function bench: clocked codes against the ratiometric levels")
             + "\n" + top_instance() + "\n" + code_drivers(bit_pwl)
-            + f"\n.save v(out)\n.tran 100p {stop:.0f}n\n\n* level two cycles after each code, just before the next edge\n"
+            + f"\n.save v(out)\n.tran 100p {stop:.0f}n 0 1n\n\n* level two cycles after each code, just before the next edge\n"
             + "\n".join(samples)
             + f"\n.meas tran level_error_peak_lsb param='{peak}'\n"
             + "\n.end\n")
