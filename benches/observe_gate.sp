@@ -1,7 +1,8 @@
 observe_gate: pad-to-dac_out gate resistance in observe mode and the tester's wait
 
-* each op starts from zero, as in the linearity bench
-.option rshunt=1e12 noopiter
+* each ac operating point starts from zero, as in the linearity bench. The dc points start from the
+* one before, and reltol=1e-5 brings them to the same gate resistance as points from zero.
+.option rshunt=1e12 noopiter reltol=1e-5
 
 * tester pin on the pad, besides the pad's own capacitance
 .param cpin=50p
@@ -9,31 +10,36 @@ observe_gate: pad-to-dac_out gate resistance in observe mode and the tester's wa
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* retimer outputs from kit cells
-vq0 iq0 0 0
-vq1 iq1 0 0
-vq2 iq2 0 0
-vq3 iq3 0 0
-vq4 iq4 0 0
-vq5 iq5 0 0
-vq6 iq6 0 0
-vq7 iq7 0 0
-vq8 iq8 0 0
-vq9 iq9 0 0
-vq10 iq10 0 0
-vq11 iq11 0 0
-vqb0 iqb0 0 0
-vqb1 iqb1 0 0
-vqb2 iqb2 0 0
-vqb3 iqb3 0 0
-vqb4 iqb4 0 0
-vqb5 iqb5 0 0
-vqb6 iqb6 0 0
-vqb7 iqb7 0 0
-vqb8 iqb8 0 0
-vqb9 iqb9 0 0
-vqb10 iqb10 0 0
-vqb11 iqb11 0 0
+* code set as a voltage, held at 255 above it and decoded into retimer outputs from kit cells
+vcode code 0 0
+bclamp level 0 v = min(v(code), 255)
+bq0 iq0 0 v = {vdd} * (floor((v(level) + 0.5) / 1) - 2 * floor((v(level) + 0.5) / 2))
+bq1 iq1 0 v = {vdd} * (floor((v(level) + 0.5) / 2) - 2 * floor((v(level) + 0.5) / 4))
+bq2 iq2 0 v = {vdd} * (floor((v(level) + 0.5) / 4) - 2 * floor((v(level) + 0.5) / 8))
+bq3 iq3 0 v = {vdd} * (floor((v(level) + 0.5) / 8) - 2 * floor((v(level) + 0.5) / 16))
+bq4 iq4 0 v = {vdd} * (floor((v(level) + 0.5) / 16) - 2 * floor((v(level) + 0.5) / 32))
+
+* unary leg k is on from code 32 k
+bq5 iq5 0 v = {vdd} * u(v(level) - 31.5)
+bq6 iq6 0 v = {vdd} * u(v(level) - 63.5)
+bq7 iq7 0 v = {vdd} * u(v(level) - 95.5)
+bq8 iq8 0 v = {vdd} * u(v(level) - 127.5)
+bq9 iq9 0 v = {vdd} * u(v(level) - 159.5)
+bq10 iq10 0 v = {vdd} * u(v(level) - 191.5)
+bq11 iq11 0 v = {vdd} * u(v(level) - 223.5)
+bqb0 iqb0 0 v = {vdd} - v(iq0)
+bqb1 iqb1 0 v = {vdd} - v(iq1)
+bqb2 iqb2 0 v = {vdd} - v(iq2)
+bqb3 iqb3 0 v = {vdd} - v(iq3)
+bqb4 iqb4 0 v = {vdd} - v(iq4)
+bqb5 iqb5 0 v = {vdd} - v(iq5)
+bqb6 iqb6 0 v = {vdd} - v(iq6)
+bqb7 iqb7 0 v = {vdd} - v(iq7)
+bqb8 iqb8 0 v = {vdd} - v(iq8)
+bqb9 iqb9 0 v = {vdd} - v(iq9)
+bqb10 iqb10 0 v = {vdd} - v(iq10)
+bqb11 iqb11 0 v = {vdd} - v(iq11)
+
 xcq0 q0 iq0 vdd vss sg13g2_buf_1
 xcq1 q1 iq1 vdd vss sg13g2_buf_1
 xcq2 q2 iq2 vdd vss sg13g2_buf_1
@@ -97,92 +103,35 @@ let codes = 17
 let r_gate = vector(codes)
 let r_path = vector(codes)
 let c_pad = vector(codes)
+let pad_level = vector(2 * codes)
+let out_level = vector(2 * codes)
 let pad_low = 0
 let out_low = 0
 let pad_high = 0
 let out_high = 0
 let admittance = 0
 
-* codes 0, 16, ..., 240 and 255
+* codes 0, 16, ..., 240 and 255, each with a small current out of and into the pad, and every
+* point of the sweep started from the one before
+dc ipad -1u 1u 2u vcode 0 256 16
+if length(v(pad)) ne 2 * codes
+  echo Error: the sweep did not give two points at each code
+  quit 1
+end
+let pad_level = v(pad)
+let out_level = v(out)
+destroy
+
 let index = 0
 while index < codes
   let code = 16 * index
   if code gt 255
     let code = 255
   end
-  let x0 = code - 2 * floor(code / 2)
-  let x1 = floor(code / 2) - 2 * floor(code / 4)
-  let x2 = floor(code / 4) - 2 * floor(code / 8)
-  let x3 = floor(code / 8) - 2 * floor(code / 16)
-  let x4 = floor(code / 16) - 2 * floor(code / 32)
-  let high = floor(code / 32)
-  let s = supply * x0
-  alter vq0 dc = $&s
-  let s = supply * (1 - x0)
-  alter vqb0 dc = $&s
-  let s = supply * x1
-  alter vq1 dc = $&s
-  let s = supply * (1 - x1)
-  alter vqb1 dc = $&s
-  let s = supply * x2
-  alter vq2 dc = $&s
-  let s = supply * (1 - x2)
-  alter vqb2 dc = $&s
-  let s = supply * x3
-  alter vq3 dc = $&s
-  let s = supply * (1 - x3)
-  alter vqb3 dc = $&s
-  let s = supply * x4
-  alter vq4 dc = $&s
-  let s = supply * (1 - x4)
-  alter vqb4 dc = $&s
-
-  * unary leg k is on from code 32 k
-  let s = supply * (high gt 0)
-  alter vq5 dc = $&s
-  let s = supply * (high lt 1)
-  alter vqb5 dc = $&s
-  let s = supply * (high gt 1)
-  alter vq6 dc = $&s
-  let s = supply * (high lt 2)
-  alter vqb6 dc = $&s
-  let s = supply * (high gt 2)
-  alter vq7 dc = $&s
-  let s = supply * (high lt 3)
-  alter vqb7 dc = $&s
-  let s = supply * (high gt 3)
-  alter vq8 dc = $&s
-  let s = supply * (high lt 4)
-  alter vqb8 dc = $&s
-  let s = supply * (high gt 4)
-  alter vq9 dc = $&s
-  let s = supply * (high lt 5)
-  alter vqb9 dc = $&s
-  let s = supply * (high gt 5)
-  alter vq10 dc = $&s
-  let s = supply * (high lt 6)
-  alter vqb10 dc = $&s
-  let s = supply * (high gt 6)
-  alter vq11 dc = $&s
-  let s = supply * (high lt 7)
-  alter vqb11 dc = $&s
-
-  * two dc points, step into and out of the pad
-  let pad_low = -1
-  let out_low = -1
-  let pad_high = -1
-  let out_high = -1
-  let s = -step
-  alter ipad dc = $&s
-  op
-  let pad_low = v(pad)
-  let out_low = v(out)
-  destroy
-  alter ipad dc = $&step
-  op
-  let pad_high = v(pad)
-  let out_high = v(out)
-  destroy
+  let pad_low = pad_level[2 * index]
+  let out_low = out_level[2 * index]
+  let pad_high = pad_level[2 * index + 1]
+  let out_high = out_level[2 * index + 1]
   if (pad_low le 0) or (out_low le 0) or (pad_high le 0) or (out_high le 0)
     echo Error: no operating point at code $&code
     quit 1
@@ -196,7 +145,7 @@ while index < codes
 
   * effective pad capacitance from the admittance at 100 khz
   let admittance = -1
-  alter ipad dc = 0
+  alter vcode dc = $&code
   ac lin 1 100k 100k
   let admittance = imag(1 / v(pad))
   destroy
