@@ -62,7 +62,7 @@ alter vdac dc = $&top
 alter vtester dc = $&bottom
 let when = 49n
 stop when time = $&when
-tran 0.1n 2400n
+tran 0.1n 2400n 0 0.2n
 
 while m < 3
   let n = length(time) - 1
