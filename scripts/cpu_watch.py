@@ -14,6 +14,8 @@ TICKS = os.sysconf("SC_CLK_TCK")
 # build/signoff/CONFIG/spec/BENCH/CORNER[/...]; signoff sim writes CONFIG.sim.BENCH
 RUN = re.compile(r"^build/signoff/(?P<config>[^/]+)/spec/(?P<bench>[^/]+)/(?P<run>[^/]+)")
 FAULT = re.compile(r"^build/signoff/(?P<config>[^/]+)/faults?/(?P<fault>[^/]+)")
+# extraction, DRC, LVS and the like, each under a folder of its own
+TOOL = re.compile(r"^build/signoff/(?P<config>[^/]+)/(?P<part>[^/]+)")
 
 
 class TableError(Exception):
@@ -75,7 +77,10 @@ def key(folder):
         return match["config"].split(".sim.")[0], match["bench"], match["run"]
     match = FAULT.match(folder)
     if match:
-        return match["config"], "fault " + match["fault"], match["fault"]
+        return match["config"].split(".sim.")[0], "fault " + match["fault"], match["fault"]
+    match = TOOL.match(folder)
+    if match:
+        return match["config"].split(".sim.")[0], match["part"] + " (tools)", match["part"]
     return None
 
 

@@ -24,8 +24,8 @@ def test_runs_sum_their_processes():
     assert rows[("crossings", "linearity")][0] == 1
     # a run of signoff sim counts under its configuration
     assert rows[("mazethresh", "linearity")] == (1, pytest.approx(30), pytest.approx(30), pytest.approx(30))
-    # extraction is no bench
-    assert all(bench != "dac_ladder" for _, bench in rows)
+    # extraction counts apart from the benches
+    assert rows[("mazethresh", "cells (tools)")] == (1, pytest.approx(12), pytest.approx(12), pytest.approx(12))
 
 
 @pytest.mark.parametrize("first, second", [(420.0, 300.0), (300.0, 420.0)])
@@ -42,8 +42,8 @@ def test_largest_run_either_order(tmp_path, first, second):
 def test_table_totals():
     text = cpu_watch.markdown(cpu_watch.table(SAMPLES))
     last = text.splitlines()[-1]
-    # 1393.5 s over five runs
-    assert last == "| all | | 5 | | | 23.2 |"
+    # 1405.5 s over six runs, one of them the extraction
+    assert last == "| all | | 6 | | | 23.4 |"
     assert text.splitlines()[2].startswith("| mazethresh | settling | 2 | 361 | 422 | 12.0 |")
 
 
@@ -51,7 +51,7 @@ def test_table_totals():
     "",
     "pid,started,folder,command\n1,2,build/signoff/a/spec/b/tt,ngspice\n",
     "pid,started,folder,command,cpu_s\n1,2,build/signoff/a/spec/b/tt,ngspice,fast\n",
-    "pid,started,folder,command,cpu_s\n1,2,build/signoff/a/cells/b,magic,3\n",
+    "pid,started,folder,command,cpu_s\n1,2,build/other/a/spec/b/tt,ngspice,3\n",
 ])
 def test_garbled_or_empty_samples_fail(tmp_path, text):
     path = tmp_path / "samples.csv"
