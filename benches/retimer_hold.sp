@@ -91,7 +91,9 @@ save v(clk) v(trial7) v(convert) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 let half = supply/2
 let source_edge = 6n
-let stop_time = 8.4n
+
+* the latest data edge comes 1 ns after the edge under test, and every output has settled by 7.5 ns
+let stop_time = 7.5n
 let steps = 9
 let hold = vector(4)
 let setup = vector(4)
@@ -107,6 +109,9 @@ let worst = 0
 let latest = 0
 let all_new = 0
 let late = 0
+let pass = 0
+let hold_pass = 0
+let setup_pass = 0
 
 * cases: trial rising and falling with convert high, then convert falling and rising with the code at 1
 while c lt 4
@@ -205,43 +210,54 @@ while c lt 4
     else
       * hold passes when no output moves by 10 % of the supply, setup when every output
       * takes the new value within 10 % more clock-to-output delay than early data gives
-      if kind eq 0
-        let pass = worst lt 0.1*supply
-        let late = pass
-      else
-        let pass = all_new and (latest le 1.1*reference)
-        let late = 1 - pass
-      end
+      let hold_pass = worst lt 0.1*supply
+      let setup_pass = all_new and (latest le 1.1*reference)
+
+      * the two bracket runs serve both searches, so the setup search starts at its first midpoint
       if step eq 0
-        if late
-          echo Error: no bracket, data 1 ns ahead of the edge acts late in case $&c kind $&kind
+        if (hold_pass) or (setup_pass eq 0)
+          echo Error: no bracket, data 1 ns ahead of the edge acts late in case $&c
           quit 1
         end
       end
       if step eq 1
-        if late eq 0
-          echo Error: no bracket, data 1 ns after the edge acts early in case $&c kind $&kind
+        if (hold_pass eq 0) or (setup_pass)
+          echo Error: no bracket, data 1 ns after the edge acts early in case $&c
           quit 1
         end
       end
-      if step ge 2
+      if step lt 2
+        if hold_pass
+          let hold[$&c] = tpin - tedge
+        end
+        if setup_pass
+          let setup[$&c] = tedge - tpin
+        end
+      else
+        if kind eq 0
+          let pass = hold_pass
+          let late = pass
+        else
+          let pass = setup_pass
+          let late = 1 - pass
+        end
         if late
           let high = edge_time
         else
           let low = edge_time
         end
-      end
-      if pass
-        if kind eq 0
-          let hold[$&c] = tpin - tedge
-        else
-          let setup[$&c] = tedge - tpin
+        if pass
+          if kind eq 0
+            let hold[$&c] = tpin - tedge
+          else
+            let setup[$&c] = tedge - tpin
+          end
         end
       end
       let step = step + 1
       if step ge steps + 2
         let kind = kind + 1
-        let step = 0
+        let step = 2
         let low = source_edge - 1n
         let high = source_edge + 1n
       end
