@@ -84,7 +84,7 @@ def function_deck():
     peak = "deviation00"
     for j in range(1, len(FUNCTION_CODES)):
         peak = f"max({peak}, deviation{j:02d})"
-    stop = PERIOD_NS * (2 * len(FUNCTION_CODES) + 3)
+    stop = PERIOD_NS * (2 * (len(FUNCTION_CODES) - 1) + 3)
     return (header("mazethresh function bench: clocked codes against the ratiometric levels")
             + "\n" + top_instance() + "\n" + code_drivers(bit_pwl)
             + f"\n.save v(out)\n.tran 100p {stop:.0f}n 0 1n\n\n* level two cycles after each code, just before the next edge\n"
