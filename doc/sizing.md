@@ -116,7 +116,7 @@ Each of the seven binary-to-unary carries flips the five binary legs and one una
 | balance of a v+ section | bottom node made up to 0.65 of the top drain's charge at 0.46 VDD |
 | balance of a unary v- section | bottom node at 1.075 times the top node's time constant |
 | balance of a binary v- section | no bottom cap |
-| clock to switch gates | 0.48 to 0.59 ns at slow on the first cut's schematic (retimer note), not measured again with the drawn gate lines, which now carry 140 to 216 fF each |
+| clock to switch gates | 0.63 to 0.69 ns at slow on the drawn gate lines, with the resized drivers (section below) |
 
 The design review planned 2.8 ns for the ladder on the schematic and 1.7 ns for the drawn wiring. On the unit array the schematic is not the faster view, because the bottom caps are sized for the drawn switch nodes, whose wiring the schematic leaves out. The fourteen steps at slow, from the clock edge to 0.5 LSB:
 
@@ -124,8 +124,47 @@ The design review planned 2.8 ns for the ladder on the schematic and 1.7 ns for 
 |---|---|---|---|---|---|---|---|
 | schematic | 4.21, 4.07 ns | 4.08, 4.07 | 3.86, 4.04 | 3.49, 3.97 | 2.69, 3.87 | 0.89, 3.72 | 2.43, 3.49 |
 | extracted | 4.51, 3.51 ns | 4.33, 3.21 | 3.56, 2.36 | 1.35, 1.53 | 2.81, 1.16 | 3.85, 2.91 | 4.92, 2.43 |
+| extracted, resized drivers | 4.93, 4.21 ns | 4.70, 3.91 | 4.28, 3.49 | 3.40, 2.64 | 1.14, 1.41 | 2.80, 1.18 | 3.93, 2.33 |
 
-The schematic row is from `signoff sim signoff/mazethresh.toml settling --corner slow --schematic`, the extracted row from the CI run of signoff/mazethresh.toml. The slowest step on the extracted ladder, 223 to 224 at slow, leaves 0.08 ns of the 5 ns.
+The schematic row is from `signoff sim signoff/mazethresh.toml settling --corner slow --schematic`, the extracted row from the CI run of signoff/mazethresh.toml, and the resized row from `signoff sim signoff/mazethresh.toml settling --corner slow` with the drivers of the section below (277 s of CPU, against 255 s for the same run on the landed drivers, which repeated the extracted row to the printed digit). With the landed drivers the slowest step on the extracted ladder, 223 to 224 at slow, leaves 0.08 ns of the 5 ns, and with the resized ones 31 to 32 leaves 0.07 ns.
+
+## Clock to switch gates
+
+The gate delay bench (benches/gate_delay.sp) takes the time from the rising clock edge at the retimer's clk pin to each gate line crossing VDD/2, on every line and both edges, with the retimer and drivers as schematic and the ladder as its capacitance-only extraction. Its codes move one unary leg at a time and flip bits 4:0 between 01010 and 10101, so that the lines beside a switching line hold or switch the other way, and then step 223, 224 and 223. Each of the 24 lines carries 140 to 216 fF, of which 72 to 89 fF couples to each neighbouring line. Each cell below is the fastest and the slowest of the four edges of a leg (b and bb, rising and falling) over all the steps. Landed means the chains as they were sized in the note "dac_driver: b and bb crossing apart at the switch gates", and resized the chains of the note "dac_driver: clock to switch gates on the drawn gate lines".
+
+| leg | slow, landed | slow, resized | slow_cold, landed | slow_cold, resized |
+|---|---|---|---|---|
+| bit 0 | 0.946 to 1.630 ns | 0.637 to 0.669 ns | 0.918 to 1.596 ns | 0.632 to 0.692 ns |
+| bit 1 | 1.212 to 1.376 | 0.638 to 0.681 | 1.171 to 1.369 | 0.626 to 0.701 |
+| bit 2 | 0.880 to 1.178 | 0.636 to 0.682 | 0.838 to 1.152 | 0.620 to 0.701 |
+| bit 3 | 0.847 to 0.990 | 0.639 to 0.683 | 0.814 to 0.991 | 0.627 to 0.702 |
+| bit 4 | 0.745 to 0.873 | 0.639 to 0.681 | 0.722 to 0.879 | 0.633 to 0.700 |
+| unary 1 (b5) | 0.660 to 0.717 | 0.626 to 0.665 | 0.652 to 0.732 | 0.622 to 0.687 |
+| unary 2 (b6) | 0.644 to 0.674 | 0.627 to 0.647 | 0.642 to 0.692 | 0.630 to 0.669 |
+| unary 3 (b7) | 0.649 to 0.680 | 0.629 to 0.650 | 0.646 to 0.697 | 0.631 to 0.672 |
+| unary 4 (b8) | 0.651 to 0.683 | 0.630 to 0.652 | 0.647 to 0.698 | 0.632 to 0.671 |
+| unary 5 (b9) | 0.655 to 0.685 | 0.633 to 0.652 | 0.652 to 0.701 | 0.635 to 0.673 |
+| unary 6 (b10) | 0.656 to 0.688 | 0.632 to 0.654 | 0.652 to 0.704 | 0.635 to 0.675 |
+| unary 7 (b11) | 0.652 to 0.694 | 0.636 to 0.689 | 0.650 to 0.710 | 0.639 to 0.707 |
+
+The largest time between b and bb of a leg crossing VDD/2 on any one step, and the slowest 10 to 90 % edge of the leg's two lines:
+
+| leg | skew, slow, landed | resized | skew, slow_cold, landed | resized | edge, slow, landed | resized |
+|---|---|---|---|---|---|---|
+| bit 0 | 685 ps | 30 ps | 680 ps | 30 ps | 1.565 ns | 0.199 ns |
+| bit 1 | 306 | 21 | 283 | 24 | 1.557 | 0.194 |
+| bit 2 | 312 | 18 | 330 | 21 | 1.104 | 0.200 |
+| bit 3 | 173 | 17 | 183 | 20 | 0.781 | 0.198 |
+| bit 4 | 120 | 16 | 123 | 18 | 0.578 | 0.195 |
+| unary 1 | 40 | 8 | 37 | 7 | 0.368 | 0.193 |
+| unary 2 | 25 | 2 | 26 | 5 | 0.299 | 0.169 |
+| unary 3 | 25 | 3 | 26 | 4 | 0.304 | 0.171 |
+| unary 4 | 27 | 3 | 28 | 5 | 0.310 | 0.173 |
+| unary 5 | 26 | 3 | 27 | 2 | 0.315 | 0.176 |
+| unary 6 | 28 | 3 | 29 | 4 | 0.321 | 0.181 |
+| unary 7 | 63 | 36 | 58 | 33 | 0.321 | 0.202 |
+
+The retimer takes 0.36 to 0.42 ns from the clock edge to q with the landed chains and up to 0.45 ns at slow and 0.47 ns at slow_cold with the resized ones, whose first stages load q more. The 0.5 ns budget is therefore missed on every leg with either sizing. Bit 0, bit 1 and unary leg 7 keep more than 20 ps of skew, because a line's timing moves with the direction of its neighbours, and bits 2 and 3 reach 21 ps at slow_cold. Every figure comes from `signoff sim signoff/mazethresh.toml gate_delay --corner slow` and `--corner slow_cold`, on the landed sizes (168 s and 171 s of CPU) and on the resized ones (377 s for the two).
 
 ## Comparator input pair
 

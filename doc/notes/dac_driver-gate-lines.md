@@ -1,0 +1,105 @@
+# dac_driver: clock to switch gates on the drawn gate lines
+
+## Failure
+
+On the unit array the gate delay bench at slow (schematic retimer and drivers, capacitance-only
+extraction of the ladder) gave 0.64 to 1.63 ns from the clock edge to the switch gates, against the
+0.5 ns of the budget. The binary lines were the slow ones, with 0.85 to 1.63 ns, edges of up to
+1.57 ns from 10 to 90 %, and b and bb of bit 0 crossing 685 ps apart. The unary lines took 0.64
+to 0.72 ns, and b and bb crossed 25 to 63 ps apart.
+
+## Cause
+
+The 24 gate lines run side by side on the left edge of the array, in the order b0 to b11 and
+bb0 to bb11. Each line couples 72 to 89 fF to each neighbour (b11 and bb0 couple 61 fF), which is
+60 to 85 % of its extracted capacitance, and only 25 to 35 fF goes to the rails (120 fF on bb11,
+at the end of the row). When the lines beside a line switch the other way, as they do when bits 4:0
+go from 01010 to 10101, that line sees twice its coupling, about 400 fF in all. The binary chains
+had been scaled with their switch gates alone (a second stage of 3.1 um for bit 0 to 11.6 um for
+bit 4) and could not drive it.
+
+The retimer alone takes 0.36 to 0.42 ns from the clock edge to q at slow, and 0.45 to 0.47 ns once
+q drives a first stage large enough for these lines. That leaves about 0.05 ns of the 0.5 ns for
+two inverters into 400 fF, which no sizing of the chains reaches. Every sizing below gives 0.62 to
+0.69 ns on the lines of the unary legs.
+
+## Attempts
+
+Each attempt ran the gate delay bench at slow on a scratch copy of its run folder with the driver
+netlist replaced. Widths are the first stage's NMOS and PMOS, then the second stage's.
+
+| attempt | chains | clock to gate, worst | skew, worst leg |
+|---|---|---|---|
+| landed sizes | binary 0.35/0.8, 1.05/2.0 to 1.1/2.4, 3.4/8.2 um; unary 1.5/3.4, 4.6/11.7 um | 1.630 ns (bb0) | 685 ps (bit 0) |
+| A | every chain 2/4.4, 8/18 um | 0.720 ns | 74 ps |
+| B | every chain 3/6.6, 12/27 um | 0.702 ns | 78 ps |
+| C | three stages 1.5/3.3, 4.5/10, 14/30 um, b from qb | 0.710 ns | 63 ps |
+| D | three stages 1.2/2.6, 3.5/8, 12/26 um | 0.721 ns | 58 ps |
+| E | B with p over n of 1.67 and 2.7 | 0.701 ns | 63 ps |
+| F | B with p over n of 1.29 and 3.33 | 0.735 ns | 144 ps |
+| G to J | E and B mixed per line, b and bb chains apart | 0.687 to 0.788 ns | 39 to 134 ps |
+| K | per line, binary second stages of 49 um | 0.689 ns | 36 ps (bit 11) |
+
+A third stage gave no gain, because the retimer's q then drives a small first stage but the chain
+adds a stage's delay. Scaling a whole chain moves its delay by a few ps, since a larger first stage
+slows q by about what the larger second stage saves. The p over n of each stage moves the b and bb
+crossings apart by up to 100 ps, and it acts on both edges at once: a weaker first-stage PMOS makes
+the rising output earlier and the falling output later, because q's slow edge crosses the first
+stage's lower threshold sooner. What is left in K is the spread between the steps where the
+neighbours switch with a line and the steps where they switch against it, 25 to 36 ps on bit 0,
+bit 1 and unary leg 7.
+
+## Settling
+
+K settled the carries of the top of the window faster and those of the bottom slower, and the worst
+of the fourteen steps stayed where it was (settling bench at slow, `signoff sim
+signoff/mazethresh.toml settling --corner slow`).
+
+| sizes | 31/32 up, down | 63/64 | 95/96 | 127/128 | 159/160 | 191/192 | 223/224 |
+|---|---|---|---|---|---|---|---|
+| landed | 4.51, 3.51 ns | 4.33, 3.21 | 3.56, 2.36 | 1.35, 1.53 | 2.81, 1.16 | 3.85, 2.91 | 4.92, 2.43 |
+| K | 4.93, 4.21 ns | 4.70, 3.91 | 4.28, 3.49 | 3.40, 2.64 | 1.14, 1.41 | 2.80, 1.18 | 3.93, 2.33 |
+
+Each carry switches the five binary legs and one unary leg of its own (b5 at 31/32 up to b11 at
+223/224), so the drive of each unary leg can be set for its carry alone. Scratch runs of the
+settling bench at slow with other drives gave the following, with the binary legs of K unless said.
+
+| unary legs | binary legs | worst step | where |
+|---|---|---|---|
+| all at the landed sizes | K | 4.65 ns | 31 to 32 and 223 to 224 |
+| all of K | second stage at half of K | 4.78 ns | 31 to 32 |
+| b5, b6 at 0.7 of the landed sizes, b7, b8 landed, b9, b10 of K, b11 at 1.4 of K | K | 4.30 ns | 32 to 31 |
+| b5, b6 at 0.5 of the landed sizes, b7, b8 at 0.7, b9 landed, b10, b11 at 1.4 and 2 of K | K | 4.17 ns | 32 to 31 |
+| b5, b6 at 0.7 of the landed sizes, b7 landed, b8 to b10 of K, b11 at 1.4 of K | half of K | 4.18 ns | 32 to 31 and 223 to 224 |
+
+A strong binary drive speeds the top carries and slows both steps of the bottom ones, and a weak
+drive of the bottom unary legs speeds their up steps. The weak legs gain only through slow edges
+and a wide b and bb skew, though: the last row puts b and bb of bit 1 and unary leg 1 100 ps apart
+on the gate delay bench, and the fourth row gives unary leg 1 edges of 0.6 to 0.8 ns and 126 ps of
+skew. None of these rows is kept.
+
+## Kept sizes and what they cost
+
+The chains of K are kept for now. They bring the slowest gate edge at slow from 1.57 ns to 0.20 ns
+and the worst b and bb skew from 685 ps to 36 ps, but they move the carry settling as below
+(settling bench, extracted ladder). The major carry rows of the specification still pass. Its two
+stretch rows, which the landed sizes met at every corner, are not: the worse direction takes more
+than 3 ns at all four corners, and the glitch exceeds 5 pV s at slow_cold.
+
+| corner | worst of the 14 steps, landed | K | 127 to 128, landed | K | major carry glitch, landed | K |
+|---|---|---|---|---|---|---|
+| tt | 4.09 ns | 4.26 ns (31 to 32) | 0.83 ns | 3.17 ns | 3.19 pV s | 4.17 pV s |
+| slow | 4.92 ns | 4.93 ns (31 to 32) | 1.35 ns | 3.40 ns | 3.14 pV s | 4.11 pV s |
+| fast | 3.67 ns | 3.78 ns (31 to 32) | 2.80 ns | 3.08 ns | 3.92 pV s | 4.94 pV s |
+| slow_cold | 4.51 ns | 4.90 ns (31 to 32) | 1.11 ns | 3.74 ns | 3.27 pV s | 5.19 pV s |
+
+The landed figures at tt, fast and slow_cold are those of the last CI run, and the slow ones
+the baseline run of this note.
+
+## What limits
+
+A line whose neighbours may switch either way needs a strong driver to keep its crossing within
+20 ps of its partner's, and the strong binary drive is what slows the bottom carries and the major
+carry. The gate lines could be spaced or shielded from each other on the ladder's left edge, which
+would take away most of the pattern dependence and let the binary chains be weak again. The clock
+to gate budget needs a faster retimer output as well, since the retimer alone uses 0.45 ns of it.
