@@ -94,7 +94,10 @@ than 3 ns at all four corners, and the glitch exceeds 5 pV s at slow_cold.
 | slow_cold | 4.51 ns | 4.90 ns (31 to 32) | 1.11 ns | 3.74 ns | 3.27 pV s | 5.19 pV s |
 
 The landed figures at tt, fast and slow_cold are those of the last CI run, and the slow ones
-the baseline run of this note.
+the baseline run of this note. The supply current with codes ramping rises from 1.036 to 1.063 mA at tt
+(power bench, `signoff sim signoff/mazethresh.toml power --corner tt`), and the code-0 and
+full-scale errors and the DNL and INL of the linearity bench at tt, with and without its 16
+mismatch samples, print the same digits as on the landed sizes.
 
 ## What limits
 
