@@ -4,7 +4,7 @@
 
 On the unit array the gate delay bench at slow (schematic retimer and drivers, capacitance-only
 extraction of the ladder) gave 0.64 to 1.63 ns from the clock edge to the switch gates, against the
-0.5 ns of the budget. The binary lines were the slow ones, with 0.85 to 1.63 ns, edges of up to
+0.5 ns of the budget. The binary lines were the slow ones, with 0.75 to 1.63 ns, edges of up to
 1.57 ns from 10 to 90 %, and b and bb of bit 0 crossing 685 ps apart. The unary lines took 0.64
 to 0.72 ns, and b and bb crossed 25 to 63 ps apart.
 
@@ -38,7 +38,7 @@ netlist replaced. Widths are the first stage's NMOS and PMOS, then the second st
 | E | B with p over n of 1.67 and 2.7 | 0.701 ns | 63 ps |
 | F | B with p over n of 1.29 and 3.33 | 0.735 ns | 144 ps |
 | G to J | E and B mixed per line, b and bb chains apart | 0.687 to 0.788 ns | 39 to 134 ps |
-| K | per line, binary second stages of 49 um | 0.689 ns | 36 ps (bit 11) |
+| K | per line, binary second stages of 49 um | 0.689 ns | 36 ps (unary leg 7) |
 
 A third stage gave no gain, because the retimer's q then drives a small first stage but the chain
 adds a stage's delay. Scaling a whole chain moves its delay by a few ps, since a larger first stage
@@ -46,7 +46,7 @@ slows q by about what the larger second stage saves. The p over n of each stage 
 crossings apart by up to 100 ps, and it acts on both edges at once: a weaker first-stage PMOS makes
 the rising output earlier and the falling output later, because q's slow edge crosses the first
 stage's lower threshold sooner. What is left in K is the spread between the steps where the
-neighbours switch with a line and the steps where they switch against it, 25 to 36 ps on bit 0,
+neighbours switch with a line and the steps where they switch against it, 21 to 36 ps on bit 0,
 bit 1 and unary leg 7.
 
 ## Settling
