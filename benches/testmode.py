@@ -47,6 +47,13 @@ SETTLE_LSB = 0.03
 # reltol 1e-3 read the observe levels within 10 nV of reltol 1e-4 at tt, in half the time
 RELTOL = "1e-3"
 
+# ngspice cuts trtol from 7 to 1 once XSPICE devices are present, and every clock edge then takes
+# about 40 steps. The observe pass reads settled levels only, and relaxing the truncation test and
+# chgtol there moved no level by more than 10 nV at tt.
+OBSERVE_SETTINGS = ["set xtrtol=100", f"option reltol={RELTOL} chgtol=1e-13"]
+OBSERVE_MAX_STEP = 2.0
+CONVERT_SETTINGS = [f"option reltol={RELTOL}"]
+
 # calibrate pass
 SPAN_LSB = 16.0
 READ_AFTER = 2.0
@@ -201,7 +208,6 @@ def common_fields(env, name):
         "vdd": f"{vdd:g}",
         "logic": logic_block(env["vvp"], vdd),
         "rst_pwl": pwl([(0.0, 0.0), (RESET_RELEASE, vdd)]),
-        "reltol": RELTOL,
     }
 
 
@@ -255,6 +261,7 @@ def observe_pass(env, workdir):
 
     fields = common_fields(env, "observe")
     fields.update({
+        "settings": "\n".join(OBSERVE_SETTINGS),
         "mode1_pwl": pwl([(0.0, 0.0)]),
         "mode0_pwl": pwl([(0.0, vdd)]),
         "start_pwl": pwl([(0.0, 0.0)]),
@@ -263,7 +270,7 @@ def observe_pass(env, workdir):
         "tester": "* released: the voltmeter reads the pad, 1 pF of tester\nct pad 0 1p",
         "saves": " ".join(["v(pad) v(out)", *(f"v({node})" for node in LOGIC_NODES)]),
         "control": "\n".join([
-            *logic_check(f"tran 0.5n {end:.1f}n", "s_observe", vdd),
+            *logic_check(f"tran 0.5n {end:.1f}n 0 {OBSERVE_MAX_STEP:g}n", "s_observe", vdd),
             "resume",
             "wrdata observe.dat v(pad) v(out)",
         ]),
@@ -366,6 +373,7 @@ def convert_pass(env, workdir, levels):
 
     fields = common_fields(env, "convert")
     fields.update({
+        "settings": "\n".join(CONVERT_SETTINGS),
         "mode1_pwl": pwl([(0.0, vdd)]),
         "mode0_pwl": pwl([(0.0, 0.0)]),
         "start_pwl": pwl(start_points),

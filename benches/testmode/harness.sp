@@ -49,7 +49,7 @@ xdut code0 code1 code2 code3 code4 code5 code6 code7
 
 .control
 set num_threads=1
-option reltol=${reltol}
+${settings}
 save ${saves}
 ${control}
 .endc
