@@ -48,11 +48,25 @@ SETTLE_LSB = 0.03
 RELTOL = "1e-3"
 
 # ngspice cuts trtol from 7 to 1 once XSPICE devices are present, and every clock edge then takes
-# about 40 steps. The observe pass reads settled levels only, and relaxing the truncation test and
-# chgtol there moved no level by more than 10 nV at tt.
-OBSERVE_SETTINGS = ["set xtrtol=100", f"option reltol={RELTOL} chgtol=1e-13"]
+# about 40 steps. ngspice reads xtrtol again at each resume, so a pass can relax the truncation
+# test between stops.
+LOOSE = "set xtrtol=100"
+TIGHT = "unset xtrtol"
+
+# The observe pass reads settled levels only, and the relaxed test with a looser chgtol moved no
+# level by more than 10 nV at tt.
+OBSERVE_SETTINGS = [LOOSE, f"option reltol={RELTOL} chgtol=1e-13"]
 OBSERVE_MAX_STEP = 2.0
-CONVERT_SETTINGS = [f"option reltol={RELTOL}"]
+
+# The convert pass keeps trtol at 1 through each edge that ends a bit, and from the edge that
+# captures the trial until the comparator has decided, since a relaxed test throughout moved
+# results by up to 13 codes. In between only the clock tree and the flip-flops move.
+CONVERT_SETTINGS = [LOOSE, f"option reltol={RELTOL}"]
+CONVERT_MAX_STEP = 1.0
+TIGHT_BEFORE = 2.0
+LOOSE_AFTER = 3.0
+TIGHT_CAPTURE = 8.0
+DECIDED_CHECKS = [24.0, 29.0, 37.0, 47.0]
 
 # calibrate pass
 SPAN_LSB = 16.0
@@ -314,20 +328,23 @@ def convert_pass(env, workdir, levels):
         start_points += [(accept - ACCEPT, vdd), (accept - ACCEPT + 30.0, 0.0)]
     targets = [level_voltage(levels, level, vdd) for level in LEVELS]
 
+    bits = [cal_accept + BIT * index for index in range(CAL_DECISIONS)]
+    bits += [accept + BIT * index for accept in accepts for index in range(8)]
+    steps = step_control(bits, accepts)
+
     control = [
         f"let half = {half:.6g}",
         f"let low = {dac128 - SPAN_LSB * lsb:.9g}",
         f"let high = {dac128 + SPAN_LSB * lsb:.9g}",
         "let middle = (low + high) / 2",
         "alter vtester dc = $&middle",
-        *logic_check(f"tran 0.5n {end:.1f}n", "s_convert", vdd),
+        *logic_check(f"tran 0.5n {end:.1f}n 0 {CONVERT_MAX_STEP:g}n", "s_convert", vdd),
     ]
 
     # bisection on the calibration decisions, pad moved in each reset phase
     for index, when in enumerate(decision_reads):
-        control.append(f"stop when time = {when:.3f}n")
-        control.append("resume")
-        control += [
+        control += steps_before(steps, when)
+        control += stop_at(when, [
             "let n = length(time) - 1",
             "let now = time[n]",
             "let seen = v(decision)[n]",
@@ -339,8 +356,7 @@ def convert_pass(env, workdir, levels):
             "end",
             "let middle = (low + high) / 2",
             "alter vtester dc = $&middle",
-            "delete all",
-        ]
+        ])
     control += [
         "let flip = (low + high) / 2",
         f"let offset = {dac128:.9g} - flip",
@@ -354,8 +370,9 @@ def convert_pass(env, workdir, levels):
         control += [
             f"let forced = {target:.9g} - offset",
             "alter vtester dc = $&forced",
-            f"stop when time = {when:.3f}n",
-            "resume",
+        ]
+        control += steps_before(steps, when)
+        control += stop_at(when, [
             "let n = length(time) - 1",
             "let now = time[n]",
             "let code = 128*v(result7)[n] + 64*v(result6)[n] + 32*v(result5)[n] + 16*v(result4)[n]"
@@ -364,8 +381,7 @@ def convert_pass(env, workdir, levels):
             "let running = v(busy)[n]",
             "let flagged = v(clipped)[n]",
             f"echo tm result {index} $&forced $&code $&finished $&running $&flagged $&now",
-            "delete all",
-        ]
+        ])
     control += [
         "resume",
         "wrdata convert.dat v(out) v(xdut.inm) v(clk_cmp) v(xdut.xcmp.op) v(xdut.xcmp.om)",
@@ -429,6 +445,45 @@ def convert_pass(env, workdir, levels):
         rise = (accepts[index] + 7 * BIT + 2 * PERIOD) * 1e-9
         kicks[name] = kick(times, out, inm, clk_cmp, op, om, rise, half, vdd)
     return peak_code_error(read, [expected(level) for level in LEVELS]), offset, kicks
+
+
+def stop_at(when, lines):
+    return [f"stop when time = {when:.3f}n", "resume", *lines, "delete all"]
+
+
+def step_control(bits, captured):
+    # (time ns, lines) in time order: tight through the edge that starts each bit, relaxed until
+    # the edge that captures the trial, and relaxed again at the first check after clk_cmp rises
+    # that finds op and om parted by half the supply. A search's first trial is captured on the
+    # edge that starts it, and its bit stays tight until the comparator has decided.
+    decided = [
+        "let n = length(time) - 1",
+        "let parted = abs(v(xdut.xcmp.op)[n] - v(xdut.xcmp.om)[n])",
+        "if parted > half",
+        f"  {LOOSE}",
+        "end",
+    ]
+    steps = []
+    for start in bits:
+        steps.append((start - TIGHT_BEFORE, [TIGHT]))
+        if start not in captured:
+            steps.append((start + LOOSE_AFTER, [LOOSE]))
+            steps.append((start + TIGHT_CAPTURE, [TIGHT]))
+        steps += [(start + after, decided) for after in DECIDED_CHECKS]
+        steps.append((start + BIT - TIGHT_BEFORE, [TIGHT]))
+    merged = {}
+    for when, lines in steps:
+        merged.setdefault(round(when, 3), lines)
+    return sorted(merged.items())
+
+
+def steps_before(steps, when):
+    # the control lines of the steps due before a read at when, taken off the list
+    lines = []
+    while steps and steps[0][0] < when:
+        moment, actions = steps.pop(0)
+        lines += stop_at(moment, actions)
+    return lines
 
 
 def transitions():

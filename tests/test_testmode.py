@@ -230,3 +230,42 @@ def test_cosim_failure_known():
 def test_stage_logic_needs_the_build(tmp_path):
     with pytest.raises(testmode.BenchError, match="missing"):
         testmode.stage_logic(tmp_path, tmp_path / "none.vvp")
+
+
+# step control of the convert pass
+
+def test_step_control_known():
+    steps = testmode.step_control([125.0, 185.0], [185.0])
+    assert [when for when, _ in steps] == [123.0, 128.0, 133.0, 149.0, 154.0, 162.0, 172.0, 183.0,
+                                           209.0, 214.0, 222.0, 232.0, 243.0]
+    kinds = {when: lines for when, lines in steps}
+    assert kinds[123.0] == kinds[133.0] == kinds[183.0] == kinds[243.0] == [testmode.TIGHT]
+    assert kinds[128.0] == [testmode.LOOSE]
+    for when in (149.0, 154.0, 162.0, 172.0, 209.0):
+        text = "\n".join(kinds[when])
+        assert "xcmp.op" in text and "parted > half" in text and testmode.LOOSE in text
+
+
+def test_step_control_tight_through_every_trial_change():
+    # every edge that changes or captures a trial, and each clk_cmp rise, falls in a tight span
+    bits = [125.0 + testmode.BIT * index for index in range(4)]
+    steps = testmode.step_control(bits, [bits[2]])
+
+    def tight_at(moment):
+        # checks loosen only once the comparator has decided, so they are left out here
+        fixed = [lines for when, lines in steps if when <= moment and lines in ([testmode.TIGHT], [testmode.LOOSE])]
+        return fixed[-1] == [testmode.TIGHT]
+
+    for start in bits:
+        for edge in (start, start + testmode.PERIOD, start + 2 * testmode.PERIOD):
+            assert tight_at(edge + 0.5), edge
+    assert not tight_at(bits[1] + 5.5) and tight_at(bits[2] + 5.5)
+
+
+def test_steps_before_takes_due_steps_in_order():
+    steps = [(10.0, ["a"]), (20.0, ["b"]), (30.0, ["c"])]
+    lines = testmode.steps_before(steps, 25.0)
+    assert lines == ["stop when time = 10.000n", "resume", "a", "delete all",
+                     "stop when time = 20.000n", "resume", "b", "delete all"]
+    assert steps == [(30.0, ["c"])]
+    assert testmode.steps_before(steps, 5.0) == [] and len(steps) == 1
