@@ -54,7 +54,7 @@ LOOSE = "set xtrtol=100"
 TIGHT = "unset xtrtol"
 
 # The observe pass reads settled levels only, and the relaxed test with a looser chgtol moved no
-# level by more than 10 nV at tt.
+# level by more than 10 nV at tt and 1 uV at slow.
 OBSERVE_SETTINGS = [LOOSE, f"option reltol={RELTOL} chgtol=1e-13"]
 OBSERVE_MAX_STEP = 2.0
 
