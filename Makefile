@@ -36,14 +36,16 @@ crossings: build
 		--samples 0 --out build/crossings
 
 # the settling steps once at slow on the resistive extraction, and on the lane's 2 Ohm supply feed, outside CI;
-# doc/records keeps what each printed
+# doc/records keeps what each printed. A record may miss rows, so signoff's verdict is printed and the
+# record is refused only when the run printed no figures.
 SETTLING_RECORDS := build/settling-records
 
 settling-rc: build
 	@mkdir -p $(SETTLING_RECORDS)
 	$(PYTHON) scripts/record_configs.py resistive > $(SETTLING_RECORDS)/mazethresh_rc.toml
 	signoff sim $(SETTLING_RECORDS)/mazethresh_rc.toml settling --corner slow --samples 0 \
-		--out $(SETTLING_RECORDS)/rc > $(SETTLING_RECORDS)/rc.log
+		--out $(SETTLING_RECORDS)/rc > $(SETTLING_RECORDS)/rc.log || tail -n 8 $(SETTLING_RECORDS)/rc.log
+	grep -q '^settle_carry_peak_ns = ' $(SETTLING_RECORDS)/rc/spec/settling/slow/post.log
 	cp $(SETTLING_RECORDS)/rc/spec/settling/slow/post.log doc/records/settling_slow_rc.txt
 
 settling-feed: build
@@ -52,9 +54,10 @@ settling-feed: build
 	$(PYTHON) scripts/record_configs.py feed --deck $(SETTLING_RECORDS)/settling_feed.sp --steps $$steps \
 		> $(SETTLING_RECORDS)/mazethresh_feed.toml
 	signoff sim $(SETTLING_RECORDS)/mazethresh_feed.toml settling --corner slow --samples 0 \
-		--out $(SETTLING_RECORDS)/feed > $(SETTLING_RECORDS)/feed.log
+		--out $(SETTLING_RECORDS)/feed > $(SETTLING_RECORDS)/feed.log || tail -n 8 $(SETTLING_RECORDS)/feed.log
+	grep -q '^settle_carry_peak_ns = ' $(SETTLING_RECORDS)/feed/spec/settling/slow/post.log
 	cat $(SETTLING_RECORDS)/feed/spec/settling/slow/post.log > doc/records/settling_slow_feed.txt
-	grep -E '^(charge|vdd|vss)_' $(SETTLING_RECORDS)/feed/spec/settling/slow/run.log >> doc/records/settling_slow_feed.txt
+	grep -E '^(charge|vdd|vss)_\w+ = ' $(SETTLING_RECORDS)/feed/spec/settling/slow/run.log >> doc/records/settling_slow_feed.txt
 
 decks:
 	$(PYTHON) scripts/gen_benches.py
