@@ -19,18 +19,15 @@ corners of signoff/crossings.toml:
 slow and cold (ss, 1.08 V, -40 C, worst-case passives) is the signed-off corner
 slow_cold, so its figures are in the README.
 
-Every figure in the tables below is from the schematic of every block, run before the
-first ladder was drawn, and none of them has been run again on the unit array. The commands
-are `signoff sim signoff/crossings.toml BENCH --corner CORNERS`, and each section names the
-bench. `make crossings` repeats them with the extracted ladder. Where a block missed a limit
-at a crossing, the case was mended and is kept as a row of signoff/crossings.toml, which CI
-runs with `signoff run`.
+Every figure in the tables below comes from `make crossings` on the unit array with the
+resized drivers: the drawn ladder's capacitance-only extraction, every other block on its
+schematic. The make target runs `signoff sim signoff/crossings.toml linearity settling
+function comparator` at the seven corners with `--samples 0`, and each section names the
+bench. Where a block missed a limit at a crossing, the case was mended and is kept as a row
+of signoff/crossings.toml, which CI runs with `signoff run`.
 
-On the unit array, `signoff run signoff/crossings.toml` in CI (extracted ladder, other
-blocks schematic) gave a code-0 error of +0.931 LSB at ff_hot_low, a full-scale error of
-+0.537 LSB at sf_hot_low, and at ss_hot_bcs with 16 fixed seeds a worst DNL of 0.338 LSB
-(sample 16) and a worst INL of 0.291 LSB (sample 10), every sample monotonic. The comparator
-rows gave the same figures as the table below.
+With 16 fixed seeds at ss_hot_bcs, `signoff run signoff/crossings.toml` in CI gives the
+mismatch figures that the README quotes, every sample monotonic.
 
 ## dac_ladder: linearity
 
@@ -39,15 +36,13 @@ Static transfer of dac_driver and dac_ladder, limits as the specification's rows
 
 | corner | code-0 error | full-scale error | DNL | INL | monotonic |
 |---|---|---|---|---|---|
-| ff_hot_low | +1.090 LSB | +0.546 LSB | 0.057 LSB | 0.056 LSB | yes |
-| ss_hot_bcs | +0.460 LSB | -0.175 LSB | 0.081 LSB | 0.077 LSB | yes |
-| ff_cold_wcs | -0.104 LSB | +0.276 LSB | 0.028 LSB | 0.051 LSB | yes |
-| sf_cold_low | +0.055 LSB | +0.090 LSB | 0.035 LSB | 0.056 LSB | yes |
-| fs_cold_low | -0.155 LSB | -0.229 LSB | 0.050 LSB | 0.090 LSB | yes |
-
-With 16 fixed-seed mismatch samples at ss_hot_bcs (`linearity --corner ss_hot_bcs
---samples 16`) the worst DNL is 0.375 LSB and the worst INL 0.331 LSB, both in
-sample 13, and every sample is monotonic.
+| ff_hot_low | +0.931 LSB | +0.501 LSB | 0.020 LSB | 0.050 LSB | yes |
+| sf_hot_low | +0.740 LSB | +0.537 LSB | 0.012 LSB | 0.047 LSB | yes |
+| fs_hot_low | -0.050 LSB | -0.380 LSB | 0.022 LSB | 0.019 LSB | yes |
+| ss_hot_bcs | +0.301 LSB | -0.220 LSB | 0.037 LSB | 0.034 LSB | yes |
+| ff_cold_wcs | -0.266 LSB | +0.227 LSB | 0.035 LSB | 0.031 LSB | yes |
+| sf_cold_low | -0.102 LSB | +0.051 LSB | 0.010 LSB | 0.012 LSB | yes |
+| fs_cold_low | -0.313 LSB | -0.268 LSB | 0.005 LSB | 0.041 LSB | yes |
 
 Two cases missed or nearly missed before the ladder was mended, and both are rows of
 signoff/crossings.toml now. At ss_hot_bcs the systematic DNL was +0.231 LSB at every
@@ -59,22 +54,24 @@ notes on the Ron spread and on leakage give the cause, the fix and the budget.
 
 ## dac_driver: settling
 
-The settling bench runs mazethresh_top from the clock buffer to the slicer load. Run
-`settling`. Settling is to 0.5 LSB from the retimer's clock edge, and the glitch impulse
-is the worse direction of the major carry.
+The settling bench runs mazethresh_top from the clock buffer to the slicer load through
+every binary-to-unary carry both ways. Run `settling`. Settling is to 0.5 LSB from the
+retimer's clock edge, and each glitch impulse is taken over the 20 ns after it.
 
-| corner | 127 to 128 | 128 to 127 | 31 to 32 | 32 to 31 | glitch |
+| corner | 127 to 128 | 128 to 127 | worst of the 14 carry steps | major-carry glitch | worst carry glitch |
 |---|---|---|---|---|---|
-| ff_hot_low | 1.50 ns | 1.00 ns | 2.78 ns | 2.10 ns | 2.25 pV s |
-| sf_hot_low | 1.38 ns | 1.06 ns | 2.95 ns | 2.09 ns | 2.19 pV s |
-| fs_hot_low | 1.66 ns | 1.21 ns | 3.09 ns | 2.29 ns | 2.70 pV s |
-| ss_hot_bcs | 2.59 ns | 1.69 ns | 3.21 ns | 2.54 ns | 4.77 pV s |
-| ff_cold_wcs | 2.27 ns | 2.60 ns | 2.40 ns | 1.50 ns | 3.45 pV s |
-| sf_cold_low | 2.17 ns | 1.41 ns | 3.13 ns | 2.35 ns | 4.54 pV s |
-| fs_cold_low | 1.99 ns | 1.31 ns | 3.10 ns | 2.25 ns | 3.69 pV s |
+| ff_hot_low | 1.41 ns | 1.81 ns | 3.92 ns (31 to 32) | 3.54 pV s | 8.80 pV s (32 to 31) |
+| sf_hot_low | 2.15 ns | 1.77 ns | 4.12 ns (31 to 32) | 4.46 pV s | 9.13 pV s (32 to 31) |
+| fs_hot_low | 1.62 ns | 2.79 ns | 4.45 ns (31 to 32) | 4.49 pV s | 11.53 pV s (32 to 31) |
+| ss_hot_bcs | 1.71 ns | 2.72 ns | 4.25 ns (31 to 32) | 5.26 pV s | 10.84 pV s (32 to 31) |
+| ff_cold_wcs | 1.72 ns | 1.31 ns | 4.01 ns (31 to 32) | 3.22 pV s | 11.79 pV s (223 to 224) |
+| sf_cold_low | 1.67 ns | 1.97 ns | 4.14 ns (31 to 32) | 3.89 pV s | 8.94 pV s (32 to 31) |
+| fs_cold_low | 1.38 ns | 2.43 ns | 4.32 ns (31 to 32) | 4.02 pV s | 10.26 pV s (32 to 31) |
 
-Every major carry settles within the 5 ns limit and within the 3 ns stretch row, and
-the glitch stays under the 5 pV s stretch row. No row was added.
+Every carry settles within the 5 ns limit at every crossing, and the major carry within
+the 3 ns stretch row. The major carry's glitch exceeds the 5 pV s stretch row at
+ss_hot_bcs (5.26 pV s), as it does at slow and slow_cold, and signoff/pending lists it.
+No row was added.
 
 ## dac_retimer: function
 
@@ -83,13 +80,13 @@ end of its second cycle. Run `function`.
 
 | corner | level error, peak |
 |---|---|
-| ff_hot_low | 1.092 LSB |
-| sf_hot_low | 0.906 LSB |
-| fs_hot_low | 0.325 LSB |
-| ss_hot_bcs | 0.460 LSB |
-| ff_cold_wcs | 0.276 LSB |
-| sf_cold_low | 0.101 LSB |
-| fs_cold_low | 0.280 LSB |
+| ff_hot_low | 0.932 LSB |
+| sf_hot_low | 0.742 LSB |
+| fs_hot_low | 0.379 LSB |
+| ss_hot_bcs | 0.301 LSB |
+| ff_cold_wcs | 0.266 LSB |
+| sf_cold_low | 0.102 LSB |
+| fs_cold_low | 0.329 LSB |
 
 Every level is within the 3 LSB limit. The largest errors are the ladder's code-0 and
 full-scale errors hot at low supply, which the linearity rows above hold. No row was
@@ -104,6 +101,8 @@ test_mux from the tester and inp behind a network that follows dac_out. Run
 | corner | decision, bottom | decision, top | held |
 |---|---|---|---|
 | ff_hot_low | 3.94 ns | 5.68 ns | yes |
+| sf_hot_low | 4.52 ns | 6.48 ns | yes |
+| fs_hot_low | 4.71 ns | 7.48 ns | yes |
 | ss_hot_bcs | 5.53 ns | 8.87 ns | yes |
 | ff_cold_wcs | 2.37 ns | 3.90 ns | yes |
 | sf_cold_low | 4.15 ns | 7.89 ns | yes |
@@ -112,5 +111,5 @@ test_mux from the tester and inp behind a network that follows dac_out. Run
 The first comparator read +0.25 LSB at the bottom of the window with the wrong sign at
 the fast corner, so the rows comparator_decide_low_crossing,
 comparator_decide_high_crossing and comparator_held_crossing now hold the repaired
-comparator at these five corners. The comparator's notes on offset drift and the mux's
+comparator at the seven crossings. The comparator's notes on offset drift and the mux's
 note on corner tracking give the cause and the fix.
