@@ -116,55 +116,69 @@ Each of the seven binary-to-unary carries flips the five binary legs and one una
 | balance of a v+ section | bottom node made up to 0.65 of the top drain's charge at 0.46 VDD |
 | balance of a unary v- section | bottom node at 1.075 times the top node's time constant |
 | balance of a binary v- section | no bottom cap |
-| clock to switch gates | 0.63 to 0.69 ns at slow on the drawn gate lines, with the resized drivers (section below) |
+| clock to switch gates | 0.63 to 0.75 ns at slow on the drawn gate lines, with the kept drivers (section below) |
 
 The design review planned 2.8 ns for the ladder on the schematic and 1.7 ns for the drawn wiring. On the unit array the schematic is not the faster view, because the bottom caps are sized for the drawn switch nodes, whose wiring the schematic leaves out. The fourteen steps at slow, from the clock edge to 0.5 LSB:
 
 | view | 31/32 up, down | 63/64 | 95/96 | 127/128 | 159/160 | 191/192 | 223/224 |
 |---|---|---|---|---|---|---|---|
-| schematic | 4.21, 4.07 ns | 4.08, 4.07 | 3.86, 4.04 | 3.49, 3.97 | 2.69, 3.87 | 0.89, 3.72 | 2.43, 3.49 |
-| extracted | 4.51, 3.51 ns | 4.33, 3.21 | 3.56, 2.36 | 1.35, 1.53 | 2.81, 1.16 | 3.85, 2.91 | 4.92, 2.43 |
-| extracted, resized drivers | 4.93, 4.21 ns | 4.70, 3.91 | 4.28, 3.49 | 3.40, 2.64 | 1.14, 1.41 | 2.80, 1.18 | 3.93, 2.33 |
+| schematic, landed drivers | 4.21, 4.07 ns | 4.08, 4.07 | 3.86, 4.04 | 3.49, 3.97 | 2.69, 3.87 | 0.89, 3.72 | 2.43, 3.49 |
+| extracted, landed drivers | 4.51, 3.51 ns | 4.33, 3.21 | 3.56, 2.36 | 1.35, 1.53 | 2.81, 1.16 | 3.85, 2.91 | 4.92, 2.43 |
+| extracted, kept drivers | 4.61, 4.32 ns | 4.43, 4.03 | 3.80, 3.66 | 2.64, 2.78 | 1.08, 1.39 | 2.80, 1.14 | 3.93, 2.33 |
 
-The schematic row is from `signoff sim signoff/mazethresh.toml settling --corner slow --schematic`, the extracted row from the CI run of signoff/mazethresh.toml, and the resized row from `signoff sim signoff/mazethresh.toml settling --corner slow` with the drivers of the section below (277 s of CPU, against 255 s for the same run on the landed drivers, which repeated the extracted row to the printed digit). With the landed drivers the slowest step on the extracted ladder, 223 to 224 at slow, leaves 0.08 ns of the 5 ns, and with the resized ones 31 to 32 leaves 0.07 ns.
+The schematic row is from `signoff sim signoff/mazethresh.toml settling --corner slow --schematic`, the extracted row from the CI run of signoff/mazethresh.toml before the drivers were resized, and the kept row from `signoff sim signoff/mazethresh.toml settling --corner slow --samples 4` on the drivers of the section below. With the landed drivers the slowest step, 223 to 224 at slow, left 0.08 ns of the 5 ns, and took 5.02 ns in the first of the 4 fixed mismatch samples. With the kept ones the slowest is 31 to 32 in 4.61 ns, and the worst of the 4 samples 4.72 ns.
 
 ## Clock to switch gates
 
-The gate delay bench (benches/gate_delay.sp) takes the time from the rising clock edge at the retimer's clk pin to each gate line crossing VDD/2, on every line and both edges, with the retimer and drivers as schematic and the ladder as its capacitance-only extraction. Its codes move one unary leg at a time and flip bits 4:0 between 01010 and 10101, so that the lines beside a switching line hold or switch the other way, and then step 223, 224 and 223. Each of the 24 lines carries 140 to 216 fF, of which 72 to 89 fF couples to each neighbouring line. Each cell below is the fastest and the slowest of the four edges of a leg (b and bb, rising and falling) over all the steps. Landed means the chains as they were sized in the note "dac_driver: b and bb crossing apart at the switch gates", and resized the chains of the note "dac_driver: clock to switch gates on the drawn gate lines".
+The gate delay bench (benches/gate_delay.sp) takes the time from the rising clock edge at the retimer's clk pin to each gate line crossing VDD/2, on every line and both edges, with the retimer and drivers as schematic and the ladder as its capacitance-only extraction. Its codes move one unary leg at a time and flip bits 4:0 between 01010 and 10101, so that the lines beside a switching line hold or switch the other way, and then step 223, 224 and 223. Each of the 24 lines carries 140 to 216 fF, of which 72 to 89 fF couples to each neighbouring line. Each cell below is the fastest and the slowest of the four edges of a leg (b and bb, rising and falling) over all the steps. Landed means the chains as they were sized in the note "dac_driver: b and bb crossing apart at the switch gates", and kept the chains of circuits/dac_driver.spice now, attempt N of the note "dac_driver: clock to switch gates on the drawn gate lines".
 
-| leg | slow, landed | slow, resized | slow_cold, landed | slow_cold, resized |
+| leg | slow, landed | slow, kept | slow_cold, landed | slow_cold, kept |
 |---|---|---|---|---|
 | bit 0 | 0.946 to 1.630 ns | 0.637 to 0.669 ns | 0.918 to 1.596 ns | 0.632 to 0.692 ns |
 | bit 1 | 1.212 to 1.376 | 0.638 to 0.681 | 1.171 to 1.369 | 0.626 to 0.701 |
 | bit 2 | 0.880 to 1.178 | 0.636 to 0.682 | 0.838 to 1.152 | 0.620 to 0.701 |
 | bit 3 | 0.847 to 0.990 | 0.639 to 0.683 | 0.814 to 0.991 | 0.627 to 0.702 |
-| bit 4 | 0.745 to 0.873 | 0.639 to 0.681 | 0.722 to 0.879 | 0.633 to 0.700 |
-| unary 1 (b5) | 0.660 to 0.717 | 0.626 to 0.665 | 0.652 to 0.732 | 0.622 to 0.687 |
-| unary 2 (b6) | 0.644 to 0.674 | 0.627 to 0.647 | 0.642 to 0.692 | 0.630 to 0.669 |
-| unary 3 (b7) | 0.649 to 0.680 | 0.629 to 0.650 | 0.646 to 0.697 | 0.631 to 0.672 |
-| unary 4 (b8) | 0.651 to 0.683 | 0.630 to 0.652 | 0.647 to 0.698 | 0.632 to 0.671 |
-| unary 5 (b9) | 0.655 to 0.685 | 0.633 to 0.652 | 0.652 to 0.701 | 0.635 to 0.673 |
+| bit 4 | 0.745 to 0.873 | 0.634 to 0.671 | 0.722 to 0.879 | 0.630 to 0.692 |
+| unary 1 (b5) | 0.660 to 0.717 | 0.698 to 0.754 | 0.652 to 0.732 | 0.675 to 0.761 |
+| unary 2 (b6) | 0.644 to 0.674 | 0.641 to 0.669 | 0.642 to 0.692 | 0.640 to 0.686 |
+| unary 3 (b7) | 0.649 to 0.680 | 0.648 to 0.679 | 0.646 to 0.697 | 0.645 to 0.696 |
+| unary 4 (b8) | 0.651 to 0.683 | 0.686 to 0.745 | 0.647 to 0.698 | 0.679 to 0.751 |
+| unary 5 (b9) | 0.655 to 0.685 | 0.632 to 0.650 | 0.652 to 0.701 | 0.634 to 0.672 |
 | unary 6 (b10) | 0.656 to 0.688 | 0.632 to 0.654 | 0.652 to 0.704 | 0.635 to 0.675 |
 | unary 7 (b11) | 0.652 to 0.694 | 0.636 to 0.689 | 0.650 to 0.710 | 0.639 to 0.707 |
 
 The largest time between b and bb of a leg crossing VDD/2 on any one step, and the slowest 10 to 90 % edge of the leg's two lines:
 
-| leg | skew, slow, landed | resized | skew, slow_cold, landed | resized | edge, slow, landed | resized |
+| leg | skew, slow, landed | kept | skew, slow_cold, landed | kept | edge, slow, landed | kept |
 |---|---|---|---|---|---|---|
-| bit 0 | 685 ps | 30 ps | 680 ps | 30 ps | 1.565 ns | 0.199 ns |
-| bit 1 | 306 | 21 | 283 | 24 | 1.557 | 0.194 |
+| bit 0 | 685 ps | 30 ps | 680 ps | 30 ps | 1.565 ns | 0.198 ns |
+| bit 1 | 306 | 20 | 283 | 23 | 1.557 | 0.194 |
 | bit 2 | 312 | 18 | 330 | 21 | 1.104 | 0.200 |
-| bit 3 | 173 | 17 | 183 | 20 | 0.781 | 0.198 |
-| bit 4 | 120 | 16 | 123 | 18 | 0.578 | 0.195 |
-| unary 1 | 40 | 8 | 37 | 7 | 0.368 | 0.193 |
-| unary 2 | 25 | 2 | 26 | 5 | 0.299 | 0.169 |
-| unary 3 | 25 | 3 | 26 | 4 | 0.304 | 0.171 |
-| unary 4 | 27 | 3 | 28 | 5 | 0.310 | 0.173 |
-| unary 5 | 26 | 3 | 27 | 2 | 0.315 | 0.176 |
+| bit 3 | 173 | 17 | 183 | 20 | 0.781 | 0.196 |
+| bit 4 | 120 | 16 | 123 | 18 | 0.578 | 0.180 |
+| unary 1 | 40 | 54 | 37 | 66 | 0.368 | 0.385 |
+| unary 2 | 25 | 24 | 26 | 26 | 0.299 | 0.303 |
+| unary 3 | 25 | 26 | 26 | 27 | 0.304 | 0.302 |
+| unary 4 | 27 | 59 | 28 | 58 | 0.310 | 0.449 |
+| unary 5 | 26 | 2 | 27 | 3 | 0.315 | 0.174 |
 | unary 6 | 28 | 3 | 29 | 4 | 0.321 | 0.181 |
 | unary 7 | 63 | 36 | 58 | 33 | 0.321 | 0.202 |
 
-The retimer takes 0.36 to 0.42 ns from the clock edge to q with the landed chains and up to 0.45 ns at slow and 0.47 ns at slow_cold with the resized ones, whose first stages load q more. The 0.5 ns budget is therefore missed on every leg with either sizing. Bit 0, bit 1 and unary leg 7 keep more than 20 ps of skew, because a line's timing moves with the direction of its neighbours, and bits 2 and 3 reach 21 ps at slow_cold. Every figure comes from `signoff sim signoff/mazethresh.toml gate_delay --corner slow` and `--corner slow_cold`, on the landed sizes (168 s and 171 s of CPU) and on the resized ones (377 s for the two).
+The retimer takes 0.36 to 0.42 ns from the clock edge to q with the landed chains and up to 0.45 ns at slow and 0.47 ns at slow_cold with the kept ones, whose wide first stages load q more. The 0.5 ns budget is therefore missed on every leg with either sizing, and signoff/pending lists it. The kept binary chains hold b and bb within 16 to 30 ps and their edges within 0.2 ns. The narrow chains of unary legs 1 to 4 keep slower edges, and legs 1 and 4 cross b and bb 54 to 66 ps apart, because their drive is set for the settling of their own carries (see the note). The landed figures come from `signoff sim signoff/mazethresh.toml gate_delay --corner slow` and `--corner slow_cold` on the landed sizes (168 s and 171 s of CPU), the kept ones from `signoff sim signoff/mazethresh.toml gate_delay --corner slow,slow_cold` on the kept sizes.
+
+## Supply feed
+
+The lane feeds the IP through its grid, about 2 Ohm on each rail to a decoupled far end, and no block of the IP holds decoupling of its own. `make settling-feed` runs the settling steps at slow with the vdd and vss of mazethresh_top each fed through 2 Ohm, the stimulus cells on the far end, and adds a full-window step, 0 to 255 and back, each code held four periods. The figures below are its record, doc/records/settling_slow_feed.txt (drawn ladder's capacitance-only extraction, other blocks schematic, kept drivers).
+
+| figure | value |
+|---|---|
+| static drop on each rail, codes held | 1.49 mV |
+| largest droop of vdd over every step | 37.9 mV |
+| largest rise of vss over every step | 37.8 mV |
+| charge from vdd in the two periods after a full-window step up, beyond that of the two quiet periods after them | 3.36 pC |
+| the same for the step down | 3.32 pC |
+
+Every clock edge kicks dac_out on this feed, because the retimer's and drivers' switching moves the rails that the ladder divides. Each step's window therefore ends 0.5 ns before the next capturing edge, and its last 2 ns may stray by 0.1 LSB. No carry then stays within 0.5 LSB through the later clock edges of its hold: every one leaves the band last at the falling edge 15 ns after its capturing edge (15.22 to 15.29 ns), and the largest excursion after 1.5 ns is 0.86 to 5.00 LSB, against 4.61 ns and 0.33 to 5.47 LSB at slow on ideal rails (settling bench). A full-window step draws about 3.4 pC from vdd, which a pair's own decoupling must hold at a small droop, and the pair's crosstalk and idle rows judge it.
 
 ## Comparator input pair
 

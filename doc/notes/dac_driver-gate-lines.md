@@ -78,26 +78,36 @@ and a wide b and bb skew, though: the last row puts b and bb of bit 1 and unary 
 on the gate delay bench, and the fourth row gives unary leg 1 edges of 0.6 to 0.8 ns and 126 ps of
 skew. None of these rows is kept.
 
-## Kept sizes and what they cost
+## Fix
 
-The chains of K are kept for now. They bring the slowest gate edge at slow from 1.57 ns to 0.20 ns
-and the worst b and bb skew from 685 ps to 36 ps, but they move the carry settling as below
-(settling bench, extracted ladder). The major carry rows of the specification still pass. Its two
-stretch rows, which the landed sizes met at every corner, are not: the worse direction takes more
-than 3 ns at all four corners, and the glitch exceeds 5 pV s at slow_cold.
+The kept sizes take the binary chains of K and set each unary leg's drive for its own carry, from
+the steps above: legs 1 to 3 keep the landed narrow chains, leg 4 takes 0.7 of them, and legs 5 to
+7 take the chains of K. Each combination below was run with the settling bench at every corner
+(`signoff sim` with the driver netlist replaced), and the kept one also with the 4 fixed mismatch
+samples at slow of the row settle_every_carry_mismatch.
 
-| corner | worst of the 14 steps, landed | K | 127 to 128, landed | K | major carry glitch, landed | K |
-|---|---|---|---|---|---|---|
-| tt | 4.09 ns | 4.26 ns (31 to 32) | 0.83 ns | 3.17 ns | 3.19 pV s | 4.17 pV s |
-| slow | 4.92 ns | 4.93 ns (31 to 32) | 1.35 ns | 3.40 ns | 3.14 pV s | 4.11 pV s |
-| fast | 3.67 ns | 3.78 ns (31 to 32) | 2.80 ns | 3.08 ns | 3.92 pV s | 4.94 pV s |
-| slow_cold | 4.51 ns | 4.90 ns (31 to 32) | 1.11 ns | 3.74 ns | 3.27 pV s | 5.19 pV s |
+| attempt | unary legs | worst of the 14 steps, slow | 4 samples at slow | 127/128 worse direction, worst corner | 127/128 glitch, worst corner |
+|---|---|---|---|---|---|
+| landed | landed, binary landed | 4.92 ns (223 to 224) | 4.73 to 5.02 ns | 1.56 ns | 3.92 pV s |
+| K | all of K | 4.93 ns (31 to 32) | not run | 3.74 ns | 5.19 pV s |
+| L | all landed | 4.73 ns (223 to 224) | not run | 3.16 ns | 5.27 pV s |
+| M | 1 to 4 landed, 5 to 7 of K | 4.61 ns (31 to 32) | 4.55 to 4.72 ns | 3.19 ns | 5.39 pV s |
+| N, kept | M with leg 4 at 0.7 of landed | 4.61 ns (31 to 32) | 4.55 to 4.72 ns | 2.92 ns | 5.88 pV s |
+| O | M with leg 4 at 1.4 of landed | 4.61 ns (31 to 32) | not run | 3.59 ns | 5.90 pV s |
 
-The landed figures at tt, fast and slow_cold are those of the last CI run, and the slow ones
-the baseline run of this note. The supply current with codes ramping rises from 1.036 to 1.063 mA at tt
-(power bench, `signoff sim signoff/mazethresh.toml power --corner tt`), and the code-0 and
-full-scale errors and the DNL and INL of the linearity bench at tt, with and without its 16
-mismatch samples, print the same digits as on the landed sizes.
+The landed sizes missed 5 ns at 223 to 224 in the first mismatch sample (5.02 ns). N holds every
+carry within 4.72 ns over the samples and brings the major carry's worse direction back under the
+3 ns stretch row, but the major carry's glitch impulse rises to 5.88 pV s at slow and over 5 pV s at
+one more corner, against the 5 pV s stretch row that the landed sizes met (3.14 to 3.92 pV s). The
+glitch grows because the binary legs now switch in 0.2 ns while unary leg 4 keeps a slow edge, so
+the sections of the two kinds release their charge apart. N is kept because the mismatch row gates
+and the glitch row is a stretch row. The glitch row stands in signoff/pending.
+
+On the gate delay bench, N gives 0.63 to 0.75 ns from the clock edge to the gates at slow and 0.62
+to 0.76 ns at slow_cold, so the 0.5 ns budget is still missed on every leg. The narrow unary chains
+keep their slower edges (0.30 to 0.45 ns at slow) and 24 to 59 ps of b and bb skew, since their
+neighbours on the binary side now switch faster. The supply current with codes ramping is given in
+the datasheet.
 
 ## What limits
 
@@ -106,3 +116,4 @@ A line whose neighbours may switch either way needs a strong driver to keep its 
 carry. The gate lines could be spaced or shielded from each other on the ladder's left edge, which
 would take away most of the pattern dependence and let the binary chains be weak again. The clock
 to gate budget needs a faster retimer output as well, since the retimer alone uses 0.45 ns of it.
+Neither was tried here.
