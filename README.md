@@ -40,29 +40,30 @@ The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.t
 | INL, peak | at most 1 LSB | 0.013 LSB | 0.020 | 0.025 | 0.035 | extracted ladder | signoff/mazethresh.toml |
 | INL, 16 mismatch samples | at most 1 LSB | worst 0.294 LSB (sample 10) | | | | extracted ladder | signoff/mazethresh.toml |
 | monotonic | every corner and sample | yes | yes | yes | yes | extracted ladder | signoff/mazethresh.toml |
-| settling 127 to 128, 0.5 LSB | at most 5 ns | 0.83 ns | 1.35 | 2.80 | 1.11 | extracted ladder | signoff/mazethresh.toml |
-| settling 128 to 127, 0.5 LSB | at most 5 ns | 0.69 ns | 1.53 | 0.53 | 1.56 | extracted ladder | signoff/mazethresh.toml |
-| settling, worse direction (stretch) | at most 3 ns | 0.83 ns | 1.53 | 2.80 | 1.56 | extracted ladder | signoff/mazethresh.toml |
-| glitch impulse (stretch) | at most 5 pV s | 3.19 pV s | 3.14 | 3.92 | 3.27 | extracted ladder | signoff/mazethresh.toml |
-| settling, worst of the 14 carry steps (own row) | at most 5 ns | 4.09 ns | 4.92 | 3.67 | 4.51 | extracted ladder | signoff/mazethresh.toml |
-| glitch impulse, worst of the 14 carry steps (own row, stretch) | at most 5 pV s | 11.84 pV s | 14.76 | 10.74 | 12.33 | extracted ladder | signoff/mazethresh.toml |
-| supply current, codes ramping | at most 1.5 mA | 1.036 mA | | | | extracted ladder | signoff/mazethresh.toml |
+| settling 127 to 128, 0.5 LSB | at most 5 ns | 1.44 ns | 2.64 | 2.36 | 2.10 | extracted ladder | signoff/mazethresh.toml |
+| settling 128 to 127, 0.5 LSB | at most 5 ns | 1.88 ns | 2.78 | 1.33 | 2.92 | extracted ladder | signoff/mazethresh.toml |
+| settling, worse direction (stretch) | at most 3 ns | 1.88 ns | 2.78 | 2.36 | 2.92 | extracted ladder | signoff/mazethresh.toml |
+| glitch impulse (stretch) | at most 5 pV s | 3.75 pV s | 5.88 | 3.56 | 5.16 | extracted ladder | signoff/mazethresh.toml |
+| settling, worst of the 14 carry steps (own row) | at most 5 ns | 4.13 ns | 4.61 | 3.70 | 4.55 | extracted ladder | signoff/mazethresh.toml |
+| settling, worst of the 14 carry steps, 4 mismatch samples at slow (own row) | at most 5 ns | | worst 4.72 ns (sample 2) | | | extracted ladder | signoff/mazethresh.toml |
+| glitch impulse, worst of the 14 carry steps (own row, stretch) | at most 5 pV s | 10.16 pV s | 12.05 | 11.09 | 11.56 | extracted ladder | signoff/mazethresh.toml |
+| supply current, codes ramping | at most 1.5 mA | 1.063 mA | | | | extracted ladder | signoff/mazethresh.toml |
 | function, clocked level error | at most 3 LSB | 0.152 LSB | 0.126 | 0.207 | 0.323 | extracted ladder | signoff/mazethresh.toml |
 | test mode, transition code error | at most 1 LSB | 0 LSB | 1 | 1 | 1 | extracted ladder | signoff/mazethresh.toml |
 | test mode, two mismatch samples (own row) | at most 1 LSB | 0 and 1 LSB | | | | extracted ladder | signoff/mazethresh.toml |
 | comparator decision, 0.25 LSB, bottom and top of the window (own rows) | at most 30 ns | 3.53, 5.95 ns | 5.49, 8.85 | 2.36, 3.89 | 5.13, 15.69 | schematic | signoff/mazethresh.toml |
 | comparator decision held through reset (own row) | held | yes | yes | yes | yes | schematic | signoff/mazethresh.toml |
-| comparator offset drift across the window, 16 mismatch samples (own row) | at most 0.5 LSB | worst 0.234 LSB (sample 7) | | | | schematic | signoff/mazethresh.toml |
-| model INL against transistor INL, every code | at most 0.25 LSB | 0.012 LSB | 0.014 | 0.009 | 0.036 | model and extracted ladder | signoff/mazethresh.toml |
+| comparator offset drift across the window, 16 mismatch samples (own row) | at most 0.5 LSB | worst 0.250 LSB (sample 3) | | | | schematic | signoff/mazethresh.toml |
+| model INL against transistor INL, every code | at most 0.25 LSB | 0.011 LSB | 0.012 | 0.009 | 0.036 | model and extracted ladder | signoff/mazethresh.toml |
 | observe-mode wait to 0.5 LSB on a 50 pF tester pin (own row) | at most 3 us | 0.78 us | 1.47 | 0.46 | 2.86 | extracted ladder | signoff/mazethresh.toml |
 | logic bench, failed checks | none, at least 256 checks | 0 of 3878 | | | | model at tt, logic in Icarus | signoff/mazethresh.toml |
 | reset test, unknown output bits | none, at least 16 bits | 0 of 28 | | | | logic in Icarus | signoff/mazethresh.toml |
 | test_sar routed by the stock flow, router violations | none | 0 | | | | routed layout | signoff/mazethresh.toml (flow) |
 | test_sar setup slack, 5 % derate | at least 0 ns | | 2.990 ns | 4.067 | | routed layout, OpenRCX | signoff/mazethresh.toml (flow) |
 | test_sar hold slack, 5 % derate | at least 0 ns | | 0.376 ns | 0.128 | | routed layout, OpenRCX | signoff/mazethresh.toml (flow) |
-| retimer hold at its clk pin, against the test_sar constraints (own row) | at most -0.05 ns | | | -0.054 ns | | schematic | signoff/mazethresh.toml |
+| retimer hold at its clk pin, against the test_sar constraints (own row) | at most -0.05 ns | | | -0.0502 ns | | schematic | signoff/mazethresh.toml |
 
-Settling is taken from the rising clock edge at the retimer's clock pin to the last time the output leaves a band of 0.5 LSB around its final value. The glitch impulse is the area of the absolute difference between the output and its final value over the 20 ns after that edge. Each of the seven binary-to-unary carries (31/32 to 223/224) flips the five binary legs and one unary leg, so the settling bench steps through all of them in both directions, and the datasheet gives each step. The rows marked own are the project's, added for findings of the design review. The stretch rows gate nothing. The two of the specification are met, and the every-carry glitch row misses and stands in signoff/pending with its three recorded attempts (the ladder's unit-array note).
+Settling is taken from the rising clock edge at the retimer's clock pin to the last time the output leaves a band of 0.5 LSB around its final value. The glitch impulse is the area of the absolute difference between the output and its final value over the 20 ns after that edge. Each of the seven binary-to-unary carries (31/32 to 223/224) flips the five binary legs and one unary leg, so the settling bench steps through all of them in both directions, and the datasheet gives each step. The rows marked own are the project's, added for findings of the design review. The stretch rows gate nothing. The specification's settling stretch row is met. Its glitch stretch row misses at slow and slow_cold since the drivers were resized to hold every carry within 5 ns under mismatch, and the every-carry glitch row misses as before. Both stand in signoff/pending with their recorded attempts (the ladder's unit-array note and the driver's gate-lines note). The settling bench also prints every carry's settling to 0.25 LSB and the largest excursion of its tail after 1.5 ns, which the datasheet gives at every corner. `make settling-rc` ran the same steps at slow on the resistive extraction of the same GDS: the worst carry took 4.58 ns there (32 to 31), against 4.61 ns on the capacitance-only view that signs it off (doc/records/settling_slow_rc.txt).
 
 ### Crossings
 
@@ -79,7 +80,7 @@ signoff/crossings.toml holds the project's own rows at the crossings of the spec
 | comparator decision, top of the window | at most 30 ns | 11.09 ns | fs, 1.08 V, -40 C | schematic | signoff/crossings.toml |
 | comparator decision held through reset | held | yes | every crossing | schematic | signoff/crossings.toml |
 
-doc/datasheet.md gives these figures as a reference manual, with the curves, the test procedure and the model's parameters. The logic bench also prints a stress set that no row judges: with one conversion a level and 0.32 LSB of comparator noise, the noise of the comparator before its offset-drift redesign, 4 of 3088 levels come out 2 codes off (see the conversion-noise note of test_sar). doc/records/testmode.md holds the test mode over every transition code at the four corners on the model of the first drawn ladder (`make records`, not run again on the unit array), with no result more than 1 LSB off.
+doc/datasheet.md gives these figures as a reference manual, with the curves, the test procedure and the model's parameters. The logic bench also prints a stress set that no row judges: with one conversion a level and 0.32 LSB of comparator noise, the noise of the comparator before its offset-drift redesign, 4 of 3088 levels come out 2 codes off (see the conversion-noise note of test_sar). doc/records/testmode.md holds the test mode over every transition code at the four corners on the model of the unit array (`make records`, run again on the unit array, which typed out the same file as on the first drawn ladder), with no result more than 1 LSB off.
 
 ## Layout
 
@@ -111,6 +112,8 @@ Each row's vdd rail (Metal1 to Metal4 and TopMetal2) runs above its PMOS switche
 | `make layout-png` | draws doc/dac_ladder_layout.png from the GDS with layout/snapshot.py |
 | `make crossings` | runs each block's shortest bench at the seven crossings of signoff/crossings.toml, outside CI |
 | `make decks` | types out the function, power and settling decks from scripts/gen_benches.py |
+| `make settling-rc` | runs the settling steps once at slow on the ladder's resistive extraction, about 40 minutes, into doc/records/settling_slow_rc.txt |
+| `make settling-feed` | runs the settling steps and a full-window step once at slow with each rail fed through 2 Ohm, into doc/records/settling_slow_feed.txt |
 | `make model` | compiles the Verilog-A model model/mazethresh_dac.va with OpenVAF into build/model/ |
 | `make records` | runs the model and cmp_offset benches at the four corners into build/records/, then test mode over every transition code on the model into doc/records/testmode.md |
 | `make datasheet-plots` | runs linearity, settling and cmp_offset at the four corners into build/datasheet/, then draws the datasheet's PNGs with scripts/datasheet_plots.py (needs matplotlib) |
@@ -124,7 +127,7 @@ The sign-off tool `signoff` is required: it runs every bench at the typical, slo
 | block | file | contents |
 |---|---|---|
 | dac_ladder | circuits/dac_ladder.spice (typed out by scripts/gen_dac_ladder.py), drawn by layout/dac_ladder.py | 7 unary legs, 5 binary legs, the terminating v- leg, each section as two equal halves in parallel, every resistor built from one 2 kOhm rppd unit with at most one trim segment an arm, rail switches absorbed into the arms, binary switches at 35 sqrt(32/weight) Ohm a section, NMOS switches at l = 0.18 um |
-| dac_driver | circuits/dac_driver.spice | 24 two-inverter chains, b and bb of each leg sized for its switches |
+| dac_driver | circuits/dac_driver.spice | 24 two-inverter chains, the binary legs' with the drive of a unary leg for their coupled gate lines, each unary leg's set for the settling of its own carry |
 | dac_retimer | circuits/dac_retimer.spice | code or trial select, 3-to-7 thermometer decoder, 12 master-slave flip-flops with q and qb at equal depth |
 | test_mux | circuits/test_mux.spice | break-before-make select, pad-to-dac gate, a wide pad-to-inm gate (13 to 70 Ohm) and an rppd and cap_cmim network that follows the impedance of dac_out |
 | cmp_strongarm | circuits/cmp_strongarm.spice | PMOS-input StrongARM latch with a current-limiting tail, NOR set-reset latch |

@@ -94,47 +94,69 @@ The corners are tt (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 105 C, worst-case passiv
 | INL | within +-1 LSB | 0.013 LSB | 0.020 | 0.025 | 0.035 | extracted ladder | mazethresh.toml |
 | INL, mismatch | within +-1 LSB | 0.294 LSB | | | | extracted ladder | mazethresh.toml |
 | monotonic, with mismatch | every code | yes | yes | yes | yes | extracted ladder | mazethresh.toml |
-| settling 127 to 128, to 0.5 LSB from the clock edge | at most 5 ns | 0.83 ns | 1.35 | 2.80 | 1.11 | extracted ladder | mazethresh.toml |
-| settling 128 to 127 | at most 5 ns | 0.69 ns | 1.53 | 0.53 | 1.56 | extracted ladder | mazethresh.toml |
-| settling, worse direction (stretch) | at most 3 ns | 0.83 ns | 1.53 | 2.80 | 1.56 | extracted ladder | mazethresh.toml |
-| major-carry glitch impulse, 127/128 (stretch) | at most 5 pV s | 3.19 pV s | 3.14 | 3.92 | 3.27 | extracted ladder | mazethresh.toml |
-| settling, worst of every carry both ways | at most 5 ns | 4.09 ns | 4.92 | 3.67 | 4.51 | extracted ladder | mazethresh.toml |
-| glitch impulse, worst of every carry (stretch) | at most 5 pV s | 11.84 pV s | 14.76 | 10.74 | 12.33 | extracted ladder | mazethresh.toml |
-| supply current, codes ramping at 100 MHz, comparator idle | at most 1.5 mA | 1.036 mA | | | | extracted ladder | mazethresh.toml |
+| settling 127 to 128, to 0.5 LSB from the clock edge | at most 5 ns | 1.44 ns | 2.64 | 2.36 | 2.10 | extracted ladder | mazethresh.toml |
+| settling 128 to 127 | at most 5 ns | 1.88 ns | 2.78 | 1.33 | 2.92 | extracted ladder | mazethresh.toml |
+| settling, worse direction (stretch) | at most 3 ns | 1.88 ns | 2.78 | 2.36 | 2.92 | extracted ladder | mazethresh.toml |
+| major-carry glitch impulse, 127/128 (stretch) | at most 5 pV s | 3.75 pV s | 5.88 | 3.56 | 5.16 | extracted ladder | mazethresh.toml |
+| settling, worst of every carry both ways | at most 5 ns | 4.13 ns | 4.61 | 3.70 | 4.55 | extracted ladder | mazethresh.toml |
+| settling, worst of every carry, 4 mismatch samples | at most 5 ns | | 4.72 ns | | | extracted ladder | mazethresh.toml |
+| glitch impulse, worst of every carry (stretch) | at most 5 pV s | 10.16 pV s | 12.05 | 11.09 | 11.56 | extracted ladder | mazethresh.toml |
+| supply current, codes ramping at 100 MHz, comparator idle | at most 1.5 mA | 1.063 mA | | | | extracted ladder | mazethresh.toml |
 | clocked level error, 20 codes | at most 3 LSB | 0.152 LSB | 0.126 | 0.207 | 0.323 | extracted ladder | mazethresh.toml |
 | test-mode transition code error, offset removed | within +-1 LSB | 0 LSB | 1 | 1 | 1 | extracted ladder | mazethresh.toml |
 | test mode, two mismatch samples | within +-1 LSB | 0 and 1 LSB | | | | extracted ladder | mazethresh.toml |
-| model INL against transistor INL, every code | at most 0.25 LSB | 0.012 LSB | 0.014 | 0.009 | 0.036 | model and extracted ladder | mazethresh.toml |
+| model INL against transistor INL, every code | at most 0.25 LSB | 0.011 LSB | 0.012 | 0.009 | 0.036 | model and extracted ladder | mazethresh.toml |
 | comparator decision, 0.25 LSB at the bottom of the window | at most 30 ns | 3.53 ns | 5.49 | 2.36 | 5.13 | schematic | mazethresh.toml |
 | comparator decision, 0.25 LSB at the top of the window | at most 30 ns | 5.95 ns | 8.85 | 3.89 | 15.69 | schematic | mazethresh.toml |
 | comparator decision held through reset | held | yes | yes | yes | yes | schematic | mazethresh.toml |
-| comparator offset drift across the window, mismatch | at most 0.5 LSB | 0.234 LSB | | | | schematic | mazethresh.toml |
+| comparator offset drift across the window, mismatch | at most 0.5 LSB | 0.250 LSB | | | | schematic | mazethresh.toml |
 | observe-mode wait, 50 pF pin | at most 3 us | 0.78 us | 1.47 | 0.46 | 2.86 | extracted ladder | mazethresh.toml |
 
-The specification's two stretch rows are met. The glitch impulse of the other carries is not: their worst is 10.7 to 14.8 pV s over the corners, at 223 to 224 or 31 to 32, where the charge that the released sections return has its largest values of either sign. The extracted ladder alone also holds code 0 and full scale within 0.017 LSB, and the DNL at every carry within 0.0034 LSB, when every rppd is drawn 20 nm wider or narrower (ladder.toml).
+The specification's settling stretch row is met. Its glitch stretch row is not at slow and slow_cold (5.88 and 5.16 pV s), since the drivers were resized so that every carry settles within 5 ns under mismatch (the driver's gate-lines note), and the glitch impulse of the other carries is not met either: their worst is 10.2 to 12.1 pV s over the corners, at 31 to 32 or 32 to 31, where the charge that the released sections return has its largest values of either sign. The extracted ladder alone also holds code 0 and full scale within 0.017 LSB, and the DNL at every carry within 0.0034 LSB, when every rppd is drawn 20 nm wider or narrower (ladder.toml).
 
 ### Settling of every carry
 
-Each step starts from the code held 20 ns before it, and its glitch impulse is taken over the 20 ns after the clock edge (extracted ladder, other blocks schematic, settling bench of the CI run of mazethresh.toml).
+Each step starts from the code held 20 ns before it, and is measured from the rising clock edge at the retimer's clk pin. The first table gives its settling to 0.5 LSB and to 0.25 LSB, the second the largest excursion of its tail after the first 1.5 ns (positive beyond the final level in the step's direction) and its glitch impulse over the 20 ns after the edge. Both are typed out by scripts/settling_table.py from the settling bench's run folders of `signoff run signoff/mazethresh.toml` (extracted ladder, other blocks schematic).
 
 | step | tt | slow | fast | slow_cold |
 |---|---|---|---|---|
-| 31 to 32 | 4.09 ns, 9.80 pV s | 4.51 ns, 8.52 pV s | 3.67 ns, 10.74 pV s | 4.48 ns, 8.86 pV s |
-| 32 to 31 | 3.06 ns, 6.39 pV s | 3.51 ns, 6.45 pV s | 2.67 ns, 6.14 pV s | 3.19 ns, 5.72 pV s |
-| 63 to 64 | 3.92 ns, 8.23 pV s | 4.33 ns, 7.37 pV s | 3.56 ns, 9.09 pV s | 4.35 ns, 7.90 pV s |
-| 64 to 63 | 2.76 ns, 4.98 pV s | 3.21 ns, 5.27 pV s | 2.43 ns, 4.81 pV s | 2.94 ns, 4.81 pV s |
-| 95 to 96 | 3.49 ns, 5.48 pV s | 3.56 ns, 4.70 pV s | 3.29 ns, 6.38 pV s | 3.78 ns, 5.45 pV s |
-| 96 to 95 | 1.93 ns, 3.11 pV s | 2.36 ns, 3.39 pV s | 1.69 ns, 2.94 pV s | 2.19 ns, 3.18 pV s |
-| 127 to 128 | 0.83 ns, 3.19 pV s | 1.35 ns, 3.14 pV s | 2.80 ns, 3.92 pV s | 1.11 ns, 3.27 pV s |
-| 128 to 127 | 0.69 ns, 1.48 pV s | 1.53 ns, 1.74 pV s | 0.53 ns, 1.36 pV s | 1.56 ns, 1.72 pV s |
-| 159 to 160 | 1.77 ns, 3.82 pV s | 2.81 ns, 5.62 pV s | 1.09 ns, 3.18 pV s | 2.26 ns, 4.14 pV s |
-| 160 to 159 | 1.67 ns, 2.44 pV s | 1.16 ns, 2.29 pV s | 1.41 ns, 2.33 pV s | 1.07 ns, 2.05 pV s |
-| 191 to 192 | 2.70 ns, 7.02 pV s | 3.85 ns, 9.24 pV s | 1.79 ns, 4.93 pV s | 3.36 ns, 7.34 pV s |
-| 192 to 191 | 2.46 ns, 4.33 pV s | 2.91 ns, 4.04 pV s | 2.07 ns, 4.28 pV s | 2.78 ns, 3.55 pV s |
-| 223 to 224 | 3.73 ns, 11.84 pV s | 4.92 ns, 14.76 pV s | 2.69 ns, 9.09 pV s | 4.51 ns, 12.33 pV s |
-| 224 to 223 | 2.45 ns, 4.25 pV s | 2.43 ns, 2.85 pV s | 2.21 ns, 4.84 pV s | 2.12 ns, 2.21 pV s |
+| 31 to 32 | 4.13, 4.93 ns | 4.61, 5.53 ns | 3.70, 4.40 ns | 4.55, 5.44 ns |
+| 32 to 31 | 3.55, 4.33 ns | 4.32, 5.19 ns | 3.00, 3.69 ns | 4.21, 5.06 ns |
+| 63 to 64 | 3.97, 4.80 ns | 4.43, 5.40 ns | 3.58, 4.30 ns | 4.44, 5.38 ns |
+| 64 to 63 | 3.26, 4.11 ns | 4.03, 4.97 ns | 2.75, 3.50 ns | 3.96, 4.88 ns |
+| 95 to 96 | 3.57, 4.48 ns | 3.80, 4.89 ns | 3.33, 4.10 ns | 3.96, 4.98 ns |
+| 96 to 95 | 2.83, 3.77 ns | 3.66, 4.68 ns | 2.32, 3.18 ns | 3.65, 4.64 ns |
+| 127 to 128 | 1.44, 1.67 ns | 2.64, 3.17 ns | 2.36, 3.40 ns | 2.10, 2.51 ns |
+| 128 to 127 | 1.88, 3.04 ns | 2.78, 4.02 ns | 1.33, 2.33 ns | 2.92, 4.09 ns |
+| 159 to 160 | 0.96, 2.67 ns | 1.08, 1.74 ns | 2.30, 3.36 ns | 0.87, 3.57 ns |
+| 160 to 159 | 0.75, 0.82 ns | 1.39, 1.78 ns | 0.64, 0.83 ns | 1.76, 2.72 ns |
+| 191 to 192 | 2.06, 2.49 ns | 2.80, 3.47 ns | 1.36, 1.58 ns | 2.24, 2.75 ns |
+| 192 to 191 | 1.93, 2.50 ns | 1.14, 2.42 ns | 1.70, 2.20 ns | 0.78, 0.98 ns |
+| 223 to 224 | 3.00, 3.79 ns | 3.93, 4.93 ns | 2.11, 2.62 ns | 3.43, 4.34 ns |
+| 224 to 223 | 2.39, 3.07 ns | 2.33, 3.00 ns | 2.12, 2.73 ns | 1.88, 2.62 ns |
 
-Carries inside the binary section and short steps near the ends of the window settle alike. A scratch run of the same bench at slow, which the project does not keep, gave 15 to 16 in 4.42 ns, 47 to 48 in 4.33 ns, 79 to 80 in 4.24 ns, 207 to 208 in 3.67 ns, 239 to 240 in 3.40 ns, 0 to 3 and back in 3.47 and 3.56 ns, and 255 to 252 and back in 3.85 and 3.88 ns.
+| step | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| 31 to 32 | +3.30 LSB, 10.16 pV s | +2.84 LSB, 9.01 pV s | +3.34 LSB, 11.09 pV s | +3.10 LSB, 9.24 pV s |
+| 32 to 31 | -3.24 LSB, 10.12 pV s | -5.47 LSB, 12.05 pV s | -2.17 LSB, 8.83 pV s | -5.28 LSB, 11.56 pV s |
+| 63 to 64 | +2.66 LSB, 8.55 pV s | +2.57 LSB, 7.86 pV s | +2.73 LSB, 9.34 pV s | +2.99 LSB, 8.52 pV s |
+| 64 to 63 | -2.20 LSB, 7.17 pV s | -3.74 LSB, 8.80 pV s | -1.53 LSB, 6.32 pV s | -3.74 LSB, 8.72 pV s |
+| 95 to 96 | +1.60 LSB, 5.83 pV s | +1.31 LSB, 5.21 pV s | +1.88 LSB, 6.65 pV s | +1.82 LSB, 6.06 pV s |
+| 96 to 95 | -1.43 LSB, 4.97 pV s | -2.71 LSB, 6.68 pV s | -0.96 LSB, 4.18 pV s | -2.80 LSB, 6.87 pV s |
+| 127 to 128 | -0.43 LSB (graze), 3.75 pV s | -1.86 LSB, 5.88 pV s | +0.56 LSB (graze), 3.56 pV s | -1.16 LSB, 4.74 pV s |
+| 128 to 127 | -0.80 LSB, 3.25 pV s | -1.94 LSB, 4.89 pV s | -0.40 LSB (graze), 2.44 pV s | -2.00 LSB, 5.16 pV s |
+| 159 to 160 | +0.25 LSB, 2.41 pV s | -0.33 LSB, 2.24 pV s | +0.56 LSB (graze), 2.90 pV s | +0.31 LSB, 2.50 pV s |
+| 160 to 159 | +0.12 LSB, 1.23 pV s | -0.42 LSB (graze), 1.81 pV s | +0.17 LSB, 1.35 pV s | -0.76 LSB, 2.53 pV s |
+| 191 to 192 | -1.12 LSB, 4.15 pV s | -1.68 LSB, 4.86 pV s | -0.33 LSB, 3.28 pV s | -1.01 LSB, 3.19 pV s |
+| 192 to 191 | +0.75 LSB, 2.82 pV s | +0.42 LSB (graze), 1.82 pV s | +0.65 LSB, 3.00 pV s | +0.18 LSB, 1.29 pV s |
+| 223 to 224 | -2.24 LSB, 7.75 pV s | -3.18 LSB, 8.81 pV s | -1.23 LSB, 6.06 pV s | -2.40 LSB, 6.77 pV s |
+| 224 to 223 | +1.19 LSB, 4.25 pV s | +0.87 LSB, 2.79 pV s | +1.03 LSB, 4.61 pV s | +0.53 LSB (graze), 2.03 pV s |
+
+A tail marked graze comes within 0.1 LSB of the 0.5 LSB band, so a small change in it can move that step's settling figure by a large step. The grazing steps are 127 to 128 at tt and fast, 128 to 127 and 159 to 160 at fast, 160 to 159 and 192 to 191 at slow, and 224 to 223 at slow_cold. Each of them settles to 0.25 LSB within 3.40 ns, so a tail up to twice as large still leaves it inside 5 ns, and none is the slowest step of its corner.
+
+With the 4 fixed mismatch samples of the row settle_every_carry_mismatch at slow, the worst carry takes 4.55 to 4.72 ns. On the kit's resistive extraction of the same GDS at slow (`make settling-rc`, doc/records/settling_slow_rc.txt), the worst carry takes 4.58 ns (32 to 31) against 4.61 ns (31 to 32) on the capacitance-only view that signs it off, 127 to 128 and back take 2.91 and 3.88 ns, and the major carry's glitch is 8.38 pV s. The resistive view therefore moves the major carry most, and keeps every carry within 5 ns.
+
+Steps inside the binary section and short steps near the ends of the window were run once at slow on a scratch deck with the drivers before their resize, all within 4.42 ns, and not again with the drivers now in place.
 
 The comparator's input-referred noise is 0.09 to 0.17 LSB a decision with its full integration window, and 0.13 to 0.24 LSB with half of it. These are estimates from .noise runs in the evaluation bias, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
