@@ -375,3 +375,80 @@ shown with a run on the landed array, and the array was redrawn at the cause.
      - the own rows settle_every_carry (every corner, gates) and
        glitch_every_carry (stretch, as the specification's glitch row),
        from the settling bench's fourteen carry steps.
+
+
+Review of the unit array, by measurement
+----------------------------------------
+
+The landed unit array was run outside CI: every carry with fixed-seed mismatch, on the kit's
+resistive extraction, on a supply feed and at the fast corner. Each case below was shown with
+such a run, and the CI budget with the clean-clone run that preceded it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A clean-clone CI run took 2293 s on 8 cores and about 306 CPU-minutes. One test-mode
+       run took about 25 minutes at tt, the linearity runs of two configurations about 80
+       CPU-minutes, and the power run 17 minutes.
+     - major
+     - The time came out of the benches. Linearity is one DC sweep whose codes each start
+       from the one before (18 s a run against 71 to 79 s). The test-mode passes relax the
+       truncation test while only the clock tree and flip-flops move, and keep it tight
+       through every edge that ends a bit and until the comparator has decided (779 s of CPU
+       at tt against 1395 s, every result and calibration decision the same). Power and
+       function cap their step at 1 ns, settling at 100 ps, cmp_offset at 0.2 ns, the
+       observe gate reads one DC sweep and retimer_hold shares its bracket runs between its
+       two searches. Every row, corner and sample is judged where it was.
+     - .ci/run prints its wall time and the CPU time of every bench run, and doc/ci_budget.md
+       keeps that table from one CI run.
+   * - E2
+     - At 127 to 128 the output dips, overshoots and decays with about 1.3 ns, and its tail
+       peaked 0.06 LSB inside the 0.5 LSB band at tt, so a tail 15 % larger would have
+       moved the tt figure from 0.86 ns to about 2.7 ns.
+     - major
+     - The settling bench prints for every carry step the settling to 0.5 LSB and to
+       0.25 LSB and the tail's largest excursion after 1.5 ns, and the datasheet gives them
+       at every corner and marks the tails within 0.1 LSB of the band.
+     - pytest cases with an overshoot tail and an undershoot tail of known size, in both
+       orders; the settling bench at every corner.
+   * - E3
+     - 223 to 224 at slow settled in 4.92 ns nominal and in 4.73 to 5.02 ns over 4 fixed
+       mismatch samples, one over 5 ns. The gate lines carry 140 to 216 fF each, most of it
+       to their neighbours, and clock to gate was 0.64 to 1.63 ns at slow with binary edges
+       up to 1.57 ns.
+     - critical
+     - The binary chains take the drive of a unary leg and each unary leg's drive is set for
+       its own carry (the driver's gate-lines note records the attempts). Every carry settles
+       within 4.61 ns at slow nominal and 4.72 ns over the 4 samples. The 4.5 ns aim, the
+       0.5 ns clock-to-gate budget and the major carry's 5 pV s glitch stretch row are
+       missed and listed in signoff/pending.
+     - the own row settle_every_carry_mismatch (4 samples at slow); the gate delay bench at
+       slow and slow_cold; `make settling-rc`, the settling steps at slow on the resistive
+       extraction, recorded in doc/records.
+   * - E4
+     - Every bench fed vdd and vss from ideal sources, and no block holds decoupling of its
+       own, so the cost of the lane's feed was not known.
+     - critical
+     - `make settling-feed` runs the settling steps and a full-window step at slow with each
+       rail fed through 2 Ohm, and prints the rails' droop and the charge of the step.
+     - the record in doc/records and doc/sizing.md (supply feed); a record, not a row.
+   * - E5
+     - doc/crossings.md and doc/records/testmode.md were not run again on the unit array.
+     - minor
+     - `make crossings` and `make records` were run again on the unit array with the kept
+       drivers, and their results replace the old ones.
+     - doc/crossings.md, doc/records/testmode.md.
+   * - E6
+     - The SPICE continuation readers of the netlist check and the finger merge were two
+       copies, and two tests of the settling measurement were the same but for their
+       inputs.
+     - minor
+     - One reader serves both, and the two tests are one with two cases.
+     - tests/test_merge_fingers.py, tests/test_netlist.py, tests/test_settling.py.

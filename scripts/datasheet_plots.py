@@ -170,9 +170,9 @@ def carry_steps(time, output, clock, steps, vdd, carry):
     for (before, after, _), (edge, stop) in zip(steps, settling.windows(time, clock, steps, vdd)):
         if (before, after) not in directions:
             continue
-        final, delay, _ = settling.settle(time, output, edge, stop, lsb(vdd) / 2)
-        if (before, after) not in chosen or delay > chosen[(before, after)][3]:
-            chosen[(before, after)] = (edge, stop, final, delay)
+        found = settling.settle(time, output, edge, stop, lsb(vdd) / 2, 1 if after > before else -1)
+        if (before, after) not in chosen or found["settle"] > chosen[(before, after)][3]:
+            chosen[(before, after)] = (edge, stop, found["final"], found["settle"])
     for before, after in directions:
         if (before, after) not in chosen:
             raise MeasurementError(f"the step list has no {before}:{after} step")
