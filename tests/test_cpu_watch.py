@@ -66,31 +66,29 @@ def test_missing_samples_fail(tmp_path):
     assert result.returncode != 0 and "no such file" in result.stderr and not result.stdout
 
 
-def test_watch_records_a_process_in_a_run_folder(tmp_path):
-    folder = tmp_path / "build" / "signoff" / "demo" / "spec" / "busy" / "tt"
+BUSY = "import time\nend = time.process_time() + 1.0\nwhile time.process_time() < end: pass\n"
+
+
+def watch_busy(tmp_path, bench, in_folder):
+    """one second of CPU in a run folder of bench, started there or told it by SIGNOFF_DIR"""
+    folder = tmp_path / "build" / "signoff" / "demo" / "spec" / bench / "tt"
     folder.mkdir(parents=True)
     out = tmp_path / "samples.csv"
     watcher = subprocess.Popen([sys.executable, str(ROOT / "scripts" / "cpu_watch.py"), "watch", str(out),
                                 "--period", "0.1"], cwd=tmp_path)
-    busy = subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 1.0\n"
-                           "while time.process_time() < end: pass\n"], cwd=folder)
+    environment = None if in_folder else {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    busy = subprocess.run([sys.executable, "-c", BUSY], cwd=folder if in_folder else tmp_path, env=environment)
     assert busy.returncode == 0
     watcher.terminate()
     assert watcher.wait(timeout=20) == 0
-    count, average, _, _ = rows_by_bench(out)[("demo", "busy")]
+    return rows_by_bench(out)[("demo", bench)]
+
+
+def test_watch_records_a_process_in_a_run_folder(tmp_path):
+    count, average, _, _ = watch_busy(tmp_path, "busy", in_folder=True)
     assert count == 1 and 0.6 < average < 1.3
 
 
 def test_watch_finds_a_command_bench_by_its_run_folder(tmp_path):
-    folder = tmp_path / "build" / "signoff" / "demo" / "spec" / "command" / "slow"
-    folder.mkdir(parents=True)
-    out = tmp_path / "samples.csv"
-    watcher = subprocess.Popen([sys.executable, str(ROOT / "scripts" / "cpu_watch.py"), "watch", str(out),
-                                "--period", "0.1"], cwd=tmp_path)
-    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    busy = subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 1.0\n"
-                           "while time.process_time() < end: pass\n"], cwd=tmp_path, env=environment)
-    assert busy.returncode == 0
-    watcher.terminate()
-    assert watcher.wait(timeout=20) == 0
-    assert rows_by_bench(out)[("demo", "command")][0] == 1
+    count, average, _, _ = watch_busy(tmp_path, "command", in_folder=False)
+    assert count == 1 and 0.6 < average < 1.3
