@@ -73,7 +73,7 @@ The analog macro is mazethresh_top (circuits/mazethresh_top.spice). test_sar (rt
 | LSB | VDD/1020 (1.1765 mV at 1.2 V) |
 | level of code k | VDD/3 + k VDD/1020 |
 | source resistance at out | R/4, 448 to 556 Ohm over the corners (model bench) |
-| supply current | 1.036 mA at tt with codes ramping at 100 MHz |
+| supply current | 1.063 mA at tt with codes ramping at 100 MHz |
 
 Errors are untrimmed, and INL and DNL are taken against the endpoint line.
 
@@ -170,7 +170,7 @@ The transfer with its INL and DNL at tt and at slow_cold, the corner with the la
 
 ![slowest carry](datasheet_carry.png)
 
-The slowest carry of every corner, 223 to 224 and back at slow (4.92 and 2.43 ns) (extracted ladder, `make datasheet-plots`).
+The slowest carry of every corner, 31 to 32 and back at slow (4.61 and 4.32 ns) (extracted ladder, `make datasheet-plots`).
 
 ![comparator offset](datasheet_offset.png)
 
