@@ -15,12 +15,16 @@ test: build pytest rtl-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, which is printed whole when all have ended
+# the configurations run side by side, each into its own log, which is printed whole when all have ended.
+# SIGNOFF_LEAD holds the longest runs and sets the wall time, so the others run beside it at a lower priority.
+SIGNOFF_LEAD := signoff/mazethresh.toml
+
 signoff:
 	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( TMPDIR=$$(mktemp -d) signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+		priority=$$( [ "$$config" = "$(SIGNOFF_LEAD)" ] && echo 0 || echo 10 ); \
+		( TMPDIR=$$(mktemp -d) nice -n $$priority signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
 		  echo $$? > build/signoff-logs/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
