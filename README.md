@@ -24,7 +24,7 @@ mazethresh is the slicer-threshold DAC of an optical-link receive lane in IHP SG
 
 ## Results
 
-The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the CI run of the unit array (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took 2263 s. That is over the 30 minutes that CI aims at, because the unit array's 896 segments make every transient bench two to three times slower than on the first drawn ladder, and the six test-mode runs alone take about 25 minutes each.
+The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the CI run of the resized drivers (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took 1511 s and 186.5 CPU-minutes. doc/ci_budget.md gives each bench's CPU time a run from that run.
 
 | row | limit | tt | slow | fast | slow_cold | view | run |
 |---|---|---|---|---|---|---|---|
@@ -167,27 +167,28 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 
 ## Benches
 
-| bench | circuit | wall time at tt |
+| bench | circuit | CPU a run in CI |
 |---|---|---|
-| linearity | dac_driver and dac_ladder with the load, 256 operating points | 104 s |
-| settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 393 s |
-| function | mazethresh_top, 20 codes held two cycles each | 201 s |
-| power | mazethresh_top, 0 to 255 at 100 MHz, comparator idle | 1005 s |
-| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 1590 s |
-| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 8 s |
-| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 35 s a sample |
-| ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 10 s |
-| ladder_linearity | dac_ladder alone, gates from kit cells, 256 operating points | 132 s |
-| width_bias | command: dac_ladder alone with every rppd as drawn, 20 nm wider and 20 nm narrower, codes 0, 255 and both sides of every carry | 52 s |
-| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 23 s |
-| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3878 checks | 8 s |
-| reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | 2 s |
-| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes | 53 s |
-| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 725 s, at fast only |
-| flow | command: the stock flow of test_sar on 2 cores, then OpenSTA at slow and fast on its routed result | 131 s |
+| linearity | dac_driver and dac_ladder with the load, one DC sweep of 256 codes, each code from the one before | 12 s |
+| settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 234 s |
+| function | mazethresh_top, 20 codes held two cycles each | 94 s |
+| power | mazethresh_top, 0 to 255 at 100 MHz, comparator idle | 725 s |
+| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 867 s |
+| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 6 s |
+| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 22 s a sample |
+| ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 7 s |
+| ladder_linearity | dac_ladder alone, gates from kit cells, one DC sweep of 256 codes | 133 s |
+| width_bias | command: dac_ladder alone with every rppd as drawn, 20 nm wider and 20 nm narrower, codes 0, 255 and both sides of every carry | 41 s |
+| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 15 s |
+| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3878 checks | 5 s |
+| reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | 1 s |
+| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes from one DC sweep | 22 s |
+| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 720 s, at fast only |
+| flow | command: the stock flow of test_sar on 2 cores, then OpenSTA at slow and fast on its routed result | not sampled (build/flow) |
+| gate_delay | mazethresh_top from the clock buffer to every gate line, codes that switch each line with its neighbours both ways; no row, so `signoff run` leaves it out | about 180 s a corner, outside CI |
 
-Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are those of each bench's run in the first CI run of the unit array (`.ci/run`, 8 cores, the three configurations one after another, several runs at a time), taken from its run folders. The ladder benches of signoff/ladder.toml simulate the extraction with wire resistance, the others the capacitance-only one. The unit array's 896 segments make every transient bench two to three times slower than on the first drawn ladder's 303. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise.
+Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are each bench's mean CPU time a run in the CI run above, sampled by scripts/cpu_watch.py (doc/ci_budget.md). The ladder benches of signoff/ladder.toml simulate the extraction with wire resistance, the others the capacitance-only one. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise. Its convert pass relaxes ngspice's truncation test while only the clock tree and flip-flops move, and keeps it tight through every edge that ends a bit and until the comparator has decided, because a relaxed test there moved results by up to 13 codes.
 
 ## Documents
 
-doc/datasheet.md is the datasheet. doc/design_review.rst holds the findings of the design reviews and the test that covers each, doc/sizing.md the device tables that the circuits are sized from, doc/crossings.md the figures of every block at the crossings, and doc/notes/ one note for each design failure met, with its cause and fix. doc/dac_ladder_layout.png is made from the drawn GDS by `make layout-png`.
+doc/datasheet.md is the datasheet. doc/design_review.rst holds the findings of the design reviews and the test that covers each, doc/ci_budget.md each bench's CPU time in the last CI run, doc/records/ the records of the make targets run outside CI, doc/sizing.md the device tables that the circuits are sized from, with the clock to gate and the supply-feed record, doc/crossings.md the figures of every block at the crossings, and doc/notes/ one note for each design failure met, with its cause and fix. doc/dac_ladder_layout.png is made from the drawn GDS by `make layout-png`.
