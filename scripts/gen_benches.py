@@ -93,18 +93,31 @@ def function_deck():
             + "\n.end\n")
 
 
-def power_deck():
-    # a 0 to 255 ramp, one code a cycle, each change at a falling clock edge
-    def bit_pulse(bit):
-        half = PERIOD_NS * 2 ** bit
-        start = PERIOD_NS / 2 + half
-        return (f"pulse(0 {{vdd}} {start:.1f}n {EDGE_NS * 1000:.0f}p {EDGE_NS * 1000:.0f}p "
-                f"{half - EDGE_NS:.1f}n {2 * half:.1f}n)")
+# the supply current is taken over a ramp of 17 codes a clock, 0 to 255, which crosses every carry and moves
+# every bit in 160 ns. More legs switch a clock than on a ramp of one code a clock (2.56 us of simulation), so it
+# reads about 6 % higher at tt.
+POWER_STRIDE = 17
 
+
+def power_deck():
+    codes = list(range(0, 256, POWER_STRIDE))
     first = 2 * PERIOD_NS
-    last = first + 256 * PERIOD_NS
-    return (header("mazethresh power bench: supply current with codes ramping at 100 MHz")
-            + "\n" + top_instance() + "\n" + code_drivers(bit_pulse)
+    last = first + len(codes) * PERIOD_NS
+
+    # code j changes at the falling clock edge before rising edge j + 2
+    def bit_pwl(bit):
+        points = ["0 0"]
+        level = 0
+        for j, code in enumerate(codes):
+            new = (code >> bit) & 1
+            if new != level:
+                t = PERIOD_NS * (j + 1.5)
+                points.append(f"{t:.2f}n {{vdd*{level}}} {t + EDGE_NS:.2f}n {{vdd*{new}}}")
+                level = new
+        return "pwl(" + " ".join(points) + ")"
+
+    return (header(f"mazethresh power bench: supply current with codes ramping at 100 MHz, {POWER_STRIDE} codes a clock")
+            + "\n" + top_instance() + "\n" + code_drivers(bit_pwl)
             + f"\n.save i(vdd_ip)\n.tran 100p {last:.0f}n 0 1n\n\n"
             + f".meas tran supply_avg avg i(vdd_ip) from={first:.0f}n to={last:.0f}n\n"
             + ".meas tran supply_current_ma param='-supply_avg*1000'\n"
