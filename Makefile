@@ -65,14 +65,16 @@ settling-feed: build
 
 decks:
 	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_pair_benches.py
 
-# the committed function, power and settling decks must equal what their generator types out
+# the committed decks of both generators must equal what they type out
 check-decks:
 	@mkdir -p build/decks
 	@$(PYTHON) scripts/gen_benches.py --out build/decks
-	@diff -q build/decks/function.sp benches/function.sp
-	@diff -q build/decks/power.sp benches/power.sp
-	@diff -q build/decks/settling.sp benches/settling.sp
+	@$(PYTHON) scripts/gen_pair_benches.py --out build/decks
+	@for deck in function power settling pair_static pair_steps pair_supply; do \
+		diff -q build/decks/$$deck.sp benches/$$deck.sp || exit 1; \
+	done
 
 clean:
 	rm -rf build
