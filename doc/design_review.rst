@@ -452,3 +452,81 @@ such a run, and the CI budget with the clean-clone run that preceded it.
      - minor
      - One reader serves both, and the two tests are one with two cases.
      - tests/test_merge_fingers.py, tests/test_netlist.py, tests/test_settling.py.
+
+Review of the pair
+------------------
+
+The architecture review of the pair for PAM4 eye levels (its findings 20 to 23) was taken into the
+pair as it was built, and the failures met while building it were each shown with a run. Finding 21
+of that review concerns the skew rows of a drawn driver and retimer, which are not drawn yet, and is
+not covered here. The figures are from `signoff run signoff/pair.toml` unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - No block held decoupling and every bench fed vdd from an ideal source. A first pair with
+       5 pF of decoupling on 2 Ohm feeds pulled each rail 51 mV at a full-window step and kicked
+       both outputs by 2.6 LSB at idle clock edges (step deck at tt).
+     - critical
+     - The pair carries 152 pF of thin-oxide nmos between vdd and vss, sized from a full-window
+       step's 3.4 pC and the feed's 4 Ohm loop: over the step deck vdd stays within 12 to 17 mV
+       of its source, static drop included, and a droop is refilled with 0.6 ns. Every bench of
+       the pair feeds each rail through 2 Ohm.
+     - pair_crosstalk and pair_settling at every corner on the feed (worst 0.305 LSB and 4.95 ns,
+       at slow), the idle stretch row, and `make settling-feed` for the single channel.
+   * - P2
+     - A pad shared by the two channels leaves the idle channel's inm network on it, and the
+       observe-mode wait at slow_cold passes 3 us.
+     - major
+     - Each channel keeps its own pad, mux and comparator (padp, padn).
+     - the pair's netlist. The pair's test mode was not run; the single channel's observe_gate and
+       cmp_offset rows cover each channel's mux.
+   * - P3
+     - With c_n = 255 - c_p every pair step moved both channels and added two residues, and the
+       common mode was said to stay within 0.25 LSB where it moves by 0.5 LSB.
+     - major
+     - The code map moves one channel by one code for each step of t. The settling row takes its
+       steps through every carry, the opposite carry through both 127/128 is a stretch row, and the
+       common-mode row allows 1 LSB.
+     - pair_settling (worst 4.95 ns, p 31 to 32 at slow), pair_opposite_carry (3.67 ns),
+       pair_common_mode (0.264 LSB), pytest cases of the code map.
+   * - P4
+     - 100 to 400 pF of decoupling left the idle kick at 0.98 to 1.00 LSB at tt, because the clock
+       source's current into the clock pin returns through vss and its feed and moves both rails
+       together.
+     - major
+     - A clock buffer in the pair with 1.5 um of gate on the pin drives both retimers (the pair's
+       feed-kicks note).
+     - pair_idle (stretch, 0.42 to 0.53 LSB, missed at fast and listed in signoff/pending).
+   * - P5
+     - The step deck changed codes at the falling clock edge, 5 ns after the capturing edge, so the
+       code pins' charge landed where the crosstalk is read and inside the idle span. The clock's
+       own falling edge also reaches the pin exactly 5 ns after the rising one, with a 40 ps spike
+       of about 0.3 LSB on both channels.
+     - major
+     - Codes change 0.5 ns after the rising edge, as from the lane's flip-flops; the idle span holds
+       one period more than it measures; the crosstalk is the held channel's mean over 4.75 to
+       5.25 ns, and the instantaneous reading is printed beside it.
+     - pytest cases of the crosstalk window and the idle span with known answers; the step deck at
+       every corner.
+   * - P6
+     - The first step deck of the pair took 20 minutes of CPU at tt, four times its share of the
+       CI budget.
+     - major
+     - The deck sweeps t upward once through each carry, holds each step one period, keeps one idle
+       span and runs at reltol 3e-4 with a 400 ps step cap (the pair's step-deck note); about
+       6.5 minutes a corner.
+     - doc/ci_budget.md, from the CI run.
+   * - P7
+     - The single channel's power bench took 725 s of CPU for a ramp of one code a clock.
+     - minor
+     - The ramp takes 17 codes a clock, crossing every carry in 160 ns, and reads about 6 % higher
+       (1.126 mA against 1.063 mA at tt) because more legs switch a clock.
+     - the supply_current row; doc/ci_budget.md.

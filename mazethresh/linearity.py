@@ -3,24 +3,15 @@ import argparse
 import numpy as np
 
 from mazethresh.levels import ideal_level, lsb
-from mazethresh.records import MeasurementError, input_path, print_figures, read_numbers, run, supply_voltage
+from mazethresh.records import (MeasurementError, input_path, print_figures, read_numbers, run, supply_voltage,
+                                sweep_order)
 
 CODES = 256
 
 
 def transfer(path):
     table = read_numbers(path, 2)
-    codes = np.rint(table[:, 0])
-    if np.any(np.abs(table[:, 0] - codes) > 1e-6):
-        raise MeasurementError(f"{path}: a code is not a whole number")
-    if np.any((codes < 0) | (codes >= CODES)):
-        raise MeasurementError(f"{path}: a code lies outside 0 to {CODES - 1}")
-    counts = np.bincount(codes.astype(int), minlength=CODES)
-    if np.any(counts > 1):
-        raise MeasurementError(f"{path}: code {int(np.argmax(counts > 1))} appears more than once")
-    if np.any(counts == 0):
-        raise MeasurementError(f"{path}: code {int(np.argmin(counts))} is missing")
-    return table[np.argsort(codes), 1]
+    return table[sweep_order(path, table[:, 0], CODES, "code"), 1]
 
 
 def endpoint_errors(levels):

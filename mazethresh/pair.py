@@ -6,7 +6,7 @@ import numpy as np
 from mazethresh.levels import lsb
 from mazethresh.linearity import endpoint_errors
 from mazethresh.records import (MeasurementError, crossings, input_path, mean, print_figures,
-                                read_numbers, run, supply_voltage, waveform, window)
+                                read_numbers, run, supply_voltage, sweep_order, waveform, window)
 from mazethresh.settling import AVERAGE, settle
 
 NS = 1e-9
@@ -25,23 +25,13 @@ def code_map(t):
     return (254 + t + odd) // 2, (254 - t + odd) // 2
 
 
-# ---- static deck: one DC sweep of both channels
+# static deck, one DC sweep of both channels
 
 
 def static_record(path):
     """levels of p and n over the thresholds, and over the equal codes, from rows of index, v(outp), v(outn)"""
     table = read_numbers(path, 3)
-    index = np.rint(table[:, 0])
-    if np.any(np.abs(table[:, 0] - index) > 1e-6):
-        raise MeasurementError(f"{path}: a sweep index is not a whole number")
-    if np.any((index < 0) | (index >= SWEEP)):
-        raise MeasurementError(f"{path}: a sweep index lies outside 0 to {SWEEP - 1}")
-    counts = np.bincount(index.astype(int), minlength=SWEEP)
-    if np.any(counts > 1):
-        raise MeasurementError(f"{path}: sweep index {int(np.argmax(counts > 1))} appears more than once")
-    if np.any(counts == 0):
-        raise MeasurementError(f"{path}: sweep index {int(np.argmin(counts))} is missing")
-    ordered = table[np.argsort(index)]
+    ordered = table[sweep_order(path, table[:, 0], SWEEP, "sweep index")]
     sweep, zero = ordered[:len(THRESHOLDS)], ordered[len(THRESHOLDS):]
     return sweep[:, 1], sweep[:, 2], zero[:, 1], zero[:, 2]
 
@@ -64,7 +54,7 @@ def static_figures(outp, outn, zero_p, zero_n, vdd):
     }
 
 
-# ---- step deck: carries of either channel, the opposite carry, crosstalk and idle spans
+# step deck, carries of either channel, the opposite carry, crosstalk and idle spans
 
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 25.0

@@ -56,6 +56,21 @@ def read_numbers(path, columns):
     return np.array(rows)
 
 
+def sweep_order(path, column, count, name):
+    """the row order that sorts a swept whole-number column, which must hold each of 0 to count - 1 once"""
+    index = np.rint(column)
+    if np.any(np.abs(column - index) > 1e-6):
+        raise MeasurementError(f"{path}: a {name} is not a whole number")
+    if np.any((index < 0) | (index >= count)):
+        raise MeasurementError(f"{path}: a {name} lies outside 0 to {count - 1}")
+    counts = np.bincount(index.astype(int), minlength=count)
+    if np.any(counts > 1):
+        raise MeasurementError(f"{path}: {name} {int(np.argmax(counts > 1))} appears more than once")
+    if np.any(counts == 0):
+        raise MeasurementError(f"{path}: {name} {int(np.argmin(counts))} is missing")
+    return np.argsort(index)
+
+
 def waveform(time, wave):
     # drop repeated time points, keeping the later sample, so that interpolation is defined
     steps = np.diff(time)

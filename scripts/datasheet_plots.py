@@ -69,6 +69,15 @@ def corner_supplies(config):
     return supplies
 
 
+def every_corner_supply(config):
+    """the supply of each of the four corners, which a configuration must all hold"""
+    supplies = corner_supplies(config)
+    missing = [corner for corner in CORNERS if corner not in supplies]
+    if missing:
+        raise MeasurementError(f"the configuration has no corner {', '.join(missing)}")
+    return supplies
+
+
 def settling_steps(config):
     for bench in config["bench"]:
         if bench.get("name") != "settling":
@@ -342,10 +351,7 @@ def main():
     arguments = parser.parse_args()
 
     config = load_config(arguments.config)
-    supplies = corner_supplies(config)
-    missing = [corner for corner in CORNERS if corner not in supplies]
-    if missing:
-        raise MeasurementError(f"the configuration has no corner {', '.join(missing)}")
+    supplies = every_corner_supply(config)
 
     transfers = corner_transfers(arguments.runs, CORNERS)
     inl_corner = worst_inl_corner(transfers)

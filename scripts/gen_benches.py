@@ -60,21 +60,24 @@ def code_drivers(bit_wave):
     return "\n".join(lines) + "\n"
 
 
-def function_deck():
-    # code j changes at the falling edge before rising edge j+1 and is held two cycles
-    def change_ns(j):
-        return PERIOD_NS * (2 * j + 0.5)
-
+def code_pwl(codes, change_ns):
+    """a bit's PWL for codes applied one after another from 0, code j changing at change_ns(j)"""
     def bit_pwl(bit):
         points = ["0 0"]
         level = 0
-        for j, code in enumerate(FUNCTION_CODES):
+        for j, code in enumerate(codes):
             new = (code >> bit) & 1
             if new != level:
                 t = change_ns(j)
                 points.append(f"{t:.2f}n {{vdd*{level}}} {t + EDGE_NS:.2f}n {{vdd*{new}}}")
                 level = new
         return "pwl(" + " ".join(points) + ")"
+    return bit_pwl
+
+
+def function_deck():
+    # code j changes at the falling edge before rising edge j+1 and is held two cycles
+    bit_pwl = code_pwl(FUNCTION_CODES, lambda j: PERIOD_NS * (2 * j + 0.5))
 
     samples = []
     for j, code in enumerate(FUNCTION_CODES):
@@ -105,16 +108,7 @@ def power_deck():
     last = first + len(codes) * PERIOD_NS
 
     # code j changes at the falling clock edge before rising edge j + 2
-    def bit_pwl(bit):
-        points = ["0 0"]
-        level = 0
-        for j, code in enumerate(codes):
-            new = (code >> bit) & 1
-            if new != level:
-                t = PERIOD_NS * (j + 1.5)
-                points.append(f"{t:.2f}n {{vdd*{level}}} {t + EDGE_NS:.2f}n {{vdd*{new}}}")
-                level = new
-        return "pwl(" + " ".join(points) + ")"
+    bit_pwl = code_pwl(codes, lambda j: PERIOD_NS * (j + 1.5))
 
     return (header(f"mazethresh power bench: supply current with codes ramping at 100 MHz, {POWER_STRIDE} codes a clock")
             + "\n" + top_instance() + "\n" + code_drivers(bit_pwl)

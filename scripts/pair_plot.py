@@ -9,9 +9,9 @@ sys.path.insert(0, str(ROOT))
 
 from mazethresh.linearity import endpoint_errors
 from mazethresh.pair import THRESHOLDS, static_record
-from mazethresh.records import MeasurementError, run
-from scripts.datasheet_plots import (CORNERS, DPI, SAMPLES, SIZE, corner_supplies, footnote, load_config, run_folder,
-                                     save, worst)
+from mazethresh.records import run
+from scripts.datasheet_plots import (CORNERS, DPI, SAMPLES, SIZE, every_corner_supply, footnote, load_config,
+                                     run_folder, save, worst)
 
 CONFIG = "signoff/pair.toml"
 BENCH = "pair_static"
@@ -114,10 +114,7 @@ def main():
     parser.add_argument("--config", default=str(ROOT / CONFIG))
     arguments = parser.parse_args()
 
-    supplies = corner_supplies(load_config(arguments.config))
-    missing = [corner for corner in CORNERS if corner not in supplies]
-    if missing:
-        raise MeasurementError(f"the configuration has no corner {', '.join(missing)}")
+    supplies = every_corner_supply(load_config(arguments.config))
 
     corners = corner_errors(arguments.runs, CORNERS)
     samples = sample_errors(arguments.runs, SAMPLES)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import logic  # noqa: E402
-from datasheet_plots import CONFIG, CORNERS, SAMPLES, corner_supplies, load_config, offsets, run_folder  # noqa: E402
+from datasheet_plots import CONFIG, CORNERS, SAMPLES, every_corner_supply, load_config, offsets, run_folder  # noqa: E402
 from mazethresh import model  # noqa: E402
 from mazethresh.records import MeasurementError, run  # noqa: E402
 
@@ -113,10 +113,7 @@ def main():
     parser.add_argument("--config", default=str(ROOT / CONFIG))
     arguments = parser.parse_args()
 
-    supplies = corner_supplies(load_config(arguments.config))
-    missing = [corner for corner in CORNERS if corner not in supplies]
-    if missing:
-        raise MeasurementError(f"the configuration has no corner {', '.join(missing)}")
+    supplies = every_corner_supply(load_config(arguments.config))
 
     results = {}
     for index, corner in enumerate(CORNERS, start=1):

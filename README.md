@@ -82,6 +82,26 @@ signoff/crossings.toml holds the project's own rows at the crossings of the spec
 
 doc/datasheet.md gives these figures as a reference manual, with the curves, the test procedure and the model's parameters. The logic bench also prints a stress set that no row judges: with one conversion a level and 0.32 LSB of comparator noise, the noise of the comparator before its offset-drift redesign, 4 of 3088 levels come out 2 codes off (see the conversion-noise note of test_sar). doc/records/testmode.md holds the test mode over every transition code at the four corners on the model of the unit array (`make records`, run again on the unit array, which typed out the same file as on the first drawn ladder), with no result more than 1 LSB off.
 
+### Pair for PAM4 eye levels
+
+mazethresh_pair (circuits/mazethresh_pair.spice) sets one differential threshold of a PAM4 slicer from two channels, t = v(outp) - v(outn) = (c_p - c_n) VDD/1020 over -255 to +255 LSB, by the code map in the datasheet. signoff/pair.toml holds its own rows, and every bench of it feeds vdd and vss each through 2 Ohm, the lane's grid. Figures come from `signoff run signoff/pair.toml` in the CI run above, capacitance-only extraction of both ladders, other blocks schematic.
+
+| row | limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| differential DNL, INL over every t | at most 0.5, 1 LSB | 0.031, 0.051 LSB | 0.037, 0.032 | 0.052, 0.076 | 0.027, 0.041 |
+| differential DNL, INL, 16 mismatch samples | at most 0.5, 1 LSB | worst 0.308, 0.514 LSB (samples 11, 14) | | | |
+| monotonic | every corner and sample | yes | yes | yes | yes |
+| v(outp) - v(outn) at equal codes 0, 127, 255, 16 mismatch samples | at most 1 LSB | worst 0.420 LSB (sample 4) | | | |
+| common mode, largest deviation from its mean | at most 1 LSB | 0.253 LSB | 0.264 | 0.257 | 0.262 |
+| settling, worst carry step of the code map, differential | at most 5 ns | 4.41 ns | 4.95 | 3.94 | 4.89 |
+| glitch impulse, worst carry step (stretch) | at most 5 pV s | 11.98 pV s | 13.72 | 13.21 | 13.23 |
+| opposite carry, t from -1 to +1 and back (stretch) | at most 5 ns | 2.11 ns | 3.67 | 1.29 | 3.31 |
+| crosstalk, held channel around 5 ns after the other's full-window step | at most 0.5 LSB | 0.209 LSB | 0.305 | 0.110 | 0.305 |
+| idle, either channel over ten clock periods (stretch) | at most 0.5 LSB | 0.490 LSB | 0.424 | 0.535 | 0.425 |
+| supply current, both channels ramping at 100 MHz | at most 3.0 mA | 2.226 mA | | | |
+
+The glitch and idle stretch rows miss and stand in signoff/pending. The worst carry step is channel p's 31 to 32, 53 ps inside the limit at slow. The planted fault pair_channel_bit3_crossed (channel n's bit 3 taken from channel p's retimer) fails the DNL row.
+
 ## Layout
 
 dac_ladder is drawn by layout/dac_ladder.py, which `make layout` runs in KLayout. It places the kit's PCells one at a time from circuits/dac_ladder.spice and wires them in one fixed pattern that repeats with the column. Every resistor is a string of one rppd unit segment (1.2 um by 9.05 um, R = 2 kOhm) with at most one shorter trim segment of the same width, and every section is drawn as two equal dividers in parallel, each a column of 18 slots with its PMOS switch above and its NMOS switch below. The two dividers of a section sit in the two rows of the array at point images of each other, so every arm, leg and section has its centroid at the centre of the array. The series resistors share one column in each row. Each column has a dummy segment at both ends and each row a dummy column at both ends, all tied to the substrate.
@@ -111,16 +131,17 @@ Each row's vdd rail (Metal1 to Metal4 and TopMetal2) runs above its PMOS switche
 | `make layout-check`, `make kit-rules` | the centroid check of every leg, and the LU.b and wide-line spacing measurements, on the drawn GDS |
 | `make layout-png` | draws doc/dac_ladder_layout.png from the GDS with layout/snapshot.py |
 | `make crossings` | runs each block's shortest bench at the seven crossings of signoff/crossings.toml, outside CI |
-| `make decks` | types out the function, power and settling decks from scripts/gen_benches.py |
+| `make decks` | types out the function, power and settling decks from scripts/gen_benches.py and the pair's decks from scripts/gen_pair_benches.py |
 | `make settling-rc` | runs the settling steps once at slow on the ladder's resistive extraction, about 40 minutes, into doc/records/settling_slow_rc.txt |
 | `make settling-feed` | runs the settling steps and a full-window step once at slow with each rail fed through 2 Ohm, into doc/records/settling_slow_feed.txt |
 | `make model` | compiles the Verilog-A model model/mazethresh_dac.va with OpenVAF into build/model/ |
 | `make records` | runs the model and cmp_offset benches at the four corners into build/records/, then test mode over every transition code on the model into doc/records/testmode.md |
 | `make datasheet-plots` | runs linearity, settling and cmp_offset at the four corners into build/datasheet/, then draws the datasheet's PNGs with scripts/datasheet_plots.py (needs matplotlib) |
+| `make pair-plot` | runs the pair's static deck at the four corners and in 16 samples into build/datasheet/, then draws doc/datasheet_pair.png with scripts/pair_plot.py |
 | `make flow` | runs the stock OpenROAD flow of test_sar (flow/run.py) into build/flow, and prints the router violations and the slacks at the slow and fast corners |
 | `make reset-test`, `make logic-test` | the reset test and the logic bench outside signoff, into build/rtl/ |
 
-The sign-off tool `signoff` is required: it runs every bench at the typical, slow, fast and slow_cold corners with fixed-seed mismatch where the specification asks for it, judges the drawn ladder's DRC and LVS, extracts it, and holds each figure to the limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The other required tools are ngspice 45 with the kit's OSDI models, OpenVAF, KLayout with its Python module, Icarus Verilog, OpenROAD-flow-scripts with Yosys and OpenROAD (FLOW_HOME), make, and Python 3.11 with numpy and pytest, and matplotlib for the datasheet's plots. The kit is found through PDK_ROOT.
+The sign-off tool `signoff` is required: it runs every bench at the typical, slow, fast and slow_cold corners with fixed-seed mismatch where the specification asks for it, judges the drawn ladder's DRC and LVS, extracts it, and holds each figure to the limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The other required tools are ngspice 45 with the kit's OSDI models, OpenVAF, KLayout with its Python module, Icarus Verilog, OpenROAD-flow-scripts with Yosys and OpenROAD (FLOW_HOME), make, and Python 3.11 with numpy and pytest, and matplotlib for the datasheet's plots and the pair plot's test. The kit is found through PDK_ROOT.
 
 ## Blocks
 
@@ -132,6 +153,7 @@ The sign-off tool `signoff` is required: it runs every bench at the typical, slo
 | test_mux | circuits/test_mux.spice | break-before-make select, pad-to-dac gate, a wide pad-to-inm gate (13 to 70 Ohm) and an rppd and cap_cmim network that follows the impedance of dac_out |
 | cmp_strongarm | circuits/cmp_strongarm.spice | PMOS-input StrongARM latch with a current-limiting tail, NOR set-reset latch |
 | mazethresh_top | circuits/mazethresh_top.spice | the five leaves, the slicer's 60 fF cap_cmim and the wire loads estimated outside the drawn ladder |
+| mazethresh_pair | circuits/mazethresh_pair.spice | two channels of the five leaves on one clock and one supply, a clock buffer for both retimers and 152 pF of nmos decoupling; its ports are in the datasheet |
 | test_sar | rtl/test_sar.sv | mode control and successive-approximation search for production test |
 
 ### Ports of mazethresh_top
@@ -172,7 +194,7 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 | linearity | dac_driver and dac_ladder with the load, one DC sweep of 256 codes, each code from the one before | 12 s |
 | settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 234 s |
 | function | mazethresh_top, 20 codes held two cycles each | 94 s |
-| power | mazethresh_top, 0 to 255 at 100 MHz, comparator idle | 725 s |
+| power | mazethresh_top, 0 to 255 at 100 MHz in steps of 17 codes, comparator idle | 55 s |
 | testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 867 s |
 | comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 6 s |
 | cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 22 s a sample |
@@ -185,6 +207,9 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 | observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes from one DC sweep | 22 s |
 | retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 720 s, at fast only |
 | flow | command: the stock flow of test_sar on 2 cores, then OpenSTA at slow and fast on its routed result | not sampled (build/flow) |
+| pair_static | signoff/pair.toml: both channels of mazethresh_pair from their retimer outputs on, one DC sweep over every t by the code map and the equal codes 0, 127 and 255 | 75 s |
+| pair_steps | signoff/pair.toml: mazethresh_pair, ten idle periods, four full-window steps of one channel, the code map upward through every carry and the opposite carry, each step held one period | 390 s |
+| pair_supply | signoff/pair.toml: mazethresh_pair, both channels ramping 17 codes a clock, p up and n down | 120 s, at tt only |
 | gate_delay | mazethresh_top from the clock buffer to every gate line, codes that switch each line with its neighbours both ways; no row, so `signoff run` leaves it out | about 180 s a corner, outside CI |
 
 Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are each bench's mean CPU time a run in the CI run above, sampled by scripts/cpu_watch.py (doc/ci_budget.md). The ladder benches of signoff/ladder.toml simulate the extraction with wire resistance, the others the capacitance-only one. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise. Its convert pass relaxes ngspice's truncation test while only the clock tree and flip-flops move, and keeps it tight through every edge that ends a bit and until the comparator has decided, because a relaxed test there moved results by up to 13 codes.

@@ -235,6 +235,75 @@ The logic bench runs test_sar in Icarus against the model's 256 levels at tt and
 
 test_sar goes through the kit's stock OpenROAD flow (flow/run.py), and its routed result is timed by OpenSTA at the slow and fast Liberty corners, one at a time, with parasitics from OpenRCX moved 11 % towards the corner. trial and convert change just after the clock edge on which the retimer's master latch closes, so their hold and setup requirements come from transistor runs of the retimer (schematic) with 0.1 ns added for the clock wire between the two blocks. The constraints allow a hold of 0.05 ns and a setup of 1.05 ns.
 
+## Pair for PAM4 eye levels
+
+A PAM4 slicer compares its differential input with a differential threshold, so each of a lane's three thresholds comes from a pair of channels. mazethresh_pair (circuits/mazethresh_pair.spice) holds two channels, each of dac_retimer, dac_driver, dac_ladder, test_mux and cmp_strongarm as the single channel has them, with its own 60 fF slicer input, wire estimates, pad and comparator. Channel p drives the slicer's positive reference and channel n its negative one, so the threshold is
+
+    t = v(outp) - v(outn) = (c_p - c_n) VDD/1020
+
+from -255 to +255 LSB (-0.300 V to +0.300 V at 1.2 V) in steps of one LSB, and it stays a ratio of the supply. The two channels share clk, vdd and vss. A clock buffer in the pair drives both retimers, so that their clock current flows in the pair's decoupling rather than through the lane's feed, and the pair carries 152 pF of thin-oxide nmos between vdd and vss (three devices of 1000 um by 4 um, about 12,000 um2 of gate).
+
+| pin | direction | function |
+|---|---|---|
+| codep0 to codep7, coden0 to coden7 | in | mission codes of channel p and channel n, taken on the rising edge of clk |
+| trialp0 to trialp7, trialn0 to trialn7, convertp, convertn | in | each channel's test-mode inputs, as trial and convert of the single channel |
+| clk | in | 100 MHz, one pin for both channels, about 8 fF with its wire estimate |
+| observep, observen, clk_cmpp, clk_cmpn | in | each channel's test mux select and comparator clock |
+| padp, padn | inout | each channel's tester pin |
+| outp, outn | out | the slicer's positive and negative references, 60 fF each |
+| decisionp, decisionn | out | each channel's comparator decision |
+| vdd, vss | supply | shared by both channels |
+
+The test logic converts one channel at a time through that channel's pad and comparator. A shared pad would need a state of test_mux with both gates open, because the idle channel's inm network on the pad would push the observe-mode wait at slow_cold past 3 us.
+
+### Code map
+
+The code map is a rule of the lane's logic, not of the macro. For a threshold t,
+
+| t | c_p | c_n |
+|---|---|---|
+| odd | (255 + t)/2 | (255 - t)/2 |
+| even | (254 + t)/2 | (254 - t)/2 |
+
+Raising t by one moves one channel by one code, p up from an even t and n down from an odd t, and the common mode alternates between codes 127.5 and 127, 0.5 LSB apart. t = -255 is p at 0 and n at 255, t = 0 is both at 127, and t = +255 is p at 255 and n at 0.
+
+Near t = 0 both channels sit at their major carry. From t = -1 (127 and 128) to t = 0 channel n goes 128 to 127, and from t = 0 to t = +1 channel p goes 127 to 128, each a major carry of one channel while the other holds, so the centre eye's threshold steps settle as the single channel's major carry does, with the held channel's crosstalk added. A jump from t = -1 to t = +1 moves both channels through their major carries at once, in opposite directions, and the opposite-carry row gives its settling.
+
+### Feed and stimulus
+
+Every bench of the pair feeds vdd and vss each through 2 Ohm from a decoupled far end, the lane's grid, with the stimulus cells on the far end. The clock comes through a kit clock buffer with 0.1 ns edges, and each code changes 0.5 ns after the rising edge before the one that captures it, as it would from the lane's flip-flops on the same clock.
+
+A full-window step of one channel draws about 3.4 pC at slow (doc/sizing.md, supply feed). With 152 pF, vdd comes at most 12 mV below its source at slow and 17 mV at fast over the step deck, static drop included, and the 4 Ohm loop of the feed refills a droop with 0.6 ns. More decoupling holds the droop lower but refills it slower, which raised the held channel's error 5 ns after a step (the pair's feed-kicks note). With both codes held, every clock edge moves both outputs the same way, by at most 0.42 to 0.53 LSB over the corners, through the clock pin's charge on the feed and the retimers' charge in the decoupling. The threshold v(outp) - v(outn) moves by at most 0.11 to 0.14 LSB over the same ten periods (read from the idle span of the same runs, no row). A supply pin of its own for the retimers and drivers would leave the ladders' rails with their static current alone, and is not provided.
+
+### Electrical characteristics of the pair
+
+The figures come from `signoff run signoff/pair.toml` (capacitance-only extraction of both ladders, other blocks schematic, on the 2 Ohm feed), and the mismatch rows use 16 fixed seeds at tt that draw both channels independently. INL and DNL are in LSB of one channel against the endpoint line of the differential transfer over every t. The step deck takes the code map upward through every carry once (t_c - 1 to t_c to t_c + 1 for t_c = 2k - 254 at the carry k/k+1), which steps channel n down through one carry and channel p up through another; the carry codes are symmetric about 127, and the two channels are one netlist twice, so the seven sweeps take every carry both ways on one channel or the other. Settling is measured on v(outp) - v(outn) from the rising clock edge at clk to 0.5 LSB, as for the single channel, and each step is held one period.
+
+| characteristic | limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| differential DNL over every t | at most 0.5 LSB | 0.031 LSB | 0.037 | 0.052 | 0.027 |
+| differential DNL, 16 mismatch samples | at most 0.5 LSB | worst 0.308 LSB (sample 11) | | | |
+| differential INL over every t | at most 1 LSB | 0.051 LSB | 0.032 | 0.076 | 0.041 |
+| differential INL, 16 mismatch samples | at most 1 LSB | worst 0.514 LSB (sample 14) | | | |
+| monotonic, every t | every corner and sample | yes | yes | yes | yes |
+| v(outp) - v(outn) at equal codes 0, 127 and 255, 16 mismatch samples | at most 1 LSB | worst 0.420 LSB (sample 4) | | | |
+| common mode, largest deviation from its mean | at most 1 LSB | 0.253 LSB | 0.264 | 0.257 | 0.262 |
+| settling, worst carry step of the code map, differential | at most 5 ns | 4.41 ns | 4.95 | 3.94 | 4.89 |
+| glitch impulse, worst carry step (stretch) | at most 5 pV s | 11.98 pV s | 13.72 | 13.21 | 13.23 |
+| opposite carry, t from -1 to +1 and back (stretch) | at most 5 ns | 2.11 ns | 3.67 | 1.29 | 3.31 |
+| crosstalk, held channel 4.75 to 5.25 ns after the other's 0 to 255 step or back | at most 0.5 LSB | 0.209 LSB | 0.305 | 0.110 | 0.305 |
+| held channel exactly 5 ns after that step (no row) | | 0.467 LSB | 0.464 | 0.511 | 0.475 |
+| held channel's peak during that step (no row) | | 7.10 LSB | 6.17 | 7.32 | 6.13 |
+| idle, either channel over ten clock periods, p at 0 and n at 255 (stretch) | at most 0.5 LSB | 0.490 LSB | 0.424 | 0.535 | 0.425 |
+| supply current, both channels ramping 17 codes a clock at 100 MHz, p up and n down | at most 3.0 mA | 2.226 mA | | | |
+| differential at t = +255 against +255 LSB (no row) | | -1.50 LSB | -1.66 | -1.55 | -1.39 |
+
+The crosstalk row reads the held channel's mean over the 0.5 ns around 5 ns after the edge, because the clock's falling edge reaches the clock pin exactly 5 ns after the rising one and kicks both channels for about 40 ps. The instantaneous reading lands on that kick or beside it by a few picoseconds of buffer delay, and the table gives it too. The worst carry step is channel p's 31 to 32 at every corner, 53 ps inside the limit at slow: the single channel takes 4.61 ns for it on ideal rails, and on the feed the held channel at code 223 moves the other way by about 0.12 LSB at 5 ns. Both stretch rows that miss stand in signoff/pending. The glitch follows the single channel's every-carry glitch, and the idle kick is the clock edge's. The differential's ends lie 1.4 to 1.7 LSB inside ±255 LSB, since the feed's static drop and the channels' own end errors narrow the window, and the endpoint line takes that out of DNL and INL. The planted fault pair_channel_bit3_crossed, which feeds channel n's bit 3 from channel p's retimer, fails the DNL row.
+
+![pair DNL and INL](datasheet_pair.png)
+
+The differential DNL and INL over every t at the four corners and in the 16 mismatch samples at tt (`make pair-plot`, capacitance-only extraction of both ladders, other blocks schematic).
+
 ## Layout
 
 | figure | value | run |

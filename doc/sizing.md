@@ -178,7 +178,7 @@ The lane feeds the IP through its grid, about 2 Ohm on each rail to a decoupled 
 | charge from vdd in the two periods after a full-window step up, beyond that of the two quiet periods after them | 3.36 pC |
 | the same for the step down | 3.32 pC |
 
-Every clock edge kicks dac_out on this feed, because the retimer's and drivers' switching moves the rails that the ladder divides. Each step's window therefore ends 0.5 ns before the next capturing edge, and its last 2 ns may stray by 0.1 LSB. No carry then stays within 0.5 LSB through the later clock edges of its hold: every one leaves the band last at the falling edge 15 ns after its capturing edge (15.22 to 15.29 ns), and the largest excursion after 1.5 ns is 0.86 to 5.00 LSB, against 4.61 ns and 0.33 to 5.47 LSB at slow on ideal rails (settling bench). A full-window step draws about 3.4 pC from vdd, which a pair's own decoupling must hold at a small droop, and the pair's crosstalk and idle rows judge it.
+Every clock edge kicks dac_out on this feed, because the retimer's and drivers' switching moves the rails that the ladder divides. Each step's window therefore ends 0.5 ns before the next capturing edge, and its last 2 ns may stray by 0.1 LSB. No carry then stays within 0.5 LSB through the later clock edges of its hold: every one leaves the band last at the falling edge 15 ns after its capturing edge (15.22 to 15.29 ns), and the largest excursion after 1.5 ns is 0.86 to 5.00 LSB, against 4.61 ns and 0.33 to 5.47 LSB at slow on ideal rails (settling bench). A full-window step draws about 3.4 pC from vdd. The pair for PAM4 eye levels holds it with 152 pF of its own decoupling, and its crosstalk and idle rows judge the result on the same feed (datasheet, pair for PAM4 eye levels).
 
 ## Comparator input pair
 
