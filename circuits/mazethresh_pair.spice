@@ -106,12 +106,13 @@ cw_decisionn decisionn vss 3f
 * clock buffer, so that the retimers' clock current flows in the pair's decoupling and not through the
 * lane's feed, where it moves both rails at once and both outputs with them
 .subckt pair_clock_buffer clk clk_int vdd vss
-* input stage: 1.5 um of gate on the clock pin
-xn1 mid clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xp1 mid clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* output stage: two retimer clock inputs and the 20 fF spine, fan-out near 4
-xn2 clk_int mid vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
-xp2 clk_int mid vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+* input stage: 3 um of gate on the clock pin, about 4 fF. At half these widths the buffer took 184 ps from
+* the pin to clk_int at slow, 44 ps more, which the carries' settling from the pin could not spare
+xn1 mid clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xp1 mid clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* output stage: two retimer clock inputs and the 20 fF spine, fan-out near 3
+xn2 clk_int mid vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
+xp2 clk_int mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 .ends pair_clock_buffer
 
 * the pair: the clock buffer, each channel's retimer, then the core

@@ -479,7 +479,7 @@ not covered here. The figures are from `signoff run signoff/pair.toml` unless a 
        step's 3.4 pC and the feed's 4 Ohm loop: over the step deck vdd stays within 12 to 17 mV
        of its source, static drop included, and a droop is refilled with 0.6 ns. Every bench of
        the pair feeds each rail through 2 Ohm.
-     - pair_crosstalk and pair_settling at every corner on the feed (worst 0.305 LSB and 4.95 ns,
+     - pair_crosstalk and pair_settling at every corner on the feed (worst 0.292 LSB and 4.91 ns,
        at slow), the idle stretch row, and `make settling-feed` for the single channel.
    * - P2
      - A pad shared by the two channels leaves the idle channel's inm network on it, and the
@@ -495,16 +495,17 @@ not covered here. The figures are from `signoff run signoff/pair.toml` unless a 
      - The code map moves one channel by one code for each step of t. The settling row takes its
        steps through every carry, the opposite carry through both 127/128 is a stretch row, and the
        common-mode row allows 1 LSB.
-     - pair_settling (worst 4.95 ns, p 31 to 32 at slow), pair_opposite_carry (3.67 ns),
+     - pair_settling (worst 4.91 ns, p 31 to 32 at slow), pair_opposite_carry (3.61 ns),
        pair_common_mode (0.264 LSB), pytest cases of the code map.
    * - P4
      - 100 to 400 pF of decoupling left the idle kick at 0.98 to 1.00 LSB at tt, because the clock
        source's current into the clock pin returns through vss and its feed and moves both rails
        together.
      - major
-     - A clock buffer in the pair with 1.5 um of gate on the pin drives both retimers (the pair's
-       feed-kicks note).
-     - pair_idle (stretch, 0.42 to 0.53 LSB, missed at fast and listed in signoff/pending).
+     - A clock buffer in the pair with 3 um of gate on the pin drives both retimers (the pair's
+       feed-kicks note). Its first cut, half as wide, took 44 ps more to the retimers at slow, and
+       the worst carry then settled 53 ps inside 5 ns; it now settles 88 ps inside.
+     - pair_idle (stretch, 0.43 to 0.55 LSB, missed at fast and listed in signoff/pending).
    * - P5
      - The step deck changed codes at the falling clock edge, 5 ns after the capturing edge, so the
        code pins' charge landed where the crosstalk is read and inside the idle span. The clock's

@@ -93,14 +93,14 @@ mazethresh_pair (circuits/mazethresh_pair.spice) sets one differential threshold
 | monotonic | every corner and sample | yes | yes | yes | yes |
 | v(outp) - v(outn) at equal codes 0, 127, 255, 16 mismatch samples | at most 1 LSB | worst 0.420 LSB (sample 4) | | | |
 | common mode, largest deviation from its mean | at most 1 LSB | 0.253 LSB | 0.264 | 0.257 | 0.262 |
-| settling, worst carry step of the code map, differential | at most 5 ns | 4.41 ns | 4.95 | 3.94 | 4.89 |
-| glitch impulse, worst carry step (stretch) | at most 5 pV s | 11.98 pV s | 13.72 | 13.21 | 13.23 |
-| opposite carry, t from -1 to +1 and back (stretch) | at most 5 ns | 2.11 ns | 3.67 | 1.29 | 3.31 |
-| crosstalk, held channel around 5 ns after the other's full-window step | at most 0.5 LSB | 0.209 LSB | 0.305 | 0.110 | 0.305 |
-| idle, either channel over ten clock periods (stretch) | at most 0.5 LSB | 0.490 LSB | 0.424 | 0.535 | 0.425 |
-| supply current, both channels ramping at 100 MHz | at most 3.0 mA | 2.226 mA | | | |
+| settling, worst carry step of the code map, differential | at most 5 ns | 4.38 ns | 4.91 | 3.92 | 4.85 |
+| glitch impulse, worst carry step (stretch) | at most 5 pV s | 11.87 pV s | 13.78 | 13.18 | 13.22 |
+| opposite carry, t from -1 to +1 and back (stretch) | at most 5 ns | 2.07 ns | 3.61 | 1.26 | 3.27 |
+| crosstalk, held channel around 5 ns after the other's full-window step | at most 0.5 LSB | 0.184 LSB | 0.292 | 0.133 | 0.292 |
+| idle, either channel over ten clock periods (stretch) | at most 0.5 LSB | 0.499 LSB | 0.431 | 0.548 | 0.432 |
+| supply current, both channels ramping at 100 MHz | at most 3.0 mA | 2.228 mA | | | |
 
-The glitch and idle stretch rows miss and stand in signoff/pending. The worst carry step is channel p's 31 to 32, 53 ps inside the limit at slow. The planted fault pair_channel_bit3_crossed (channel n's bit 3 taken from channel p's retimer) fails the DNL row.
+The glitch and idle stretch rows miss and stand in signoff/pending. The worst carry step is channel p's 31 to 32, 88 ps inside the limit at slow. The planted fault pair_channel_bit3_crossed (channel n's bit 3 taken from channel p's retimer) fails the DNL row.
 
 ## Layout
 

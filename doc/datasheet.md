@@ -241,13 +241,13 @@ A PAM4 slicer compares its differential input with a differential threshold, so 
 
     t = v(outp) - v(outn) = (c_p - c_n) VDD/1020
 
-from -255 to +255 LSB (-0.300 V to +0.300 V at 1.2 V) in steps of one LSB, and it stays a ratio of the supply. The two channels share clk, vdd and vss. A clock buffer in the pair drives both retimers, so that their clock current flows in the pair's decoupling rather than through the lane's feed, and the pair carries 152 pF of thin-oxide nmos between vdd and vss (three devices of 1000 um by 4 um, about 12,000 um2 of gate).
+from -255 to +255 LSB (-0.300 V to +0.300 V at 1.2 V) in steps of one LSB, and it stays a ratio of the supply. The two channels share clk, vdd and vss. A clock buffer in the pair drives both retimers, so that their clock current flows in the pair's decoupling rather than through the lane's feed. It takes 74 ps at fast to 140 ps at slow from clk to the retimers (a scratch run of the buffer and its load), which adds to the retimer's hold at clk (-0.05 ns at fast for the single channel), so codes must be held about 0.025 ns after the edge at clk, an estimate that no bench of the pair measures. The pair also carries 152 pF of thin-oxide nmos between vdd and vss (three devices of 1000 um by 4 um, about 12,000 um2 of gate).
 
 | pin | direction | function |
 |---|---|---|
 | codep0 to codep7, coden0 to coden7 | in | mission codes of channel p and channel n, taken on the rising edge of clk |
 | trialp0 to trialp7, trialn0 to trialn7, convertp, convertn | in | each channel's test-mode inputs, as trial and convert of the single channel |
-| clk | in | 100 MHz, one pin for both channels, about 8 fF with its wire estimate |
+| clk | in | 100 MHz, one pin for both channels, about 9 fF with its wire estimate |
 | observep, observen, clk_cmpp, clk_cmpn | in | each channel's test mux select and comparator clock |
 | padp, padn | inout | each channel's tester pin |
 | outp, outn | out | the slicer's positive and negative references, 60 fF each |
@@ -273,7 +273,7 @@ Near t = 0 both channels sit at their major carry. From t = -1 (127 and 128) to 
 
 Every bench of the pair feeds vdd and vss each through 2 Ohm from a decoupled far end, the lane's grid, with the stimulus cells on the far end. The clock comes through a kit clock buffer with 0.1 ns edges, and each code changes 0.5 ns after the rising edge before the one that captures it, as it would from the lane's flip-flops on the same clock.
 
-A full-window step of one channel draws about 3.4 pC at slow (doc/sizing.md, supply feed). With 152 pF, vdd comes at most 12 mV below its source at slow and 17 mV at fast over the step deck, static drop included, and the 4 Ohm loop of the feed refills a droop with 0.6 ns. More decoupling holds the droop lower but refills it slower, which raised the held channel's error 5 ns after a step (the pair's feed-kicks note). With both codes held, every clock edge moves both outputs the same way, by at most 0.42 to 0.53 LSB over the corners, through the clock pin's charge on the feed and the retimers' charge in the decoupling. The threshold v(outp) - v(outn) moves by at most 0.11 to 0.14 LSB over the same ten periods (read from the idle span of the same runs, no row). A supply pin of its own for the retimers and drivers would leave the ladders' rails with their static current alone, and is not provided.
+A full-window step of one channel draws about 3.4 pC at slow (doc/sizing.md, supply feed). With 152 pF, vdd comes at most 12 mV below its source at slow and 17 mV at fast over the step deck, static drop included, and the 4 Ohm loop of the feed refills a droop with 0.6 ns. More decoupling holds the droop lower but refills it slower, which raised the held channel's error 5 ns after a step (the pair's feed-kicks note). With both codes held, every clock edge moves both outputs the same way, by at most 0.43 to 0.55 LSB over the corners, through the clock pin's charge on the feed and the retimers' charge in the decoupling. The threshold v(outp) - v(outn) moves by at most 0.11 to 0.14 LSB over the same ten periods (read from the idle span of the same runs, no row). A supply pin of its own for the retimers and drivers would leave the ladders' rails with their static current alone, and is not provided.
 
 ### Electrical characteristics of the pair
 
@@ -288,17 +288,17 @@ The figures come from `signoff run signoff/pair.toml` (capacitance-only extracti
 | monotonic, every t | every corner and sample | yes | yes | yes | yes |
 | v(outp) - v(outn) at equal codes 0, 127 and 255, 16 mismatch samples | at most 1 LSB | worst 0.420 LSB (sample 4) | | | |
 | common mode, largest deviation from its mean | at most 1 LSB | 0.253 LSB | 0.264 | 0.257 | 0.262 |
-| settling, worst carry step of the code map, differential | at most 5 ns | 4.41 ns | 4.95 | 3.94 | 4.89 |
-| glitch impulse, worst carry step (stretch) | at most 5 pV s | 11.98 pV s | 13.72 | 13.21 | 13.23 |
-| opposite carry, t from -1 to +1 and back (stretch) | at most 5 ns | 2.11 ns | 3.67 | 1.29 | 3.31 |
-| crosstalk, held channel 4.75 to 5.25 ns after the other's 0 to 255 step or back | at most 0.5 LSB | 0.209 LSB | 0.305 | 0.110 | 0.305 |
-| held channel exactly 5 ns after that step (no row) | | 0.467 LSB | 0.464 | 0.511 | 0.475 |
-| held channel's peak during that step (no row) | | 7.10 LSB | 6.17 | 7.32 | 6.13 |
-| idle, either channel over ten clock periods, p at 0 and n at 255 (stretch) | at most 0.5 LSB | 0.490 LSB | 0.424 | 0.535 | 0.425 |
-| supply current, both channels ramping 17 codes a clock at 100 MHz, p up and n down | at most 3.0 mA | 2.226 mA | | | |
+| settling, worst carry step of the code map, differential | at most 5 ns | 4.38 ns | 4.91 | 3.92 | 4.85 |
+| glitch impulse, worst carry step (stretch) | at most 5 pV s | 11.87 pV s | 13.78 | 13.18 | 13.22 |
+| opposite carry, t from -1 to +1 and back (stretch) | at most 5 ns | 2.07 ns | 3.61 | 1.26 | 3.27 |
+| crosstalk, held channel 4.75 to 5.25 ns after the other's 0 to 255 step or back | at most 0.5 LSB | 0.184 LSB | 0.292 | 0.133 | 0.292 |
+| held channel exactly 5 ns after that step (no row) | | 0.521 LSB | 0.493 | 0.597 | 0.505 |
+| held channel's peak during that step (no row) | | 7.28 LSB | 6.19 | 7.33 | 6.15 |
+| idle, either channel over ten clock periods, p at 0 and n at 255 (stretch) | at most 0.5 LSB | 0.499 LSB | 0.431 | 0.548 | 0.432 |
+| supply current, both channels ramping 17 codes a clock at 100 MHz, p up and n down | at most 3.0 mA | 2.228 mA | | | |
 | differential at t = +255 against +255 LSB (no row) | | -1.50 LSB | -1.66 | -1.55 | -1.39 |
 
-The crosstalk row reads the held channel's mean over the 0.5 ns around 5 ns after the edge, because the clock's falling edge reaches the clock pin exactly 5 ns after the rising one and kicks both channels for about 40 ps. The instantaneous reading lands on that kick or beside it by a few picoseconds of buffer delay, and the table gives it too. The worst carry step is channel p's 31 to 32 at every corner, 53 ps inside the limit at slow: the single channel takes 4.61 ns for it on ideal rails, and on the feed the held channel at code 223 moves the other way by about 0.12 LSB at 5 ns. Both stretch rows that miss stand in signoff/pending. The glitch follows the single channel's every-carry glitch, and the idle kick is the clock edge's. The differential's ends lie 1.4 to 1.7 LSB inside ±255 LSB, since the feed's static drop and the channels' own end errors narrow the window, and the endpoint line takes that out of DNL and INL. The planted fault pair_channel_bit3_crossed, which feeds channel n's bit 3 from channel p's retimer, fails the DNL row.
+The crosstalk row reads the held channel's mean over the 0.5 ns around 5 ns after the edge, because the clock's falling edge reaches the clock pin exactly 5 ns after the rising one and kicks both channels for about 40 ps. The instantaneous reading lands on that kick or beside it by a few picoseconds of buffer delay, and the table gives it too. The worst carry step is channel p's 31 to 32 at every corner, 88 ps inside the limit at slow. The single channel takes 4.61 ns for it on ideal rails from its own clock pin. In the pair the clock buffer adds 140 ps at slow, and on the feed the held channel at code 223 moves the other way by about 0.12 LSB at 5 ns. Both stretch rows that miss stand in signoff/pending. The glitch follows the single channel's every-carry glitch, and the idle kick is the clock edge's. The differential's ends lie 1.4 to 1.7 LSB inside ±255 LSB, since the feed's static drop and the channels' own end errors narrow the window, and the endpoint line takes that out of DNL and INL. The planted fault pair_channel_bit3_crossed, which feeds channel n's bit 3 from channel p's retimer, fails the DNL row.
 
 ![pair DNL and INL](datasheet_pair.png)
 

@@ -43,8 +43,10 @@ feed 5 ns after each edge, where the crosstalk is read.
 
 ## Fix
 
-- A clock buffer in the pair (pair_clock_buffer, 1.5 um of gate on the pin) drives both retimers, so
-  the clock pin carries about 8 fF in place of two retimer clock inputs and 20 fF of spine.
+- A clock buffer in the pair (pair_clock_buffer) drives both retimers, so the clock pin carries its
+  3 um of gate and 5 fF of wire, about 9 fF, in place of two retimer clock inputs and 20 fF of spine.
+  The trials above used half its widths; that cut took 184 ps from the pin to the retimers at slow,
+  and the worst carry of the step deck settled in 4.95 ns there, against 4.91 ns with 140 ps.
 - 152 pF of thin-oxide nmos between vdd and vss, three devices of 1000 um by 4 um. Over the step deck
   vdd then comes at most 12 mV below the source at slow and 17 mV at fast (its static drop included),
   and the feed refills a droop with 0.6 ns.
@@ -55,6 +57,6 @@ feed 5 ns after each edge, where the crosstalk is read.
   edge. The clock's falling edge reaches the clock pin exactly then, with a 40 ps common-mode spike of
   about 0.3 LSB that the idle row judges.
 
-The remaining idle kick, 0.42 to 0.49 LSB at tt, slow and slow_cold and 0.53 LSB at fast (`signoff run
+The remaining idle kick, 0.43 to 0.50 LSB at tt, slow and slow_cold and 0.55 LSB at fast (`signoff run
 signoff/pair.toml`), is the clock pin's own spike and the retimers' charge through the decoupling. A separate supply for the retimers and drivers
 would remove the second part, and needs a supply pin of its own.
