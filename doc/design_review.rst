@@ -522,8 +522,8 @@ not covered here. The figures are from `signoff run signoff/pair.toml` unless a 
        CI budget.
      - major
      - The deck sweeps t upward once through each carry, holds each step one period, keeps one idle
-       span and runs at reltol 3e-4 with a 400 ps step cap (the pair's step-deck note); about
-       6.5 minutes a corner.
+       span and runs at reltol 3e-4 with a 400 ps step cap (the pair's step-deck note): 368 s
+       at tt alone.
      - doc/ci_budget.md, from the CI run.
    * - P7
      - The single channel's power bench took 725 s of CPU for a ramp of one code a clock.

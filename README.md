@@ -24,7 +24,7 @@ mazethresh is the slicer-threshold DAC of an optical-link receive lane in IHP SG
 
 ## Results
 
-The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the CI run of the resized drivers (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took 1511 s and 186.5 CPU-minutes. doc/ci_budget.md gives each bench's CPU time a run from that run.
+The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the CI run of the pair (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took 2876 s and 323.4 CPU-minutes on a machine that ran a reference deck some 22 % slower than earlier in the day. The single channel's figures are those of the CI run before, but for the supply current. The CPU and wall-time budget is not met in that run; doc/ci_budget.md gives each bench's CPU time a run and the reason, and signoff/pending lists it.
 
 | row | limit | tt | slow | fast | slow_cold | view | run |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.t
 | settling, worst of the 14 carry steps (own row) | at most 5 ns | 4.13 ns | 4.61 | 3.70 | 4.55 | extracted ladder | signoff/mazethresh.toml |
 | settling, worst of the 14 carry steps, 4 mismatch samples at slow (own row) | at most 5 ns | | worst 4.72 ns (sample 2) | | | extracted ladder | signoff/mazethresh.toml |
 | glitch impulse, worst of the 14 carry steps (own row, stretch) | at most 5 pV s | 10.16 pV s | 12.05 | 11.09 | 11.56 | extracted ladder | signoff/mazethresh.toml |
-| supply current, codes ramping | at most 1.5 mA | 1.063 mA | | | | extracted ladder | signoff/mazethresh.toml |
+| supply current, codes ramping 17 codes a clock | at most 1.5 mA | 1.126 mA | | | | extracted ladder | signoff/mazethresh.toml |
 | function, clocked level error | at most 3 LSB | 0.152 LSB | 0.126 | 0.207 | 0.323 | extracted ladder | signoff/mazethresh.toml |
 | test mode, transition code error | at most 1 LSB | 0 LSB | 1 | 1 | 1 | extracted ladder | signoff/mazethresh.toml |
 | test mode, two mismatch samples (own row) | at most 1 LSB | 0 and 1 LSB | | | | extracted ladder | signoff/mazethresh.toml |
@@ -191,25 +191,25 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 
 | bench | circuit | CPU a run in CI |
 |---|---|---|
-| linearity | dac_driver and dac_ladder with the load, one DC sweep of 256 codes, each code from the one before | 12 s |
-| settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 234 s |
-| function | mazethresh_top, 20 codes held two cycles each | 94 s |
-| power | mazethresh_top, 0 to 255 at 100 MHz in steps of 17 codes, comparator idle | 55 s |
-| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 867 s |
-| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 6 s |
-| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 22 s a sample |
-| ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 7 s |
-| ladder_linearity | dac_ladder alone, gates from kit cells, one DC sweep of 256 codes | 133 s |
-| width_bias | command: dac_ladder alone with every rppd as drawn, 20 nm wider and 20 nm narrower, codes 0, 255 and both sides of every carry | 41 s |
-| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 15 s |
-| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3878 checks | 5 s |
-| reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | 1 s |
-| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes from one DC sweep | 22 s |
-| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 720 s, at fast only |
+| linearity | dac_driver and dac_ladder with the load, one DC sweep of 256 codes, each code from the one before | 19 s |
+| settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 331 s |
+| function | mazethresh_top, 20 codes held two cycles each | 135 s |
+| power | mazethresh_top, 0 to 255 at 100 MHz in steps of 17 codes, comparator idle | 68 s |
+| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 1132 s |
+| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 8 s |
+| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 28 s a sample |
+| ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 10 s |
+| ladder_linearity | dac_ladder alone, gates from kit cells, one DC sweep of 256 codes | 181 s |
+| width_bias | command: dac_ladder alone with every rppd as drawn, 20 nm wider and 20 nm narrower, codes 0, 255 and both sides of every carry | 53 s |
+| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 19 s |
+| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3878 checks | 9 s |
+| reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | 0 s |
+| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes from one DC sweep | 34 s |
+| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 912 s, at fast only |
 | flow | command: the stock flow of test_sar on 2 cores, then OpenSTA at slow and fast on its routed result | not sampled (build/flow) |
-| pair_static | signoff/pair.toml: both channels of mazethresh_pair from their retimer outputs on, one DC sweep over every t by the code map and the equal codes 0, 127 and 255 | 75 s |
-| pair_steps | signoff/pair.toml: mazethresh_pair, ten idle periods, four full-window steps of one channel, the code map upward through every carry and the opposite carry, each step held one period | 390 s |
-| pair_supply | signoff/pair.toml: mazethresh_pair, both channels ramping 17 codes a clock, p up and n down | 120 s, at tt only |
+| pair_static | signoff/pair.toml: both channels of mazethresh_pair from their retimer outputs on, one DC sweep over every t by the code map and the equal codes 0, 127 and 255 | 110 s |
+| pair_steps | signoff/pair.toml: mazethresh_pair, ten idle periods, four full-window steps of one channel, the code map upward through every carry and the opposite carry, each step held one period | 599 s |
+| pair_supply | signoff/pair.toml: mazethresh_pair, both channels ramping 17 codes a clock, p up and n down | 190 s, at tt only |
 | gate_delay | mazethresh_top from the clock buffer to every gate line, codes that switch each line with its neighbours both ways; no row, so `signoff run` leaves it out | about 180 s a corner, outside CI |
 
 Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are each bench's mean CPU time a run in the CI run above, sampled by scripts/cpu_watch.py (doc/ci_budget.md). The ladder benches of signoff/ladder.toml simulate the extraction with wire resistance, the others the capacitance-only one. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise. Its convert pass relaxes ngspice's truncation test while only the clock tree and flip-flops move, and keeps it tight through every edge that ends a bit and until the comparator has decided, because a relaxed test there moved results by up to 13 codes.

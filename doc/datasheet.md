@@ -73,7 +73,7 @@ The analog macro is mazethresh_top (circuits/mazethresh_top.spice). test_sar (rt
 | LSB | VDD/1020 (1.1765 mV at 1.2 V) |
 | level of code k | VDD/3 + k VDD/1020 |
 | source resistance at out | R/4, 448 to 556 Ohm over the corners (model bench) |
-| supply current | 1.063 mA at tt with codes ramping at 100 MHz |
+| supply current | 1.126 mA at tt with codes ramping at 100 MHz, 17 codes a clock |
 
 Errors are untrimmed, and INL and DNL are taken against the endpoint line.
 
@@ -101,7 +101,7 @@ The corners are tt (tt, 1.2 V, 25 C), slow (ss, 1.08 V, 105 C, worst-case passiv
 | settling, worst of every carry both ways | at most 5 ns | 4.13 ns | 4.61 | 3.70 | 4.55 | extracted ladder | mazethresh.toml |
 | settling, worst of every carry, 4 mismatch samples | at most 5 ns | | 4.72 ns | | | extracted ladder | mazethresh.toml |
 | glitch impulse, worst of every carry (stretch) | at most 5 pV s | 10.16 pV s | 12.05 | 11.09 | 11.56 | extracted ladder | mazethresh.toml |
-| supply current, codes ramping at 100 MHz, comparator idle | at most 1.5 mA | 1.063 mA | | | | extracted ladder | mazethresh.toml |
+| supply current, codes ramping at 100 MHz, 17 codes a clock, comparator idle | at most 1.5 mA | 1.126 mA | | | | extracted ladder | mazethresh.toml |
 | clocked level error, 20 codes | at most 3 LSB | 0.152 LSB | 0.126 | 0.207 | 0.323 | extracted ladder | mazethresh.toml |
 | test-mode transition code error, offset removed | within +-1 LSB | 0 LSB | 1 | 1 | 1 | extracted ladder | mazethresh.toml |
 | test mode, two mismatch samples | within +-1 LSB | 0 and 1 LSB | | | | extracted ladder | mazethresh.toml |

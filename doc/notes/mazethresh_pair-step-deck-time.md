@@ -33,4 +33,4 @@ length of the run and not its activity.
 - A step cap of 400 ps in place of 100 ps: the peak settling read 41 ps lower at tt (4.41 ns against
   4.45 ns), in 10 % less time.
 
-The deck now runs 405 ns, about 7 minutes of CPU at tt.
+The deck now runs 405 ns: 368 s of CPU at tt alone, and 599 s a corner on average in the final CI run, where every bench ran 12 to 42 % slower than before (doc/ci_budget.md).
