@@ -136,8 +136,6 @@ def edges(time, clock, entries, vdd):
 
 
 def step_name(before, entry):
-    if before.p != entry.p and before.n != entry.n:
-        return f"both_{before.p}_{before.n}_{entry.p}_{entry.n}"
     channel, start, end = ("p", before.p, entry.p) if before.p != entry.p else ("n", before.n, entry.n)
     return f"{channel}_{start}_{end}"
 
@@ -185,8 +183,9 @@ def measure_steps(time, outp, outn, clock, entries, vdd):
                                        f"{change:+d} LSB")
             if entry.kind == "opposite":
                 opposite.append((result["settle"] / NS, result["area"] * 1e12))
-            settles[name] = max(settles.get(name, 0.0), result["settle"] / NS)
-            glitches[name] = max(glitches.get(name, 0.0), result["area"] * 1e12)
+            else:
+                settles[name] = max(settles.get(name, 0.0), result["settle"] / NS)
+                glitches[name] = max(glitches.get(name, 0.0), result["area"] * 1e12)
         elif entry.kind == "crosstalk":
             if (before.p != entry.p) == (before.n != entry.n):
                 raise MeasurementError(f"the crosstalk entry at {entry.edge_ns:g} ns does not hold one channel")
@@ -211,22 +210,21 @@ def measure_steps(time, outp, outn, clock, entries, vdd):
             if stop - edge < (IDLE_PERIODS + 1) * PERIOD_NS * NS - AVERAGE:
                 raise MeasurementError(f"the idle entry at {entry.edge_ns:g} ns is shorter than "
                                        f"{IDLE_PERIODS + 1} periods")
-            stop = edge + IDLE_PERIODS * PERIOD_NS * NS
+            span_end = edge + IDLE_PERIODS * PERIOD_NS * NS
             for wave in (outp, outn):
-                level = held_level(time, wave, stop)
-                _, span = window(time, wave, edge, stop)
+                level = held_level(time, wave, span_end)
+                _, span = window(time, wave, edge, span_end)
                 idle.append(float(np.max(np.abs(span - level))) / unit)
         elif entry.kind != "jump":
             raise MeasurementError(f"unknown entry kind {entry.kind!r}")
 
-    carries = {name: value for name, value in settles.items() if not name.startswith("opposite")}
-    if not carries or not opposite or not crosstalk or not idle:
+    if not settles or not opposite or not crosstalk or not idle:
         raise MeasurementError("the schedule lacks a carry, opposite, crosstalk or idle entry")
-    for name in carries:
+    for name in settles:
         figures[f"pair_settle_{name}_ns"] = settles[name]
         figures[f"pair_glitch_{name}_pvs"] = glitches[name]
-    figures["pair_settle_peak_ns"] = max(carries.values())
-    figures["pair_glitch_peak_pvs"] = max(glitches[name] for name in carries)
+    figures["pair_settle_peak_ns"] = max(settles.values())
+    figures["pair_glitch_peak_pvs"] = max(glitches.values())
     figures["pair_opposite_settle_ns"] = max(value for value, _ in opposite)
     figures["pair_opposite_glitch_pvs"] = max(value for _, value in opposite)
     worst = max(crosstalk, key=lambda found: abs(found[0]))
