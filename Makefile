@@ -15,18 +15,28 @@ test: build pytest rtl-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, which is printed whole when all have ended.
-# SIGNOFF_LEAD holds the longest runs and sets the wall time, so the others run beside it at a lower priority.
+# The configurations run in three lanes that together use the machine's cores once, each configuration into
+# its own log, printed whole when all have ended. With every configuration on every core and the others at a
+# lower priority than the lead, a run of the others waited for the CPU: the ladder's 181 s linearity runs took
+# 28 to 29 minutes of wall time against signoff's 30-minute time-out. In a lane each run has a core, so its
+# wall time stays near its CPU time. The lead lane holds the longest runs and sets the wall time, the second
+# the pair, and the rest run one after another on one core.
+SIGNOFF_CORES ?= $(shell nproc)
 SIGNOFF_LEAD := signoff/mazethresh.toml
+SIGNOFF_SECOND := signoff/pair.toml
+SIGNOFF_REST := $(filter-out $(SIGNOFF_LEAD) $(SIGNOFF_SECOND),$(SIGNOFF_CONFIGS))
+SECOND_JOBS := 2
+LEAD_JOBS := $(shell jobs=$$(( $(SIGNOFF_CORES) - $(SECOND_JOBS) - 1 )); [ $$jobs -ge 1 ] && echo $$jobs || echo 1)
 
 signoff:
 	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*; \
-	for config in $(SIGNOFF_CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		priority=$$( [ "$$config" = "$(SIGNOFF_LEAD)" ] && echo 0 || echo 10 ); \
-		( TMPDIR=$$(mktemp -d) nice -n $$priority signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
-		  echo $$? > build/signoff-logs/$$name.status ) & \
-	done; wait; \
+	run() { name=$$(basename $$1 .toml); \
+		TMPDIR=$$(mktemp -d) nice -n $$3 signoff run -j $$2 $$1 > build/signoff-logs/$$name.log 2>&1; \
+		echo $$? > build/signoff-logs/$$name.status; }; \
+	run $(SIGNOFF_LEAD) $(LEAD_JOBS) 0 & \
+	run $(SIGNOFF_SECOND) $(SECOND_JOBS) 5 & \
+	( for config in $(SIGNOFF_REST); do run $$config 1 10; done ) & \
+	wait; \
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); cat build/signoff-logs/$$name.log; \
 		code=$$(cat build/signoff-logs/$$name.status 2>/dev/null || echo 2); \
