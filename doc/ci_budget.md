@@ -63,3 +63,13 @@ Before this table the testmode bench took about 25 minutes a run, the linearity 
 | pair_steps | the code map swept upward once through each carry, one-period holds, one idle span, reltol 3e-4, 400 ps step cap (the pair's step-deck note) | 1204 to 368 s |
 
 The before and after figures of this table come from single runs outside CI on a shared machine, so they vary by a few percent. Each change was checked against the figures the bench printed before it: the test-mode results, calibration decisions and offset are the same at tt, slow and one mismatch sample, the linearity levels within 0.001 LSB, the supply current within 0.04 %, the function levels within 1 uV, the retimer hold to the printed digit, and every carry's settling within 19 ps at tt.
+
+## What the longest runs spend their time on
+
+Three decks of the CI run were run again alone outside CI with ngspice's `rusage all`, from their run folders at tt.
+
+The testmode convert pass, cut at 250 ns (reset, the logic check and the first calibration decisions), took about 50 s alone (64 s beside a CI run): 1480 accepted and 202 rejected time points, 6054 Newton iterations on 7937 equations, and 80 % of the time in the device load. A clock period in which nothing else moves takes about 44 time points, 27 at the rising edge and 17 at the falling one, because each source breakpoint and bridge event restarts the step at a tenth of the last step or of the time to the next breakpoint, and the step then at most doubles from point to point. The bench's time therefore follows its 306 clock periods more than its activity. ngspice's bypass option and a lower itl4 left every count unchanged. Trapezoidal integration in place of Gear took 18 % fewer time points and 15 % fewer iterations (41 s), but it changes how every node is integrated, and the test-mode row already reads its limit of 1 LSB at three corners, so it was not carried into the bench.
+
+The pair's static deck took 88 s for its 514 points: 7785 Newton iterations, 15 a point, on 13414 equations, with 62 s in the device load and 21 s in the matrix factor. Each point moves one channel by one code. The single channel's linearity sweep, run the same way, took 3568 iterations for its 256 codes, 14 a code, so the count a point is the same with one channel or two.
+
+The runs keep every row, corner and sample where it is judged, so the remaining cut has to come from fewer clock periods in the testmode and settling decks, or from a coarser integration whose every figure is checked again. Neither was made here.
