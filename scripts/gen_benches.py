@@ -60,24 +60,28 @@ def code_drivers(bit_wave):
     return "\n".join(lines) + "\n"
 
 
-def code_pwl(codes, change_ns):
-    """a bit's PWL for codes applied one after another from 0, code j changing at change_ns(j)"""
-    def bit_pwl(bit):
-        points = ["0 0"]
-        level = 0
-        for j, code in enumerate(codes):
-            new = (code >> bit) & 1
-            if new != level:
-                t = change_ns(j)
-                points.append(f"{t:.2f}n {{vdd*{level}}} {t + EDGE_NS:.2f}n {{vdd*{new}}}")
-                level = new
-        return "pwl(" + " ".join(points) + ")"
-    return bit_pwl
+def code_pwl(changes, bit):
+    """a code bit's PWL; changes: (code, time in ns at which it is applied), the first code from time 0"""
+    rails = ["0", "{vdd}"]
+    level = (changes[0][0] >> bit) & 1
+    points = [f"0 {rails[level]}"]
+    for code, change in changes[1:]:
+        new = (code >> bit) & 1
+        if new != level:
+            points.append(f"{change:g}n {rails[level]} {change + EDGE_NS:g}n {rails[new]}")
+            level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def code_waves(codes, change_ns):
+    """each bit's PWL for codes applied one after another from 0, code j changing at change_ns(j)"""
+    changes = [(0, 0.0)] + [(code, change_ns(j)) for j, code in enumerate(codes)]
+    return lambda bit: code_pwl(changes, bit)
 
 
 def function_deck():
     # code j changes at the falling edge before rising edge j+1 and is held two cycles
-    bit_pwl = code_pwl(FUNCTION_CODES, lambda j: PERIOD_NS * (2 * j + 0.5))
+    bit_pwl = code_waves(FUNCTION_CODES, lambda j: PERIOD_NS * (2 * j + 0.5))
 
     samples = []
     for j, code in enumerate(FUNCTION_CODES):
@@ -108,7 +112,7 @@ def power_deck():
     last = first + len(codes) * PERIOD_NS
 
     # code j changes at the falling clock edge before rising edge j + 2
-    bit_pwl = code_pwl(codes, lambda j: PERIOD_NS * (j + 1.5))
+    bit_pwl = code_waves(codes, lambda j: PERIOD_NS * (j + 1.5))
 
     return (header(f"mazethresh power bench: supply current with codes ramping at 100 MHz, {POWER_STRIDE} codes a clock")
             + "\n" + top_instance() + "\n" + code_drivers(bit_pwl)
@@ -183,19 +187,9 @@ def feed_measures(steps, feed):
 
 def settling_deck(steps, feed=None):
     # each code changes at the source's falling clock edge, half a period before it is captured
-    def bit_pwl(bit):
-        rails = ["0", "{vdd}"]
-        level = (steps[0][0] >> bit) & 1
-        points = [f"0 {rails[level]}"]
-        for _, after, edge, _ in steps:
-            new = (after >> bit) & 1
-            if new != level:
-                change = edge - PERIOD_NS / 2
-                points.append(f"{change:g}n {rails[level]} {change + EDGE_NS:g}n {rails[new]}")
-                level = new
-        return "pwl(" + " ".join(points) + ")"
+    changes = [(steps[0][0], 0.0)] + [(after, edge - PERIOD_NS / 2) for _, after, edge, _ in steps]
 
-    sources = "\n".join(f"vcode{bit} icode{bit} 0 {bit_pwl(bit)}" for bit in range(8))
+    sources = "\n".join(f"vcode{bit} icode{bit} 0 {code_pwl(changes, bit)}" for bit in range(8))
     buffers = "\n".join(f"xcode{bit} code{bit} icode{bit} vdd vss sg13g2_buf_1" for bit in range(8))
     codes = ", ".join(str(after) for _, after, _, _ in steps)
     holds = f"* every code changes 5 ns before the edge that captures it and is held {HOLD_NS:g} ns"

@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from mazethresh.pair import (FIRST_EDGE_NS, PERIOD_NS, SWEEP, THRESHOLDS, ZERO_CODES,  # noqa: E402
                              schedule, stop_ns)
+from scripts.gen_benches import EDGE_NS, code_pwl  # noqa: E402
 
-EDGE_NS = 0.1
 FEED_OHM = 2.0
 BENCHES = ROOT / "benches"
 CHANNELS = ("p", "n")
@@ -108,25 +108,17 @@ wrdata pair_static.dat v(outp) v(outn)
     return "\n".join(lines)
 
 
-def code_pwl(sequence, bit):
+def bit_wave(sequence, bit):
     """sequence: (code, capturing edge in ns) from the start; each code changes LAUNCH_NS after the edge before"""
-    rails = ["0", "{vdd}"]
-    level = (sequence[0][0] >> bit) & 1
-    points = [f"0 {rails[level]}"]
-    for code, edge in sequence[1:]:
-        new = (code >> bit) & 1
-        if new != level:
-            change = edge - PERIOD_NS + LAUNCH_NS
-            points.append(f"{change:g}n {rails[level]} {change + EDGE_NS:g}n {rails[new]}")
-            level = new
-    return "pwl(" + " ".join(points) + ")"
+    changes = [(sequence[0][0], 0.0)] + [(code, edge - PERIOD_NS + LAUNCH_NS) for code, edge in sequence[1:]]
+    return code_pwl(changes, bit)
 
 
 def code_sources(sequences):
     lines = []
     for channel in CHANNELS:
         for bit in range(8):
-            lines.append(f"vcode{channel}{bit} icode{channel}{bit} 0 {code_pwl(sequences[channel], bit)}")
+            lines.append(f"vcode{channel}{bit} icode{channel}{bit} 0 {bit_wave(sequences[channel], bit)}")
         for bit in range(8):
             lines.append(f"xcode{channel}{bit} code{channel}{bit} icode{channel}{bit} vdd 0 sg13g2_buf_1")
     return "\n".join(lines)
