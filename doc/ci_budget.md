@@ -66,7 +66,7 @@ The before and after figures of this table come from single runs outside CI on a
 
 ## What the longest runs spend their time on
 
-Three decks from the run folders of the CI run before this one, whose benches are the same, were run again alone outside CI with ngspice's `rusage all`, from their run folders at tt.
+Three decks at tt from the run folders of the CI run before this one, whose benches are the same, were run again alone outside CI with ngspice's `rusage all`.
 
 The testmode convert pass, cut at 250 ns (reset, the logic check and the first calibration decisions), took about 50 s alone (64 s beside a CI run): 1480 accepted and 202 rejected time points, 6054 Newton iterations on 7937 equations, and 80 % of the time in the device load. A clock period in which nothing else moves takes about 44 time points, 27 at the rising edge and 17 at the falling one, because each source breakpoint and bridge event restarts the step at a tenth of the last step or of the time to the next breakpoint, and the step then at most doubles from point to point. The bench's time therefore follows its 306 clock periods more than its activity. ngspice's bypass option and a lower itl4 left every count unchanged. Trapezoidal integration in place of Gear took 18 % fewer time points and 15 % fewer iterations (41 s), but it changes how every node is integrated, and the test-mode row already reads its limit of 1 LSB at three corners, so it was not carried into the bench.
 
