@@ -15,7 +15,8 @@ mazethresh.toml at nice 0 and the others at nice 10. The lower-priority runs the
 while the lead's eight runs held every core. In the CI run before (2cd3b75, which passed), the ladder's
 linearity runs took 181 s of CPU and 1683 to 1729 s of wall time each (from their run folders' file
 times), 71 s inside signoff's 30-minute time-out for a run. On the slower machine of the failing run
-they went past it.
+they most likely went past it. Only the tail of that run's log was kept, so the ladder's own verdict was
+not read.
 
 ## Fix
 
