@@ -19,8 +19,9 @@ pytest:
 # its own log, printed whole when all have ended. With every configuration on every core and the others at a
 # lower priority than the lead, a run of the others waited for the CPU: the ladder's 181 s linearity runs took
 # 28 to 29 minutes of wall time against signoff's 30-minute time-out. In a lane each run has a core, so its
-# wall time stays near its CPU time. The lead lane holds the longest runs and sets the wall time, the second
-# the pair, and the rest run one after another on one core.
+# wall time stays near its CPU time. The lanes share one priority, so that none waits while the stock flow or
+# signoff's own work briefly takes a core more. The lead lane holds the longest runs and sets the wall time,
+# the second the pair, and the rest run one after another on one core.
 SIGNOFF_CORES ?= $(shell nproc)
 SIGNOFF_LEAD := signoff/mazethresh.toml
 SIGNOFF_SECOND := signoff/pair.toml
@@ -31,11 +32,11 @@ LEAD_JOBS := $(shell jobs=$$(( $(SIGNOFF_CORES) - $(SECOND_JOBS) - 1 )); [ $$job
 signoff:
 	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*; \
 	run() { name=$$(basename $$1 .toml); \
-		TMPDIR=$$(mktemp -d) nice -n $$3 signoff run -j $$2 $$1 > build/signoff-logs/$$name.log 2>&1; \
+		TMPDIR=$$(mktemp -d) signoff run -j $$2 $$1 > build/signoff-logs/$$name.log 2>&1; \
 		echo $$? > build/signoff-logs/$$name.status; }; \
-	run $(SIGNOFF_LEAD) $(LEAD_JOBS) 0 & \
-	run $(SIGNOFF_SECOND) $(SECOND_JOBS) 5 & \
-	( for config in $(SIGNOFF_REST); do run $$config 1 10; done ) & \
+	run $(SIGNOFF_LEAD) $(LEAD_JOBS) & \
+	run $(SIGNOFF_SECOND) $(SECOND_JOBS) & \
+	( for config in $(SIGNOFF_REST); do run $$config 1; done ) & \
 	wait; \
 	status=0; for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); cat build/signoff-logs/$$name.log; \

@@ -22,6 +22,7 @@ not read.
 
 - The configurations run in three lanes that use the machine's cores once: mazethresh.toml with the
   cores less three, pair.toml with two, and crossings.toml and ladder.toml one after the other on the
-  last. A run then has a core of its own, and its wall time stays near its CPU time.
+  last, all at one priority. A run then has a core of its own, and its wall time stays near its CPU
+  time.
 - testmode and retimer_hold, the two longest runs, get time-outs of about twice their longest CI runs
   (50 and 40 minutes; 1421 s and 1075 s of CPU in the failing run).
