@@ -108,17 +108,14 @@ wrdata pair_static.dat v(outp) v(outn)
     return "\n".join(lines)
 
 
-def bit_wave(sequence, bit):
-    """sequence: (code, capturing edge in ns) from the start; each code changes LAUNCH_NS after the edge before"""
-    changes = [(sequence[0][0], 0.0)] + [(code, edge - PERIOD_NS + LAUNCH_NS) for code, edge in sequence[1:]]
-    return code_pwl(changes, bit)
-
-
 def code_sources(sequences):
+    # sequences: (code, capturing edge in ns) from the start; each code changes LAUNCH_NS after the edge before
     lines = []
     for channel in CHANNELS:
+        sequence = sequences[channel]
+        changes = [(sequence[0][0], 0.0)] + [(code, edge - PERIOD_NS + LAUNCH_NS) for code, edge in sequence[1:]]
         for bit in range(8):
-            lines.append(f"vcode{channel}{bit} icode{channel}{bit} 0 {bit_wave(sequences[channel], bit)}")
+            lines.append(f"vcode{channel}{bit} icode{channel}{bit} 0 {code_pwl(changes, bit)}")
         for bit in range(8):
             lines.append(f"xcode{channel}{bit} code{channel}{bit} icode{channel}{bit} vdd 0 sg13g2_buf_1")
     return "\n".join(lines)
