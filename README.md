@@ -24,7 +24,7 @@ mazethresh is the slicer-threshold DAC of an optical-link receive lane in IHP SG
 
 ## Results
 
-The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the final CI run of the pair (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took 2760 s and 302.0 CPU-minutes. Every figure of the single channel is that of the CI run before the pair, but for the supply current. The CPU and wall-time budget is not met in that run; doc/ci_budget.md gives each bench's CPU time a run and the reason, and signoff/pending lists it.
+The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the final CI run of the pair (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took 2623 s and 292.5 CPU-minutes. Every figure of the single channel is that of the CI run before the pair, but for the supply current. The CPU and wall-time budget is not met in that run; doc/ci_budget.md gives each bench's CPU time a run and the reason, and signoff/pending lists it.
 
 | row | limit | tt | slow | fast | slow_cold | view | run |
 |---|---|---|---|---|---|---|---|
@@ -94,13 +94,14 @@ mazethresh_pair (circuits/mazethresh_pair.spice) sets one differential threshold
 | v(outp) - v(outn) at equal codes 0, 127, 255, 16 mismatch samples | at most 1 LSB | worst 0.420 LSB (sample 4) | | | |
 | common mode, largest deviation from its mean | at most 1 LSB | 0.253 LSB | 0.264 | 0.257 | 0.262 |
 | settling, worst carry step of the code map, differential | at most 5 ns | 4.38 ns | 4.91 | 3.92 | 4.85 |
+| settling, as above, 4 mismatch samples at slow (record outside CI, no row) | at most 5 ns | | worst 4.995 ns (sample 3) | | |
 | glitch impulse, worst carry step (stretch) | at most 5 pV s | 11.87 pV s | 13.78 | 13.18 | 13.22 |
 | opposite carry, t from -1 to +1 and back (stretch) | at most 5 ns | 2.07 ns | 3.61 | 1.26 | 3.27 |
 | crosstalk, held channel around 5 ns after the other's full-window step | at most 0.5 LSB | 0.184 LSB | 0.292 | 0.133 | 0.292 |
 | idle, either channel over ten clock periods (stretch) | at most 0.5 LSB | 0.499 LSB | 0.431 | 0.548 | 0.432 |
 | supply current, both channels ramping at 100 MHz | at most 3.0 mA | 2.228 mA | | | |
 
-The glitch and idle stretch rows miss and stand in signoff/pending. The worst carry step is channel p's 31 to 32, 88 ps inside the limit at slow. The planted fault pair_channel_bit3_crossed (channel n's bit 3 taken from channel p's retimer) fails the DNL row.
+The glitch and idle stretch rows miss and stand in signoff/pending. The worst carry step is channel p's 31 to 32, 88 ps inside the limit at slow. The mismatch record comes from `signoff sim signoff/pair.toml pair_steps --corner slow --samples 4`, run once outside CI on the same views: every sample held 5 ns, the worst p 31 to 32 in sample 3 with 5 ps to spare, and the glitch reached 14.37 pV s (sample 4). The pair's steps were not run on the resistive extraction, which signoff/pending lists. The planted fault pair_channel_bit3_crossed (channel n's bit 3 taken from channel p's retimer) fails the DNL row.
 
 ## Layout
 
@@ -191,25 +192,25 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 
 | bench | circuit | CPU a run in CI |
 |---|---|---|
-| linearity | dac_driver and dac_ladder with the load, one DC sweep of 256 codes, each code from the one before | 16 s |
-| settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 288 s |
-| function | mazethresh_top, 20 codes held two cycles each | 121 s |
-| power | mazethresh_top, 0 to 255 at 100 MHz in steps of 17 codes, comparator idle | 56 s |
-| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 1177 s |
-| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 8 s |
-| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 26 s a sample |
+| linearity | dac_driver and dac_ladder with the load, one DC sweep of 256 codes, each code from the one before | 18 s |
+| settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 322 s |
+| function | mazethresh_top, 20 codes held two cycles each | 123 s |
+| power | mazethresh_top, 0 to 255 at 100 MHz in steps of 17 codes, comparator idle | 69 s |
+| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 1052 s |
+| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 7 s |
+| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 27 s a sample |
 | ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 8 s |
-| ladder_linearity | dac_ladder alone, gates from kit cells, one DC sweep of 256 codes | 152 s |
-| width_bias | command: dac_ladder alone with every rppd as drawn, 20 nm wider and 20 nm narrower, codes 0, 255 and both sides of every carry | 49 s |
+| ladder_linearity | dac_ladder alone, gates from kit cells, one DC sweep of 256 codes | 150 s |
+| width_bias | command: dac_ladder alone with every rppd as drawn, 20 nm wider and 20 nm narrower, codes 0, 255 and both sides of every carry | 45 s |
 | model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 17 s |
-| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3878 checks | 5 s |
+| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3878 checks | 7 s |
 | reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | 1 s |
-| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes from one DC sweep | 32 s |
-| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 821 s, at fast only |
+| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes from one DC sweep | 30 s |
+| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 836 s, at fast only |
 | flow | command: the stock flow of test_sar on 2 cores, then OpenSTA at slow and fast on its routed result | not sampled (build/flow) |
-| pair_static | signoff/pair.toml: both channels of mazethresh_pair from their retimer outputs on, one DC sweep over every t by the code map and the equal codes 0, 127 and 255 | 90 s |
-| pair_steps | signoff/pair.toml: mazethresh_pair, ten idle periods, four full-window steps of one channel, the code map upward through every carry and the opposite carry, each step held one period | 557 s |
-| pair_supply | signoff/pair.toml: mazethresh_pair, both channels ramping 17 codes a clock, p up and n down | 164 s, at tt only |
+| pair_static | signoff/pair.toml: both channels of mazethresh_pair from their retimer outputs on, one DC sweep over every t by the code map and the equal codes 0, 127 and 255 | 89 s |
+| pair_steps | signoff/pair.toml: mazethresh_pair, ten idle periods, four full-window steps of one channel, the code map upward through every carry and the opposite carry, each step held one period | 523 s |
+| pair_supply | signoff/pair.toml: mazethresh_pair, both channels ramping 17 codes a clock, p up and n down | 163 s, at tt only |
 | gate_delay | mazethresh_top from the clock buffer to every gate line, codes that switch each line with its neighbours both ways; no row, so `signoff run` leaves it out | about 180 s a corner, outside CI |
 
 Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are each bench's mean CPU time a run in the CI run above, sampled by scripts/cpu_watch.py (doc/ci_budget.md). The ladder benches of signoff/ladder.toml simulate the extraction with wire resistance, the others the capacitance-only one. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise. Its convert pass relaxes ngspice's truncation test while only the clock tree and flip-flops move, and keeps it tight through every edge that ends a bit and until the comparator has decided, because a relaxed test there moved results by up to 13 codes.

@@ -4,47 +4,47 @@ CI runs `make test` on a clean clone: the pytest cases, the logic's offset-remov
 
 ## The CI run
 
-The clean-clone run of .ci/run on 8 cores, with an empty HOME and CI=true, took 2760 s of wall time, and `make test` in it 18118 s of CPU (17999 s user and 118 s system), 302.0 CPU-minutes. Each bench's runs:
+The clean-clone run of .ci/run on 8 cores, with an empty HOME and CI=true, took 2623 s of wall time, and `make test` in it 17553 s of CPU (17442 s user and 111 s system), 292.5 CPU-minutes. Each bench's runs:
 
 | configuration | bench | runs | CPU a run, mean (s) | CPU a run, largest (s) | CPU in all (min) |
 |---|---|---|---|---|---|
-| mazethresh | testmode | 6 | 1177 | 1295 | 117.7 |
-| mazethresh | settling | 8 | 288 | 318 | 38.4 |
-| pair | pair_steps | 4 | 557 | 574 | 37.1 |
-| pair | pair_static | 20 | 90 | 108 | 30.1 |
-| mazethresh | retimer_hold | 1 | 821 | 821 | 13.7 |
-| ladder | ladder_linearity | 4 | 152 | 173 | 10.2 |
-| mazethresh | function | 4 | 121 | 128 | 8.0 |
-| mazethresh | cmp_offset | 16 | 26 | 33 | 7.1 |
-| pair | fault pair_channel_bit3_crossed | 1 | 406 | 406 | 6.8 |
-| mazethresh | linearity | 20 | 16 | 21 | 5.2 |
-| crossings | linearity | 19 | 15 | 21 | 4.6 |
-| ladder | width_bias | 4 | 49 | 57 | 3.2 |
-| pair | pair_supply | 1 | 164 | 164 | 2.7 |
-| mazethresh | observe_gate | 4 | 32 | 42 | 2.2 |
-| mazethresh | fault driver_leg4_same_phase | 1 | 81 | 81 | 1.3 |
-| mazethresh | fault driver_bit3_crossed | 1 | 79 | 79 | 1.3 |
-| mazethresh | model | 4 | 17 | 20 | 1.1 |
-| mazethresh | power | 1 | 56 | 56 | 0.9 |
-| crossings | comparator | 7 | 7 | 10 | 0.8 |
-| ladder | ladder | 4 | 8 | 9 | 0.6 |
-| mazethresh | comparator | 4 | 8 | 10 | 0.6 |
-| ladder | drc (tools) | 1 | 23 | 23 | 0.4 |
-| ladder | cells (tools) | 1 | 16 | 16 | 0.3 |
-| mazethresh | fault test_sar_clipped_from_trial | 1 | 9 | 9 | 0.2 |
-| mazethresh | logic | 1 | 5 | 5 | 0.1 |
+| mazethresh | testmode | 6 | 1052 | 1135 | 105.2 |
+| mazethresh | settling | 8 | 322 | 358 | 42.9 |
+| pair | pair_steps | 4 | 523 | 565 | 34.9 |
+| pair | pair_static | 20 | 89 | 114 | 29.7 |
+| mazethresh | retimer_hold | 1 | 836 | 836 | 13.9 |
+| ladder | ladder_linearity | 4 | 150 | 168 | 10.0 |
+| mazethresh | function | 4 | 123 | 132 | 8.2 |
+| mazethresh | cmp_offset | 16 | 27 | 31 | 7.1 |
+| pair | fault pair_channel_bit3_crossed | 1 | 376 | 376 | 6.3 |
+| mazethresh | linearity | 20 | 18 | 21 | 6.2 |
+| crossings | linearity | 19 | 19 | 25 | 6.0 |
+| ladder | width_bias | 4 | 45 | 54 | 3.0 |
+| pair | pair_supply | 1 | 163 | 163 | 2.7 |
+| mazethresh | observe_gate | 4 | 30 | 35 | 2.0 |
+| mazethresh | model | 4 | 17 | 18 | 1.2 |
+| mazethresh | power | 1 | 69 | 69 | 1.2 |
+| mazethresh | fault driver_leg4_same_phase | 1 | 65 | 65 | 1.1 |
+| mazethresh | fault driver_bit3_crossed | 1 | 63 | 63 | 1.0 |
+| crossings | comparator | 7 | 7 | 9 | 0.8 |
+| ladder | ladder | 4 | 8 | 9 | 0.5 |
+| mazethresh | comparator | 4 | 7 | 9 | 0.5 |
+| ladder | drc (tools) | 1 | 24 | 24 | 0.4 |
+| ladder | cells (tools) | 1 | 15 | 15 | 0.3 |
+| mazethresh | fault test_sar_clipped_from_trial | 1 | 8 | 8 | 0.1 |
+| mazethresh | logic | 1 | 7 | 7 | 0.1 |
+| crossings | cells (tools) | 1 | 3 | 3 | 0.0 |
+| mazethresh | cells (tools) | 1 | 3 | 3 | 0.0 |
 | pair | cells (tools) | 1 | 2 | 2 | 0.0 |
-| crossings | cells (tools) | 1 | 2 | 2 | 0.0 |
-| mazethresh | cells (tools) | 1 | 2 | 2 | 0.0 |
 | mazethresh | reset | 1 | 1 | 1 | 0.0 |
 | mazethresh | flow | 1 | 0 | 0 | 0.0 |
-| all | | 143 | | | 294.5 |
+| all | | 143 | | | 285.4 |
 
-The budget is not met in this run: 302.0 CPU-minutes against 240 and 2760 s against 30 minutes. With 294.5 CPU-minutes in the runs, 8 cores need at least 2209 s even if no core ever waits, so the wall time cannot meet its aim before the CPU time does. The pair's four benches and its fault take 76.7 CPU-minutes of the table, and the six testmode runs 117.7.
+The budget is not met in this run: 292.5 CPU-minutes against 240 and 2623 s against 30 minutes. With 285.4 CPU-minutes in the runs, 8 cores need at least 2141 s even if no core ever waits, so the wall time cannot meet its aim before the CPU time does. The pair's four benches and its fault take 73.6 CPU-minutes of the table, and the six testmode runs 105.2.
 
-The CPU time of the same work moves with the machine. The CI run just before this one, on the same benches (the decks differed only in how the function and power decks write their code PWLs), took 2499 s and 275.2 CPU-minutes, with testmode at 1002 s a run against 1177 s here. The CI run before the lanes ran the configurations side by side at two priorities and took 3164 s and 354.7 CPU-minutes in its runs, with testmode at 1338 s a run, and it failed (doc/notes/ci-starved-runs.md). The CI run before the pair took 1511 s and 186.5 CPU-minutes.
+The CPU time of the same work moves with the machine. Three earlier CI runs of the same benches in lanes (the first with the function and power decks' code PWLs written differently, the first two with the lanes at three priorities) took 2499 s and 275.2 CPU-minutes, 2760 s and 302.0, and 2599 s and 283.2, with testmode at 1002 to 1177 s a run. The CI run before the lanes ran the configurations side by side at two priorities and took 3164 s and 354.7 CPU-minutes in its runs, with testmode at 1338 s a run, and it failed (doc/notes/ci-starved-runs.md). The CI run before the pair took 1511 s and 186.5 CPU-minutes.
 
-The stock flow runs OpenROAD in build/flow, outside the run folders, so its 2 cores count in the total of `make test` and not in its row, and so does the signoff tool's own work. That work, pytest, the logic test and the samples' last half second make up the difference between the table's total and that of `make test`. The longest benches come first in signoff/mazethresh.toml and signoff/pair.toml. mazethresh.toml runs with the cores less three, pair.toml with two, and crossings.toml and ladder.toml one after the other on the last core, so that no run waits for the CPU and every run's wall time stays near its CPU time. signoff stops a run after 30 minutes, and after 50 and 40 minutes for testmode and retimer_hold.
+The stock flow runs OpenROAD in build/flow, outside the run folders, so its 2 cores count in the total of `make test` and not in its row, and so does the signoff tool's own work. That work, pytest, the logic test and the samples' last half second make up the difference between the table's total and that of `make test`. The longest benches come first in signoff/mazethresh.toml and signoff/pair.toml. mazethresh.toml runs with the cores less three, pair.toml with two, and crossings.toml and ladder.toml one after the other on the last core, all at one priority, so that no run waits for the CPU and every run's wall time stays near its CPU time. signoff stops a run after 30 minutes, and after 50 and 40 minutes for testmode and retimer_hold.
 
 ## Where the time went
 
@@ -66,7 +66,7 @@ The before and after figures of this table come from single runs outside CI on a
 
 ## What the longest runs spend their time on
 
-Three decks at tt from the run folders of the CI run before this one, whose benches are the same, were run again alone outside CI with ngspice's `rusage all`.
+Three decks at tt from the run folders of an earlier CI run of the same benches were run again alone outside CI with ngspice's `rusage all`.
 
 The testmode convert pass, cut at 250 ns (reset, the logic check and the first calibration decisions), took about 50 s alone (64 s beside a CI run): 1480 accepted and 202 rejected time points, 6054 Newton iterations on 7937 equations, and 80 % of the time in the device load. A clock period in which nothing else moves takes about 44 time points, 27 at the rising edge and 17 at the falling one, because each source breakpoint and bridge event restarts the step at a tenth of the last step or of the time to the next breakpoint, and the step then at most doubles from point to point. The bench's time therefore follows its 306 clock periods more than its activity. ngspice's bypass option and a lower itl4 left every count unchanged. Trapezoidal integration in place of Gear took 18 % fewer time points and 15 % fewer iterations (41 s), but it changes how every node is integrated, and the test-mode row already reads its limit of 1 LSB at three corners, so it was not carried into the bench.
 

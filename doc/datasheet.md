@@ -289,6 +289,7 @@ The figures come from `signoff run signoff/pair.toml` (capacitance-only extracti
 | v(outp) - v(outn) at equal codes 0, 127 and 255, 16 mismatch samples | at most 1 LSB | worst 0.420 LSB (sample 4) | | | |
 | common mode, largest deviation from its mean | at most 1 LSB | 0.253 LSB | 0.264 | 0.257 | 0.262 |
 | settling, worst carry step of the code map, differential | at most 5 ns | 4.38 ns | 4.91 | 3.92 | 4.85 |
+| settling, worst carry step, 4 mismatch samples (record outside CI, no row) | at most 5 ns | | worst 4.995 ns (sample 3) | | |
 | glitch impulse, worst carry step (stretch) | at most 5 pV s | 11.87 pV s | 13.78 | 13.18 | 13.22 |
 | opposite carry, t from -1 to +1 and back (stretch) | at most 5 ns | 2.07 ns | 3.61 | 1.26 | 3.27 |
 | crosstalk, held channel 4.75 to 5.25 ns after the other's 0 to 255 step or back | at most 0.5 LSB | 0.184 LSB | 0.292 | 0.133 | 0.292 |
@@ -298,7 +299,7 @@ The figures come from `signoff run signoff/pair.toml` (capacitance-only extracti
 | supply current, both channels ramping 17 codes a clock at 100 MHz, p up and n down | at most 3.0 mA | 2.228 mA | | | |
 | differential at t = +255 against +255 LSB (no row) | | -1.50 LSB | -1.66 | -1.55 | -1.39 |
 
-The crosstalk row reads the held channel's mean over the 0.5 ns around 5 ns after the edge, because the clock's falling edge reaches the clock pin exactly 5 ns after the rising one and kicks both channels for about 40 ps. The instantaneous reading lands on that kick or beside it by a few picoseconds of buffer delay, and the table gives it too. The worst carry step is channel p's 31 to 32 at every corner, 88 ps inside the limit at slow. The single channel takes 4.61 ns for it on ideal rails from its own clock pin. In the pair the clock buffer adds 140 ps at slow, and on the feed the held channel at code 223 moves the other way by about 0.12 LSB at 5 ns. Both stretch rows that miss stand in signoff/pending. The glitch follows the single channel's every-carry glitch, and the idle kick is the clock edge's. The differential's ends lie 1.4 to 1.7 LSB inside ±255 LSB, since the feed's static drop and the channels' own end errors narrow the window, and the endpoint line takes that out of DNL and INL. The planted fault pair_channel_bit3_crossed, which feeds channel n's bit 3 from channel p's retimer, fails the DNL row.
+The crosstalk row reads the held channel's mean over the 0.5 ns around 5 ns after the edge, because the clock's falling edge reaches the clock pin exactly 5 ns after the rising one and kicks both channels for about 40 ps. The instantaneous reading lands on that kick or beside it by a few picoseconds of buffer delay, and the table gives it too. The worst carry step is channel p's 31 to 32 at every corner, 88 ps inside the limit at slow. The step deck was run once more at slow with 4 fixed-seed mismatch samples drawn in both channels (`signoff sim signoff/pair.toml pair_steps --corner slow --samples 4`, outside CI, same views). The worst carry step was p 31 to 32 in every sample, at 4.886, 4.889, 4.995 and 4.864 ns, so sample 3 holds the limit by 5 ps. In the same samples the glitch took 10.83 to 14.37 pV s, the opposite carry 3.27 to 3.68 ns, the crosstalk 0.291 to 0.295 LSB and the idle kick 0.429 to 0.432 LSB. The pair's steps were not run on the resistive extraction. The single channel takes 4.61 ns for it on ideal rails from its own clock pin. In the pair the clock buffer adds 140 ps at slow, and on the feed the held channel at code 223 moves the other way by about 0.12 LSB at 5 ns. Both stretch rows that miss stand in signoff/pending. The glitch follows the single channel's every-carry glitch, and the idle kick is the clock edge's. The differential's ends lie 1.4 to 1.7 LSB inside ±255 LSB, since the feed's static drop and the channels' own end errors narrow the window, and the endpoint line takes that out of DNL and INL. The planted fault pair_channel_bit3_crossed, which feeds channel n's bit 3 from channel p's retimer, fails the DNL row.
 
 ![pair DNL and INL](datasheet_pair.png)
 
