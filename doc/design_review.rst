@@ -452,6 +452,12 @@ such a run, and the CI budget with the clean-clone run that preceded it.
      - minor
      - One reader serves both, and the two tests are one with two cases.
      - tests/test_merge_fingers.py, tests/test_netlist.py, tests/test_settling.py.
+   * - E7
+     - The datasheet did not name its supply; on 2 Ohm a rail every carry fails the settling row
+       (settling-feed record).
+     - major
+     - Operating conditions name ideal rails at the macro's pins and the 2 Ohm case as failing.
+     - the datasheet.
 
 Review of the pair
 ------------------

@@ -63,6 +63,9 @@ The analog macro is mazethresh_top (circuits/mazethresh_top.spice). test_sar (rt
 | clock | | 100 MHz | |
 | load on out | | 60 fF slicer input, about 20 fF of wiring | |
 | tester pin on pad, observe mode | | 50 pF | |
+| supply source | | vdd and vss held at the macro's pins (ideal sources in every bench of the single channel) | |
+
+The macro holds no decoupling of its own. Fed through 2 Ohm a rail with none at the macro, the carries fail the settling row: each leaves the 0.5 LSB band last at the falling clock edge 15 ns after its capturing edge (`make settling-feed` at slow, drawn ladder's capacitance-only extraction, other blocks schematic).
 
 ## Transfer
 
