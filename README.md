@@ -24,7 +24,7 @@ mazethresh is the slicer-threshold DAC of an optical-link receive lane in IHP SG
 
 ## Results
 
-The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the final CI run of the pair (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took 2623 s and 292.5 CPU-minutes. Every figure of the single channel is that of the CI run before the pair, but for the supply current. The CPU and wall-time budget is not met in that run; doc/ci_budget.md gives each bench's CPU time a run and the reason, and signoff/pending lists it.
+The ladder is drawn (layout/dac_ladder.py) and extracted twice. signoff/ladder.toml judges its static rows on the extraction with wire resistance, and every bench of the whole circuit simulates the capacitance-only extraction, with each switch's fingers merged into one device. Every other block is simulated as its schematic (transistor level, with junction areas and estimated wire loads). The view column says which. Figures come from `signoff run` on the configuration named in the run column, in the final CI run of the pair (`.ci/run` on a clean clone with an empty HOME, CI=true, 8 cores), which took 2623 s and 292.5 CPU-minutes; a later clean-clone run of ee3d12d, whose changes since are to the documents alone, passed the same rows in 2409 s and 263.7 CPU-minutes, and gives the CPU times. Every figure of the single channel is that of the CI run before the pair, but for the supply current. The CPU and wall-time budget is met in neither run; doc/ci_budget.md gives each bench's CPU time a run and the reason, and signoff/pending lists it.
 
 | row | limit | tt | slow | fast | slow_cold | view | run |
 |---|---|---|---|---|---|---|---|
@@ -192,28 +192,28 @@ A bit takes six cycles, four of them with clk_cmp high (EVAL_CYCLES), and a conv
 
 | bench | circuit | CPU a run in CI |
 |---|---|---|
-| linearity | dac_driver and dac_ladder with the load, one DC sweep of 256 codes, each code from the one before | 18 s |
-| settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 322 s |
-| function | mazethresh_top, 20 codes held two cycles each | 123 s |
-| power | mazethresh_top, 0 to 255 at 100 MHz in steps of 17 codes, comparator idle | 69 s |
-| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 1052 s |
-| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 7 s |
-| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 27 s a sample |
+| linearity | dac_driver and dac_ladder with the load, one DC sweep of 256 codes, each code from the one before | 17 s |
+| settling | mazethresh_top, every binary-to-unary carry up and back from 31 to 224, each code held 20 ns | 267 s |
+| function | mazethresh_top, 20 codes held two cycles each | 114 s |
+| power | mazethresh_top, 0 to 255 at 100 MHz in steps of 17 codes, comparator idle | 61 s |
+| testmode | mazethresh_top with test_sar in d_cosim: observe pass, then calibration and five conversions (4 LSB above code 255, which must end clipped, then 127 + 0.98) | 933 s |
+| comparator | test_mux and cmp_strongarm at both window ends, 0.25 LSB | 10 s |
+| cmp_offset | test_mux and cmp_strongarm, offset bisected at VDD/3 + 2 LSB, code 128 and 7/12 VDD - 2 LSB | 34 s a sample |
 | ladder | dac_ladder alone, gates from kit cells, codes 0 and 255 | 8 s |
-| ladder_linearity | dac_ladder alone, gates from kit cells, one DC sweep of 256 codes | 150 s |
-| width_bias | command: dac_ladder alone with every rppd as drawn, 20 nm wider and 20 nm narrower, codes 0, 255 and both sides of every carry | 45 s |
-| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 17 s |
-| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3878 checks | 7 s |
+| ladder_linearity | dac_ladder alone, gates from kit cells, one DC sweep of 256 codes | 123 s |
+| width_bias | command: dac_ladder alone with every rppd as drawn, 20 nm wider and 20 nm narrower, codes 0, 255 and both sides of every carry | 41 s |
+| model | command: dac_driver and dac_ladder swept over every code and each leg alone, then the compiled model over every code | 13 s |
+| logic | command: the model at tt, then test_sar in Icarus against it and comparator models, 3878 checks | 5 s |
 | reset | command: test_sar in Icarus with reset held and released, unknown and random inputs | 1 s |
-| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes from one DC sweep | 30 s |
-| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 836 s, at fast only |
+| observe_gate | dac_driver, dac_ladder and test_mux in observe mode, gate resistance at 17 codes from one DC sweep | 33 s |
+| retimer_hold | dac_retimer loaded by dac_driver, hold and setup of trial and convert bisected at its clk pin | 865 s, at fast only |
 | flow | command: the stock flow of test_sar on 2 cores, then OpenSTA at slow and fast on its routed result | not sampled (build/flow) |
-| pair_static | signoff/pair.toml: both channels of mazethresh_pair from their retimer outputs on, one DC sweep over every t by the code map and the equal codes 0, 127 and 255 | 89 s |
-| pair_steps | signoff/pair.toml: mazethresh_pair, ten idle periods, four full-window steps of one channel, the code map upward through every carry and the opposite carry, each step held one period | 523 s |
-| pair_supply | signoff/pair.toml: mazethresh_pair, both channels ramping 17 codes a clock, p up and n down | 163 s, at tt only |
+| pair_static | signoff/pair.toml: both channels of mazethresh_pair from their retimer outputs on, one DC sweep over every t by the code map and the equal codes 0, 127 and 255 | 79 s |
+| pair_steps | signoff/pair.toml: mazethresh_pair, ten idle periods, four full-window steps of one channel, the code map upward through every carry and the opposite carry, each step held one period | 453 s |
+| pair_supply | signoff/pair.toml: mazethresh_pair, both channels ramping 17 codes a clock, p up and n down | 166 s, at tt only |
 | gate_delay | mazethresh_top from the clock buffer to every gate line, codes that switch each line with its neighbours both ways; no row, so `signoff run` leaves it out | about 180 s a corner, outside CI |
 
-Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are each bench's mean CPU time a run in the CI run above, sampled by scripts/cpu_watch.py (doc/ci_budget.md). The ladder benches of signoff/ladder.toml simulate the extraction with wire resistance, the others the capacitance-only one. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise. Its convert pass relaxes ngspice's truncation test while only the clock tree and flip-flops move, and keeps it tight through every edge that ends a bit and until the comparator has decided, because a relaxed test there moved results by up to 13 codes.
+Inputs come through the kit's standard-cell buffers, the clock through a kit buffer, and the tester drives the pad through 50 Ohm into 1 pF. Every deck saves only the nodes it reads, and the configurations use ngspice's KLU solver. The times are each bench's mean CPU time a run in the run of ee3d12d above, sampled by scripts/cpu_watch.py (doc/ci_budget.md). The ladder benches of signoff/ladder.toml simulate the extraction with wire resistance, the others the capacitance-only one. The testmode bench builds test_sar with CAL_DECISIONS = 8 and moves the pad between the decisions of one calibration, because transistor transients carry no noise. Its convert pass relaxes ngspice's truncation test while only the clock tree and flip-flops move, and keeps it tight through every edge that ends a bit and until the comparator has decided, because a relaxed test there moved results by up to 13 codes.
 
 ## Documents
 

@@ -4,45 +4,45 @@ CI runs `make test` on a clean clone: the pytest cases, the logic's offset-remov
 
 ## The CI run
 
-The clean-clone run of .ci/run on 8 cores, with an empty HOME and CI=true, took 2623 s of wall time, and `make test` in it 17553 s of CPU (17442 s user and 111 s system), 292.5 CPU-minutes. Each bench's runs:
+The clean-clone run of .ci/run on ee3d12d on 8 cores, with an empty HOME and CI=true, took 2409 s of wall time, and `make test` in it 15824 s of CPU (15718 s user and 106 s system), 263.7 CPU-minutes. Each bench's runs:
 
 | configuration | bench | runs | CPU a run, mean (s) | CPU a run, largest (s) | CPU in all (min) |
 |---|---|---|---|---|---|
-| mazethresh | testmode | 6 | 1052 | 1135 | 105.2 |
-| mazethresh | settling | 8 | 322 | 358 | 42.9 |
-| pair | pair_steps | 4 | 523 | 565 | 34.9 |
-| pair | pair_static | 20 | 89 | 114 | 29.7 |
-| mazethresh | retimer_hold | 1 | 836 | 836 | 13.9 |
-| ladder | ladder_linearity | 4 | 150 | 168 | 10.0 |
-| mazethresh | function | 4 | 123 | 132 | 8.2 |
-| mazethresh | cmp_offset | 16 | 27 | 31 | 7.1 |
-| pair | fault pair_channel_bit3_crossed | 1 | 376 | 376 | 6.3 |
-| mazethresh | linearity | 20 | 18 | 21 | 6.2 |
-| crossings | linearity | 19 | 19 | 25 | 6.0 |
-| ladder | width_bias | 4 | 45 | 54 | 3.0 |
-| pair | pair_supply | 1 | 163 | 163 | 2.7 |
-| mazethresh | observe_gate | 4 | 30 | 35 | 2.0 |
-| mazethresh | model | 4 | 17 | 18 | 1.2 |
-| mazethresh | power | 1 | 69 | 69 | 1.2 |
-| mazethresh | fault driver_leg4_same_phase | 1 | 65 | 65 | 1.1 |
-| mazethresh | fault driver_bit3_crossed | 1 | 63 | 63 | 1.0 |
-| crossings | comparator | 7 | 7 | 9 | 0.8 |
-| ladder | ladder | 4 | 8 | 9 | 0.5 |
-| mazethresh | comparator | 4 | 7 | 9 | 0.5 |
-| ladder | drc (tools) | 1 | 24 | 24 | 0.4 |
-| ladder | cells (tools) | 1 | 15 | 15 | 0.3 |
+| mazethresh | testmode | 6 | 933 | 1001 | 93.3 |
+| mazethresh | settling | 8 | 267 | 294 | 35.7 |
+| pair | pair_steps | 4 | 453 | 487 | 30.2 |
+| pair | pair_static | 20 | 79 | 94 | 26.2 |
+| mazethresh | retimer_hold | 1 | 865 | 865 | 14.4 |
+| mazethresh | cmp_offset | 16 | 34 | 39 | 9.2 |
+| ladder | ladder_linearity | 4 | 123 | 134 | 8.2 |
+| mazethresh | function | 4 | 114 | 126 | 7.6 |
+| pair | fault pair_channel_bit3_crossed | 1 | 406 | 406 | 6.8 |
+| mazethresh | linearity | 20 | 17 | 20 | 5.7 |
+| crossings | linearity | 19 | 15 | 20 | 4.8 |
+| pair | pair_supply | 1 | 166 | 166 | 2.8 |
+| ladder | width_bias | 4 | 41 | 42 | 2.8 |
+| mazethresh | observe_gate | 4 | 33 | 47 | 2.2 |
+| mazethresh | fault driver_bit3_crossed | 1 | 70 | 70 | 1.2 |
+| mazethresh | fault driver_leg4_same_phase | 1 | 67 | 67 | 1.1 |
+| mazethresh | power | 1 | 61 | 61 | 1.0 |
+| mazethresh | model | 4 | 13 | 14 | 0.9 |
+| crossings | comparator | 7 | 7 | 9 | 0.9 |
+| mazethresh | comparator | 4 | 10 | 12 | 0.7 |
+| ladder | ladder | 4 | 8 | 8 | 0.5 |
+| ladder | drc (tools) | 1 | 23 | 23 | 0.4 |
+| ladder | cells (tools) | 1 | 14 | 14 | 0.2 |
 | mazethresh | fault test_sar_clipped_from_trial | 1 | 8 | 8 | 0.1 |
-| mazethresh | logic | 1 | 7 | 7 | 0.1 |
+| mazethresh | logic | 1 | 5 | 5 | 0.1 |
 | crossings | cells (tools) | 1 | 3 | 3 | 0.0 |
-| mazethresh | cells (tools) | 1 | 3 | 3 | 0.0 |
 | pair | cells (tools) | 1 | 2 | 2 | 0.0 |
+| mazethresh | cells (tools) | 1 | 2 | 2 | 0.0 |
 | mazethresh | reset | 1 | 1 | 1 | 0.0 |
 | mazethresh | flow | 1 | 0 | 0 | 0.0 |
-| all | | 143 | | | 285.4 |
+| all | | 143 | | | 257.0 |
 
-The budget is not met in this run: 292.5 CPU-minutes against 240 and 2623 s against 30 minutes. With 285.4 CPU-minutes in the runs, 8 cores need at least 2141 s even if no core ever waits, so the wall time cannot meet its aim before the CPU time does. The pair's four benches and its fault take 73.6 CPU-minutes of the table, and the six testmode runs 105.2.
+The budget is not met in this run: 263.7 CPU-minutes against 240 and 2409 s against 30 minutes. With 257.0 CPU-minutes in the runs, 8 cores need at least 1928 s even if no core ever waits, so the wall time cannot meet its aim before the CPU time does. The pair's four benches and its fault take 66.0 CPU-minutes of the table, and the six testmode runs 93.3.
 
-The CPU time of the same work moves with the machine. Three earlier CI runs of the same benches in lanes (the first with the function and power decks' code PWLs written differently, the first two with the lanes at three priorities) took 2499 s and 275.2 CPU-minutes, 2760 s and 302.0, and 2599 s and 283.2, with testmode at 1002 to 1177 s a run. The CI run before the lanes ran the configurations side by side at two priorities and took 3164 s and 354.7 CPU-minutes in its runs, with testmode at 1338 s a run, and it failed (doc/notes/ci-starved-runs.md). The CI run before the pair took 1511 s and 186.5 CPU-minutes.
+The CPU time of the same work moves with the machine. Another clean-clone run of ee3d12d just before this one took 2174 s and 242.8 CPU-minutes, with testmode at 877 s a run, and the run of 8556727, which the pair's figures come from, 2623 s and 292.5 CPU-minutes, with testmode at 1052 s a run. Three earlier CI runs of the same benches in lanes (the first with the function and power decks' code PWLs written differently, the first two with the lanes at three priorities) took 2499 s and 275.2 CPU-minutes, 2760 s and 302.0, and 2599 s and 283.2, with testmode at 1002 to 1177 s a run. The CI run before the lanes ran the configurations side by side at two priorities and took 3164 s and 354.7 CPU-minutes in its runs, with testmode at 1338 s a run, and it failed (doc/notes/ci-starved-runs.md). The CI run before the pair took 1511 s and 186.5 CPU-minutes.
 
 The stock flow runs OpenROAD in build/flow, outside the run folders, so its 2 cores count in the total of `make test` and not in its row, and so does the signoff tool's own work. That work, pytest, the logic test and the samples' last half second make up the difference between the table's total and that of `make test`. The longest benches come first in signoff/mazethresh.toml and signoff/pair.toml. mazethresh.toml runs with the cores less three, pair.toml with two, and crossings.toml and ladder.toml one after the other on the last core, all at one priority, so that no run waits for the CPU and every run's wall time stays near its CPU time. signoff stops a run after 30 minutes, and after 50 and 40 minutes for testmode and retimer_hold.
 
